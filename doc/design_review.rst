@@ -1,0 +1,118 @@
+Design review findings
+======================
+
+The plan of WEFT was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. This page tracks each finding in the project's terms: what fails, how it was fixed, and which test or run covers it. A finding whose test or run is not built yet says so, and the part it waits for is a row of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - P-DICE with equal minimum widths leaves a stage flipped after {N1, N3} with the shared nodes high (45 of 105 pairs at typ and ss). At Wp:Wn = 3:1 some pairs flip Q at sf, and at 4:1 Q flips at ss.
+     - high
+     - The CCE ratio is set by a contention bench on the extracted netlist at tt, ss, sf and fs, at both data values and for every DNU class, with the window and margin reported. The upset model takes one contested-node rule for each polarity.
+     - Not built yet: the contention bench, the ``dnu_pdice`` rows and ``make upset-corners`` wait for the P-DICE schematic and layout.
+   * - 2
+     - One 0.9/1.5 um DN inverter cannot write a 1 into the P-DICE ring at ss, while Q already looks right.
+     - high
+     - A tapered D driver is sized together with the transmission gates by a write bench at four corners, with the D pin held near the kit's 2.3 fF and its devices counted in the area goal.
+     - Not built yet: the write bench, and the ``logic`` and ``arcs`` checks of the P-DICE latch.
+   * - 3
+     - Blocked TNU and QNU states leave X held only by its capacitance, and X crosses VDD/2 within microseconds at 125 C, while a bench that reads Q after 5 ns sees no flip.
+     - high
+     - A weak clock-gated keeper holds X, and flips are read after 1 ms of hold with D toggled.
+     - Not built yet: the ``mnu_pdice`` and ``snu_pdice_lat_1`` rows.
+   * - 4
+     - The rule "output within 10 % of the nominal delay" passes P-DICE setup points 100 ps too early, because the sixth transmission gate writes X before the ring flips.
+     - high
+     - A setup or hold point passes only if the output and every storage node still hold the new value 2 ns after the closing edge, for every latch and clock gate.
+     - Not built yet: the characteriser and its unit test on that case.
+   * - 5
+     - A clock gate whose GCLK NAND reads one DICE node gives a full-swing GCLK pulse after a 40 fC strike, while the node itself recovers.
+     - high
+     - Every DICE-based cell reads its state through a guard gate, and the single-node upset benches also count output glitches, with CLK high and low for the clock gate.
+     - Not built yet: the ``snu_*_output_glitches`` rows and the DICE cells.
+   * - 6
+     - The flow reads no ``ADDITIONAL_LIBS`` on ihp-sg13g2, so WEFT instances are undefined or swapped for kit latches.
+     - high
+     - Liberty goes in through ``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``, and ``make block`` fails unless both netlists hold every WEFT row cell.
+     - Not built yet: the register bank and the ``routed`` check.
+   * - 7
+     - Characterising ten cells at two corners with full searches takes 35 to 58 min on 2 cores against a 20 min step, and CI runs over 60 min.
+     - high
+     - Coarser time steps checked once against a fine run, shared decks, bounded searches, a run cap per cell and corner, measured run counts and CPU time, and step times recorded with each landing.
+     - ``doc/ci_budget.md`` holds the step times of this landing, measured by ``make check`` on 2 cores. The characteriser's run report is not built yet.
+   * - 8
+     - ``qcrit_pdice`` in CI needs 660 runs and most of the sign-off step.
+     - high
+     - CI runs end 1 ns after the strike and stop at 0.5 fC; ``make upset`` refines to 0.1 fC.
+     - Not built yet: the ``qcrit_pdice`` bench.
+   * - 9
+     - A deleted CCE cannot make a double upset flip Q, because the C-element needs all five inputs wrong, so a fault bound to an output flip is never caught.
+     - medium
+     - The fault is caught on ``dnu_pdice_unrecovered`` (and ``dnu_pdice_disagreements``), and ``make cce-search`` tries all twenty deletions.
+     - Not built yet: the two ``delete_cce`` faults and ``make cce-search``.
+   * - 10
+     - A glitch bench with 48 enable points across the cycle passes or fails by the grid's phase near the setup and hold window.
+     - medium
+     - 64 points outside the cell's own setup and hold window plus 20 ps are held to the limit, and 16 points inside it are printed as a stretch row.
+     - Not built yet: the ``glitch_*`` benches.
+   * - 11
+     - Global Activ density fails on the routed bank whatever is placed, because the platform's fill covers metals only.
+     - medium
+     - The kit's own filler script fills Activ, GatPoly and the metals over the whole die before the density run.
+     - Not built yet: ``make shuttle-drc``.
+   * - 12
+     - The stretch area of the P-DICE latch was stated in two units that disagree, and the device count already exceeded it.
+     - medium
+     - The bars are 72 sites (130.64 um2) with a stretch of 60, and the DICE-based cells carry their guard gates in their budgets.
+     - The locked ``[[goal]]`` rows, judged by the ``goals`` check. weft_ckmux2_2 meets its 12-site goal; the other cells have no layout yet.
+
+Second review
+-------------
+
+These cases were raised by reading the plan. Neither has been simulated yet, because the characteriser that they concern is not built. Their rules are written here so that the characteriser is built with them, and each stands as a row of ``signoff/pending`` until a test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - rule for the part
+     - covered by
+   * - 1
+     - E falls just before CLK rises, the enable latch captures 0 in time but reaches the NAND after CLK, and GCLK gives a runt pulse. The delay and 2 ns hold rule still pass the point, so Liberty states too short a falling-E setup.
+     - high
+     - At every setup and hold point of a clock gate, GCLK must also stay within 60 mV of low when the gate is disabled and give one full-width pulse when it is enabled.
+     - Not built yet (``weft-plan:case:icg-setup-runt``).
+   * - 2
+     - A setup or hold search that starts 32 ps from its neighbour's result can miss a limit that moved by more, converge on a bracket end and return a failing value.
+     - high
+     - Each bisection needs one passing and one failing end before it starts, widens the bracket until both exist, fails the characterisation if they are not found, and has a run cap that leaves room for this.
+     - Not built yet (``weft-plan:case:bracket-ends``).
+
+Open points of the project
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - point
+     - severity
+     - state
+   * - P1
+     - weft_ckmux2_2's data pins drive the outer gates of its two tristate stacks, as the kit's mux does. This departs from the library rule that no input pin drives a stacked gate.
+     - medium
+     - Open (``weft-plan:case:ckmux2-stacked-inputs``). The three-stage version with input inverters and transmission gates found no Metal1-only floorplan within the 12-site goal on paper, and a buffered version that keeps X = S ? A1 : A0 needs a fourth stage and about 14 sites. The A0 input capacitance is reported in the clock mux note instead.

@@ -1,0 +1,53 @@
+# WEFT
+
+WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the IHP SG13G2 process. Every cell sits in sg13g2_stdcell rows: it is 3.78 um high on the 0.48 um CoreSite, carries VDD and VSS on Metal1 rails, has its signal pins on Metal1 and ties its own wells, so kit cells and WEFT cells abut in any order and flip. All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, for a 1.2 V supply. The lead cell is a P-DICE latch that tolerates quadruple-node upsets.
+
+## Cells
+
+| cell | function | pins | area | state |
+|---|---|---|---|---|
+| weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment and LEF; not characterised |
+
+The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing.
+
+## Set-up
+
+You need the tools of the `chip` machine (KLayout, xschem, Magic, Netgen, ngspice), the kit under `$PDK_ROOT/ihp-sg13g2`, and the project's sign-off command `signoff`, which judges the library. The last line that `signoff` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+
+On a fresh machine, to build every cell that exists and run the sign-off, enter:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make
+```
+
+To pass the tests, which is what CI runs, enter:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check
+```
+
+`.ci/run` does the same from an empty HOME and prints the pending list at the end. All Python packages that the project imports come from PyPI, including `liberty-parser`, which is served there under that name.
+
+## Build
+
+The Makefile is the only entry point, and each target writes into its own folder under `build/`. `make CELLS=weft_ckmux2_2 layouts` limits any target to some cells.
+
+| target | does |
+|---|---|
+| `make template` | reads the kit's cells into `build/template/` and compares the result with `template/sg13g2_row.json` |
+| `make netlists` | exports every schematic with xschem into `build/netlist/` |
+| `make layouts` | runs every layout script under KLayout into `build/gds/` |
+| `make lef` | writes LEF from the GDS into `build/lef/` |
+| `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
+| `make signoff` | `signoff run signoff/weft.toml` |
+| `make views` | copies the rebuilt template and LEF over the committed ones |
+| `make test` | the unit tests |
+| `make check` | what CI runs: tests, template, netlists, layouts, LEF, extraction and sign-off, timed step by step |
+
+## Layout
+
+Row geometry comes only from `template/sg13g2_row.json`, which `weft/template.py` reads from the kit's sg13g2_inv_1, sg13g2_mux2_2 and sg13g2_dlhq_1. Each layout script in `cells/<cell>/` draws with `weft/layout/`, which places the row frame (rails, both tap strips over the full width, NWell and pSD) and shared-diffusion device stacks on the kit's layers. A unit test compares a device from the stack generator with the SG13_dev PCell of the same size.
+
+## Sign-off
+
+`signoff/weft.toml` is the project's configuration. It includes `signoff/weft.limits.toml`, a locked copy of the specification's limits that the project never edits. Every limit that is not met yet, and every cell, bench, fault and study of the plan that is not built yet, stands as a row in `signoff/pending` with its reason. No release is cut while that list holds a row.
