@@ -53,6 +53,11 @@ def test_kit_mux2_2_over_limit(tmp_path):
     print(f"sg13g2_mux2_2: gap {values['gap_a0_pct']:.2f} % on A0, {values['gap_a1_pct']:.2f} % on A1")
     assert values["gap_a0_pct"] > 5 and values["gap_a1_pct"] > 5
 
+    # The pin charge includes the Miller charge that Liberty leaves out, so it
+    # reads some 25 % over the kit's 2.77 fF for A0; a factor of 2 must show.
+    print(f"sg13g2_mux2_2: cap_a0_ff {values['cap_a0_ff']:.2f}, Liberty 2.77")
+    assert 2.77 <= values["cap_a0_ff"] <= 2.77 * 1.4
+
 
 # Schematic at typ
 
