@@ -1,4 +1,4 @@
-# weft_ckmux2_2 sizing
+# weft_ckmux2_2
 
 weft_ckmux2_2 is a balanced clock mux with X = S ? A1 : A0 and an output stage of drive 2. Two matched select inverters make SN and SP from S (SA gives SN, SB gives SP). Two tristate inverters share the internal net XN. Stage 0 drives XN from A0 while S is low, and stage 1 drives it from A1 while S is high. The output inverter O turns XN into X. Each tristate stage is a stack of four devices with the enable devices at the rails and the data devices at XN, as in the kit's sg13g2_mux2_2. The stack nodes are n4 and n1 in stage 0 and n5 and n3 in stage 1 (p side first). Both data paths hold the same two stages, so A0 and A1 behave alike, and the rise and fall delays are matched by sizing.
 
@@ -65,6 +65,19 @@ The limit is 5 % at typ and slow, with a stretch goal of 2 %. Both are met at bo
 At sf the slow n-channel stack pulls XN down late, so X rises late and the gap reaches 9.2 %. The stack widths were chosen for the sign-off corners.
 
 Wiring capacitance on XN slows the fall of X a little more than its rise. Fall is the slower edge at typ and the faster one at slow, so you should expect the gap at typ to grow slightly and the gap at slow to shrink slightly once the cell is extracted.
+
+## Layout and results after extraction
+
+The layout (`cells/weft_ckmux2_2/weft_ckmux2_2_layout.py`) is 12 sites wide (5.76 by 3.78 um, 21.77 um2), which is the area goal exactly. The output inverter, both tristate stacks and SB share one diffusion, and SA sits on its own at the right edge. The data columns are split: A0 gates the p device of the first and the n device of the second, and A1 the other two, so A0 crosses A1 in the channel on a step of poly. XN leaves both rows sideways to the output gates, which keeps the channel between the data columns free for the two pins. `signoff run signoff/weft.toml` finds it clean in the kit's DRC, in LVS against the schematic, side by side with itself and kit cells, and against its LEF.
+
+The sign-off run simulates the skew bench on the netlist that `signoff extract` writes (wiring capacitance only, 5.0 fF in all). These figures come from `signoff run signoff/weft.toml` (its `spec/values.csv`).
+
+| corner | A0 gap (%) | A1 gap (%) |
+|---|---|---|
+| typ | 1.01 | 0.70 |
+| slow | 0.26 | 0.72 |
+
+As expected from the schematic runs, the gap grows a little at typ and shrinks at slow. Both inputs stay within the 2 % stretch goal at both corners.
 
 ## Comparison with sg13g2_mux2_2
 

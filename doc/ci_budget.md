@@ -1,0 +1,20 @@
+# CI budget
+
+CI must end within 60 minutes on a 2-core machine. Each landing that adds a cell records its measured step times here, and when their sum passes 50 minutes the next piece of work is a budget repair.
+
+The times are wall-clock seconds from one run of `.ci/run` on a fresh clone of main with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core `chip` machine. The install step is the rest of the total after the timed `make check` steps, so it holds the apt and pip installs.
+
+## Foundation and weft_ckmux2_2
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at the commit that added the foundation and weft_ckmux2_2, total 1 min 54 s.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 4 min | 49 s install, 26 s unit tests (133 tests) |
+| netlists, layouts, LEF, extraction | 4 min | 6 s (template 1 s, netlists 0 s, layouts 3 s, LEF 0 s, extraction 2 s) |
+| Liberty, ten cells at two corners | 20 min | not built yet |
+| register bank | 5 min | not built yet |
+| `signoff run` | 25 min | 33 s |
+| total | 60 min | 1 min 54 s |
+
+The sign-off step holds DRC and the abutment array of one cell, the skew bench at two corners and the planted fault `cut_select_ckmux2_2`. Characterisation and the register bank, which the budget expects to be the largest steps, are not in this run.
