@@ -3,11 +3,12 @@
 import argparse
 import os
 import sys
-import xml.etree.ElementTree as ElementTree
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as db
+
+from weft import template
 
 SITE_WIDTH = Decimal("0.48")
 ROW_HEIGHT = Decimal("3.78")
@@ -42,26 +43,10 @@ def kit_layers(path=None):
     """Return {key: (layer, datatype)} for LAYER_NAMES, read from the kit's .lyp."""
     path = Path(path) if path else layer_file()
     try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
-        raise LefError(f"cannot read layer properties {path}: {error}")
-
-    # map layer names to layer/datatype
-    sources = {}
-    for entry in tree.getroot().iter("properties"):
-        name = (entry.findtext("name") or "").strip()
-        source = (entry.findtext("source") or "").strip().split("@")[0]
-        if name and "/" in source and name not in sources:
-            layer, datatype = source.split("/", 1)
-            if layer.isdigit() and datatype.isdigit():
-                sources[name] = (int(layer), int(datatype))
-
-    layers = {}
-    for key, name in LAYER_NAMES.items():
-        if name not in sources:
-            raise LefError(f"layer {name} is not in {path}")
-        layers[key] = sources[name]
-    return layers
+        sources = template.read_layers(path)
+    except template.TemplateError as error:
+        raise LefError(str(error)) from None
+    return {key: sources[name] for key, name in LAYER_NAMES.items()}
 
 
 def read_pininfo(path, cell_name):
