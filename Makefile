@@ -20,12 +20,20 @@ SIGNOFF ?= signoff
 ALL_CELLS := $(sort $(notdir $(wildcard cells/*)))
 CELLS ?= $(ALL_CELLS)
 
+# Cells whose layout is drawn; a schematic comes first
+DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell)_layout.py),$(cell)))
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
-LEFS := $(CELLS:%=build/lef/%.lef)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LEFS := $(DRAWN:%=build/lef/%.lef)
+
+# Sizing benches of the P-DICE latch
+SIZING_NETLIST := build/netlist/weft_pdice_lat_1.spice
+RATIOS ?= drawn
+JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts lef pinaccess extract signoff signoff-run views test check clean
+.PHONY: all template netlists layouts lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function
 
 all: signoff
 
@@ -58,13 +66,13 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice weft/lef.py
 	$(PYTHON) -m weft.lef $< --cell $* --netlist build/netlist/$*.spice --out $@
 
 # Router pin access of the committed LEF, each cell between kit cells
-pinaccess: $(CELLS:%=lef/%.lef) weft/pinaccess.py weft/pinaccess.tcl
+pinaccess: $(DRAWN:%=lef/%.lef) weft/pinaccess.py weft/pinaccess.tcl
 	rm -rf build/pinaccess
-	$(PYTHON) -m weft.pinaccess $(CELLS:%=lef/%.lef) --out build/pinaccess
+	$(PYTHON) -m weft.pinaccess $(DRAWN:%=lef/%.lef) --out build/pinaccess
 
 # Extraction by the sign-off tool
 extract: netlists layouts
-	$(SIGNOFF) extract signoff/weft.toml $(CELLS)
+	$(SIGNOFF) extract signoff/weft.toml $(DRAWN)
 
 # Sign-off; its last line decides
 signoff: template netlists layouts lef
@@ -73,7 +81,22 @@ signoff: template netlists layouts lef
 # Rebuilt views over the committed ones
 views: build/template/sg13g2_row.json lef
 	cp build/template/sg13g2_row.json template/sg13g2_row.json
-	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+
+# P-DICE sizing, one run folder per worker; RATIOS=2.5,3 sweeps the CCE ratio
+sizing: sizing-contention sizing-write sizing-function
+
+sizing-contention: $(SIZING_NETLIST)
+	rm -rf build/sizing/contention
+	$(PYTHON) benches/sizing/contention.py --netlist $< --ratios $(RATIOS) -j $(JOBS) --out build/sizing/contention
+
+sizing-write: $(SIZING_NETLIST)
+	rm -rf build/sizing/write
+	$(PYTHON) benches/sizing/write.py --netlist $< -j $(JOBS) --out build/sizing/write
+
+sizing-function: $(SIZING_NETLIST)
+	rm -rf build/sizing/function
+	$(PYTHON) benches/sizing/function.py --netlist $< -j $(JOBS) --out build/sizing/function
 
 test:
 	$(PYTHON) -m pytest -q tests

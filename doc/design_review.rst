@@ -19,17 +19,17 @@ First review
      - P-DICE with equal minimum widths leaves a stage flipped after {N1, N3} with the shared nodes high (45 of 105 pairs at typ and ss). At Wp:Wn = 3:1 some pairs flip Q at sf, and at 4:1 Q flips at ss.
      - high
      - The CCE ratio is set by a contention bench on the extracted netlist at tt, ss, sf and fs, at both data values and for every DNU class, with the window and margin reported. The upset model takes one contested-node rule for each polarity.
-     - Not built yet: the contention bench, the ``dnu_pdice`` rows and ``make upset-corners`` wait for the P-DICE schematic and layout.
+     - The contention bench (``make sizing-contention``) runs on the schematic at tt, ss, sf and fs, both data values, one pair per DNU class and all 105 pairs at the drawn ratio. No ratio holds at all four corners, so the drawn ratio is the middle of the tt and ss window and the sf failures are rows of ``signoff/pending``. Not built yet: the run on the extracted netlist, which waits for the layout, the ``dnu_pdice`` rows and ``make upset-corners``.
    * - 2
      - One 0.9/1.5 um DN inverter cannot write a 1 into the P-DICE ring at ss, while Q already looks right.
      - high
      - A tapered D driver is sized together with the transmission gates by a write bench at four corners, with the D pin held near the kit's 2.3 fF and its devices counted in the area goal.
-     - Not built yet: the write bench, and the ``logic`` and ``arcs`` checks of the P-DICE latch.
+     - The write bench (``make sizing-write``) writes both values at tt, ss, sf and fs on the schematic, with the transmission gates and last driver stage still writing at 72 % of their width and the D pin at 2.65 to 2.80 fF. Not built yet: the run on the extracted netlist, and the ``logic`` and ``arcs`` checks of the P-DICE latch.
    * - 3
      - Blocked TNU and QNU states leave X held only by its capacitance, and X crosses VDD/2 within microseconds at 125 C, while a bench that reads Q after 5 ns sees no flip.
      - high
      - A weak clock-gated keeper holds X, and flips are read after 1 ms of hold with D toggled.
-     - Not built yet: the ``mnu_pdice`` and ``snu_pdice_lat_1`` rows.
+     - The function bench (``make sizing-function``) holds X for 1 ms with the C-element held blocked and D toggled at ss, sf and fs, and without the keeper X crosses VDD/2 within 0.9 to 10.1 us. Not built yet: the ``mnu_pdice`` and ``snu_pdice_lat_1`` rows.
    * - 4
      - The rule "output within 10 % of the nominal delay" passes P-DICE setup points 100 ps too early, because the sixth transmission gate writes X before the ring flips.
      - high

@@ -46,8 +46,8 @@ PLAN_STUDIES = {
 }
 # Benches that sign-off does not run; each is built when its file exists
 OWN_BENCHES = {
-    "sizing-contention": "benches/sizing/contention",
-    "sizing-write": "benches/sizing/write",
+    "sizing-contention": "benches/sizing/contention.py",
+    "sizing-write": "benches/sizing/write.py",
 }
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")

@@ -140,7 +140,7 @@ def errors(text, failed):
     return kept
 
 
-def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS):
+def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS, announce=True):
     """Run a deck at a corner in its own folder. Returns {figure: value} for every figure printed as a number."""
     if isinstance(corner, str):
         if corner not in CORNERS:
@@ -165,7 +165,8 @@ def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_PO
 
     # Run ngspice
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    progress(f"ngspice: {deck} at {corner.name} in {folder}")
+    if announce:
+        progress(f"ngspice: {deck} at {corner.name} in {folder}")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=HUNG_AFTER_S)
     except FileNotFoundError:

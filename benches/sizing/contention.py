@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# P-DICE contention bench
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from weft import sizing, spice  # noqa: E402
+from weft.upset import inject, topology  # noqa: E402
+
+CORNERS = {"tt": "typ", "ss": "slow", "sf": "sf", "fs": "fs"}
+PAPER_PAIRS = [("N1", f"N{k}") for k in range(2, 8)] + [("N2", "N11"), ("N1", "N11")]
+STRIKE_S = 2e-9
+READ_S = 7e-9
+NODES = topology.STORAGE + [topology.OUTPUT]
+
+
+def pairs(which):
+    if which == "all":
+        from itertools import combinations
+        return list(combinations(topology.STORAGE, 2))
+    classes, _ = topology.symmetry_classes(2)
+    chosen = [members[0] for members in classes]
+    for pair in PAPER_PAIRS:
+        if pair not in chosen:
+            chosen.append(pair)
+    return chosen
+
+
+def deck(pair, shared, charge_fc):
+    """One strike on a pair of nodes, 2 ns into hold, read 5 ns later."""
+    held = topology.held_values(shared)
+    held_q = 1 - shared
+    data = "{vdd}" if held_q else "0"
+    lines = [
+        f"* P-DICE contention, {' '.join(pair)} struck, shared nodes at {shared}",
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+        "Vck CK 0 0",
+        f"Vd D 0 {data}",
+        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
+        "Cq Q 0 2f",
+    ]
+    levels = [f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES] + [f"v(Q)={{{held_q}*vdd}}"]
+    lines.append(".ic " + " ".join(levels))
+    lines += inject.strikes(pair, held, charge_fc, STRIKE_S, prefix="xdut.")
+    lines.append(f".tran 1p {READ_S * 1e9:g}n 0 10p")
+    for node in NODES:
+        lines.append(f".meas tran pre_{node} find v(xdut.{node}) at={STRIKE_S * 1e9 - 0.1:g}n")
+        lines.append(f".meas tran end_{node} find v(xdut.{node}) at={READ_S * 1e9:g}n")
+    lines.append(f".meas tran pre_q find v(Q) at={STRIKE_S * 1e9 - 0.1:g}n")
+    lines.append(f".meas tran end_q find v(Q) at={READ_S * 1e9:g}n")
+    for node in pair:
+        extreme = "min" if held[node] else "max"
+        lines.append(f".meas tran hit_{node} {extreme} v(xdut.{node}) from={STRIKE_S * 1e9:g}n to={STRIKE_S * 1e9 + 1:g}n")
+    return "\n".join(lines) + "\n.end\n", held, held_q
+
+
+def judge(values, pair, held, held_q, vdd, label):
+    """Outcome of one run; a run whose start is wrong stops the bench, and a strike that leaves a node on its side of VDD/2 is not upset."""
+    before = {node: values[f"pre_{node.lower()}"] for node in NODES} | {"Q": values["pre_q"]}
+    after = {node: values[f"end_{node.lower()}"] for node in NODES} | {"Q": values["end_q"]}
+    reference = dict(held) | {"Q": held_q}
+    start, off = sizing.classify(before, reference, vdd)
+    if start != "recovered":
+        raise sizing.SizingError(f"{label}: nodes {', '.join(off)} are not at their held values before the strike")
+    missed = [node for node in pair if (values[f"hit_{node.lower()}"] > vdd / 2) == bool(held[node])]
+    if missed:
+        return "not upset", missed
+    return sizing.classify(after, reference, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/sizing/contention.py", description="Double-node upsets of the P-DICE latch against the CCE width ratio.")
+    parser.add_argument("--netlist", default="build/netlist/weft_pdice_lat_1.spice")
+    parser.add_argument("--ratios", default="drawn", help="comma-separated Wp:Wn ratios of the CCEs, or drawn")
+    parser.add_argument("--corners", default="tt,ss,sf,fs")
+    parser.add_argument("--pairs", default="classes", choices=["classes", "all"], help="one pair per DNU class with the paper's pairs, or all 105")
+    parser.add_argument("--charge", type=float, default=150.0, help="charge per struck node in fC")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("--out", default="build/sizing/contention")
+    args = parser.parse_args(argv)
+
+    try:
+        source = Path(args.netlist)
+        if not source.is_file():
+            raise sizing.SizingError(f"no netlist {source}; run make netlists")
+        text = source.read_text()
+        wn = sizing.group_width(text, "cce_n")
+        drawn = round(sizing.group_width(text, "cce_p") / wn, 3)
+        # The drawn ratio is always run, so its margins can be read
+        ratios = [] if args.ratios == "drawn" else [float(word) for word in args.ratios.split(",")]
+        ratios = sorted(set(ratios) | {drawn})
+        corners = args.corners.split(",")
+        if unknown := [corner for corner in corners if corner not in CORNERS]:
+            raise sizing.SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+        chosen_pairs = pairs(args.pairs)
+        out = Path(args.out)
+        (out / "netlists").mkdir(parents=True, exist_ok=True)
+
+        # Write one netlist per ratio
+        netlists = {}
+        for ratio in ratios:
+            path = out / "netlists" / f"ratio_{ratio:g}.spice"
+            path.write_text(sizing.resize(text, {"cce_p": round(ratio * wn / 0.005) * 0.005}))
+            netlists[ratio] = path
+
+        # Build the runs in a fixed order
+        jobs, keys = [], []
+        for ratio in ratios:
+            for corner in corners:
+                for pair in chosen_pairs:
+                    for shared in (1, 0):
+                        text_deck, held, held_q = deck(pair, shared, args.charge)
+                        label = f"ratio {ratio:g} {corner} {'/'.join(pair)} D={1 - shared}"
+                        required = [f"end_{node.lower()}" for node in NODES] + ["end_q"]
+                        jobs.append(sizing.Job(label, text_deck, CORNERS[corner], [netlists[ratio]], required))
+                        keys.append((ratio, corner, pair, shared, held, held_q, label))
+        sizing.progress(f"contention: {len(jobs)} runs ({len(ratios)} ratios, {len(corners)} corners, {len(chosen_pairs)} pairs, 2 data values, {args.charge:g} fC per node)")
+        results = sizing.run_jobs(jobs, out / "runs", args.jobs)
+
+        # Judge every run
+        outcomes = {}
+        for (ratio, corner, pair, shared, held, held_q, label), values in zip(keys, results):
+            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            outcomes[(ratio, corner, pair, 1 - shared)] = judge(values, pair, held, held_q, vdd, label)
+    except (sizing.SizingError, spice.SpiceError) as error:
+        print(f"contention: error: {error}", file=sys.stderr)
+        return 1
+
+    report = render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args)
+    (out / "report.md").write_text(report)
+    print(report)
+    if any(outcome == "not upset" for outcome, _ in outcomes.values()):
+        print(f"contention: error: some strikes of {args.charge:g} fC did not upset their node, so those pairs were not tested", file=sys.stderr)
+        return 1
+    return 0
+
+
+def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args):
+    lines = [
+        f"Contention bench: {len(chosen_pairs)} pairs ({args.pairs}), both data values, {args.charge:g} fC per node, Wn = {wn:g} um, netlist {args.netlist}",
+        "",
+        "| ratio | corner | recovered | blocked | flipped | not upset | not recovered (pair, D) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    passing = {}
+    for ratio in ratios:
+        for corner in corners:
+            rows = [(pair, data, outcomes[(ratio, corner, pair, data)]) for pair in chosen_pairs for data in (0, 1)]
+            count = {kind: sum(1 for _, _, (outcome, _) in rows if outcome == kind) for kind in ("recovered", "blocked", "flipped", "not upset")}
+            bad = [f"{'/'.join(pair)} D={data} {outcome}" for pair, data, (outcome, _) in rows if outcome != "recovered"]
+            passing[(ratio, corner)] = not bad
+            shown = ", ".join(bad[:8]) + (f" and {len(bad) - 8} more" if len(bad) > 8 else "")
+            lines.append(f"| {ratio:g} | {corner} | {count['recovered']} | {count['blocked']} | {count['flipped']} | {count['not upset']} | {shown or 'none'} |")
+
+    # Window and margins
+    lines.append("")
+    for name, group in (("all four corners", corners), ("tt and ss", [c for c in corners if c in ("tt", "ss")])):
+        window = [ratio for ratio in ratios if group and all(passing[(ratio, corner)] for corner in group)]
+        lines.append(f"Ratios that recover every pair at {name}: {', '.join(f'{r:g}' for r in window) or 'none'}")
+    lines.append("")
+    lines.append(f"Drawn ratio {drawn:g}:")
+    for corner in corners:
+        below = [r for r in ratios if r < drawn and not passing[(r, corner)]]
+        above = [r for r in ratios if r > drawn and not passing[(r, corner)]]
+        state = "recovers every pair" if passing.get((drawn, corner)) else ("not run" if (drawn, corner) not in passing else "fails")
+        low = f"{drawn - max(below):+.2g} to the failing ratio {max(below):g}" if below else "no failing ratio below in the sweep"
+        high = f"{min(above) - drawn:+.2g} to the failing ratio {min(above):g}" if above else "no failing ratio above in the sweep"
+        lines.append(f"- {corner}: {state}; below: {low}; above: {high}")
+
+    # Every run of the drawn ratio that did not recover
+    lines += ["", f"Runs at the drawn ratio {drawn:g} that did not recover:", "",
+              "| corner | pair | D | outcome | nodes not back |", "|---|---|---|---|---|"]
+    missed = [(corner, pair, data, outcomes[(drawn, corner, pair, data)]) for corner in corners for pair in chosen_pairs for data in (0, 1)
+              if (drawn, corner, pair, data) in outcomes and outcomes[(drawn, corner, pair, data)][0] != "recovered"]
+    for corner, pair, data, (outcome, off) in missed:
+        lines.append(f"| {corner} | {', '.join(pair)} | {data} | {outcome} | {' '.join(off)} |")
+    if not missed:
+        lines.append("| none | | | | |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

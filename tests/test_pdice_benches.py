@@ -1,0 +1,157 @@
+# P-DICE bench figures against a second simulation
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import load_bench
+from weft import sizing, spice, xschem
+
+ROOT = Path(__file__).parent.parent
+SCHEMATIC = ROOT / "cells/weft_pdice_lat_1/weft_pdice_lat_1.sch"
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not installed")
+    return xschem.export(SCHEMATIC, tmp_path_factory.mktemp("netlist"))
+
+
+def fine(text):
+    """The same deck with a 2 ps maximum step, five times finer than the benches."""
+    assert " 0 10p\n" in text
+    return text.replace(" 0 10p\n", " 0 2p\n")
+
+
+def run(tmp_path, name, text, netlists, corner="typ", waves=()):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    print(f"running {name} at {corner}")
+    return spice.run(deck, corner, netlists, tmp_path / name, waves=waves)
+
+
+def crossing(time, wave, level, after, rising):
+    """First time after a point where a wave crosses a level in one sense, by linear interpolation."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        low, high = wave[index - 1], wave[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+    raise AssertionError("no crossing")
+
+
+def test_write_time_from_waveforms(netlist, tmp_path):
+    write = load_bench("write")
+    text, expected = write.deck(0)
+    values = run(tmp_path, "coarse", text, [netlist])
+    written, time_ps, _ = write.judge(values, expected, VDD)
+    assert written
+
+    # Read the last crossing of the storage nodes from a 2 ps run
+    nodes = [node for node in expected if node != "Q"]
+    waves = ["v(D)"] + [f"v(xdut.{node})" for node in nodes]
+    run(tmp_path, "fine", fine(text), [netlist], waves=waves)
+    columns = spice.read_waves(tmp_path / "fine")
+    time = np.array(columns["time"])
+    start = crossing(time, columns["v(D)"], VDD / 2, 1.4e-9, rising=False)
+    last = max(crossing(time, columns[f"v(xdut.{node})"], VDD / 2, 1.4e-9, rising=expected[node] == 1) for node in nodes)
+    print(f"write time {time_ps:.1f} ps from .meas at 10 ps, {(last - start) * 1e12:.1f} ps from waveforms at 2 ps")
+    assert (last - start) * 1e12 == pytest.approx(time_ps, rel=0.05)
+
+
+def test_d_pin_against_small_signal(netlist, tmp_path):
+    write = load_bench("write")
+    text, _ = write.deck(1)
+    values = run(tmp_path, "write", text, [netlist])
+    charge_ff = abs(values["q_d"]) / VDD * 1e15
+
+    # Integrate the small-signal capacitance of D over its swing, the latch in hold
+    steps = 24
+    jobs = []
+    for index in range(steps + 1):
+        bias = VDD * index / steps
+        deck = "\n".join([
+            f"* D pin small-signal capacitance at {bias:.3f} V",
+            "Vvdd VDD 0 {vdd}",
+            "Vvss VSS 0 0",
+            "Vck CK 0 0",
+            f"Vd D 0 DC {bias:.4f} AC 1",
+            "Xdut Q D CK VDD VSS weft_pdice_lat_1",
+            ".tran 1n 2n",
+            ".control",
+            "ac lin 1 1meg 1meg",
+            "let cap = -imag(i(vd))/(2*pi*1e6)",
+            "print cap",
+            ".endc",
+        ])
+        jobs.append(sizing.Job(f"ac {bias:.3f} V", deck + "\n.end\n", "typ", [netlist], ["cap"]))
+    caps = [values["cap"] for values in sizing.run_jobs(jobs, tmp_path / "ac", 2)]
+    small_ff = np.trapezoid(caps, dx=VDD / steps) / VDD * 1e15
+    print(f"D pin {charge_ff:.2f} fF from the charge over an edge, {small_ff:.2f} fF from the small-signal capacitance over the swing")
+    assert small_ff == pytest.approx(charge_ff, rel=0.05)
+
+
+def test_d_to_q_from_waveforms(netlist, tmp_path):
+    function = load_bench("function")
+    text = function.transparent_deck()
+    values = run(tmp_path, "coarse", text, [netlist])
+    # Both edges of Q under CK high come before 5 ns
+    short = fine(text).replace(".tran 1p 15n 0 2p", ".tran 1p 5n 0 2p")
+    short = "\n".join(line for line in short.split("\n") if not line.startswith(".meas"))
+    run(tmp_path, "fine", short, [netlist], waves=["v(D)", "v(Q)"])
+    columns = spice.read_waves(tmp_path / "fine")
+    time = np.array(columns["time"])
+    d_rise = crossing(time, columns["v(D)"], VDD / 2, 0, rising=True)
+    q_rise = crossing(time, columns["v(Q)"], VDD / 2, 0, rising=True)
+    d_fall = crossing(time, columns["v(D)"], VDD / 2, 0, rising=False)
+    q_fall = crossing(time, columns["v(Q)"], VDD / 2, 0, rising=False)
+    assert (q_rise - d_rise) == pytest.approx(values["d_to_q_rise"], rel=0.05)
+    assert (q_fall - d_fall) == pytest.approx(values["d_to_q_fall"], rel=0.05)
+
+
+@pytest.mark.parametrize("corner, outcome", [("sf", "blocked"), ("typ", "recovered")])
+def test_contention_outcome_at_a_fine_step(netlist, tmp_path, corner, outcome):
+    contention = load_bench("contention")
+    pair = ("N1", "N2")
+    text, held, held_q = contention.deck(pair, 0, 150)
+    vdd = spice.CORNERS[corner].vdd
+    required = ["end_q", "hit_n1", "hit_n2"]
+    jobs = [sizing.Job(f"{name} {corner}", deck, corner, [netlist], required) for name, deck in (("coarse", text), ("fine", fine(text)))]
+    print(f"running {pair} at {corner} with 10 ps and 2 ps steps")
+    found = [contention.judge(values, pair, held, held_q, vdd, "run")[0] for values in sizing.run_jobs(jobs, tmp_path, 2)]
+    assert found == [outcome, outcome]
+
+
+@pytest.mark.parametrize("scale, written", [(0.72, True), (0.66, False)])
+def test_write_margin_at_a_fine_step(netlist, tmp_path, scale, written):
+    # The write bench gives a least scale of 69 % at tt
+    write = load_bench("write")
+    text = netlist.read_text()
+    drawn = {group: sizing.group_width(text, group) for group in write.STRONG}
+    resized = tmp_path / "scaled.spice"
+    resized.write_text(sizing.resize(text, write.scaled(drawn, scale)))
+    decks = [write.deck(new_d) for new_d in (1, 0)]
+    jobs = [sizing.Job(f"write at {scale:.0%}", fine(deck), "typ", [resized], ["t_d"]) for deck, _ in decks]
+    print(f"writing both values at {scale:.0%} with a 2 ps step")
+    results = sizing.run_jobs(jobs, tmp_path, 2)
+    found = [write.judge(values, expected, VDD)[0] for values, (_, expected) in zip(results, decks)]
+    assert all(found) == written
+
+
+def test_keeper_loss_time_at_a_fine_step(netlist, tmp_path):
+    # Without the keeper X crosses VDD/2 after about 0.9 us at sf with D = 1
+    function = load_bench("function")
+    blocked = tmp_path / "blocked.spice"
+    blocked.write_text(function.hold_open(netlist.read_text(), keeper=False))
+    text, _ = function.keeper_deck(0)
+    short = text.replace(" 1.0m 0 10n\n", " 2u 0 10n\n").replace("at=1.0m", "at=2u").replace("to=1.0m", "to=2u")
+    assert short != text
+    coarse = run(tmp_path, "coarse", short, [blocked], "sf")
+    finer = run(tmp_path, "fine", short.replace(" 2u 0 10n\n", " 2u 0 2n\n"), [blocked], "sf")
+    print(f"X crosses VDD/2 at {coarse['x_half'] * 1e6:.3f} us with a 10 ns step and {finer['x_half'] * 1e6:.3f} us with 2 ns")
+    assert coarse["x_half"] == pytest.approx(finer["x_half"], rel=0.05)

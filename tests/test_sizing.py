@@ -1,0 +1,248 @@
+# Sizing bench support tests
+
+import pytest
+
+from conftest import load_bench
+from weft import sizing
+from weft.upset import topology
+
+VDD = 1.2
+NETLIST = """* two CCE devices and a gate of the C-element
+.subckt weft_pdice_lat_1 Q D CK VDD VSS
+XPC1 N2 N1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XNC1 N1 N2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XPE1 ep1 N2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def held_volts(shared):
+    values = topology.held_values(shared) | {"Q": 1 - shared}
+    return {node: value * VDD for node, value in values.items()}, values
+
+
+def test_node_state_limits():
+    # 10 % of VDD from a rail is the edge of settled
+    assert sizing.node_state(0.11 * VDD, 0, VDD) == "between"
+    assert sizing.node_state(0.09 * VDD, 0, VDD) == "right"
+    assert sizing.node_state(0.91 * VDD, 0, VDD) == "wrong"
+    assert sizing.node_state(0.89 * VDD, 1, VDD) == "between"
+    assert sizing.node_state(0.91 * VDD, 1, VDD) == "right"
+
+
+def test_classify_outcomes():
+    volts, held = held_volts(1)
+    assert sizing.classify(volts, held, VDD) == ("recovered", [])
+
+    struck = dict(volts, N2=VDD)
+    assert sizing.classify(struck, held, VDD) == ("blocked", ["N2"])
+
+    middle = dict(volts, N4=0.5 * VDD)
+    assert sizing.classify(middle, held, VDD) == ("blocked", ["N4"])
+
+    # Q just past VDD/2 on either side
+    assert sizing.classify(dict(volts, Q=0.51 * VDD), held, VDD)[0] == "flipped"
+    assert sizing.classify(dict(volts, Q=0.49 * VDD), held, VDD) == ("blocked", ["Q"])
+
+
+def test_classify_refuses_missing_nodes():
+    volts, held = held_volts(0)
+    del volts["N7"]
+    with pytest.raises(sizing.SizingError, match="N7"):
+        sizing.classify(volts, held, VDD)
+
+
+def test_resize_changes_one_group():
+    text = sizing.resize(NETLIST, {"cce_p": 0.4})
+    widths = sizing.widths(text)
+    assert widths == {"XPC1": 0.4, "XNC1": 0.15, "XPC12": 0.4, "XPE1": 1.2}
+    assert sizing.group_width(text, "cce_p") == 0.4
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"cce_q": 0.4}, "unknown device group"),
+    ({"tg_n": 0.4}, "no device of group tg_n"),
+    ({"cce_p": 0.1}, "outside"),
+])
+def test_resize_refuses(sizes, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.resize(NETLIST, sizes)
+
+
+def test_group_width_must_be_one_value():
+    text = NETLIST.replace("XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u", "XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.5u")
+    with pytest.raises(sizing.SizingError, match="widths"):
+        sizing.group_width(text, "cce_p")
+
+
+def test_garbled_widths_fail():
+    with pytest.raises(sizing.SizingError, match="no width"):
+        sizing.widths(NETLIST.replace("w=0.15u", "w=0.15"))
+    with pytest.raises(sizing.SizingError, match="no devices"):
+        sizing.widths(NETLIST.replace("weft_pdice_lat_1", "nokit_cell"))
+
+
+def test_failed_run_stops_the_pool(tmp_path):
+    bad = sizing.Job("bad deck", "* no analysis\nR1 a 0 1k\n.end\n", "typ", [], [])
+    with pytest.raises(sizing.SizingError, match="bad deck"):
+        sizing.run_jobs([bad], tmp_path, 1)
+
+
+def contention_values(pair, shared, before=None, after=None, hit=None):
+    volts, held = held_volts(shared)
+    values = {}
+    for node in topology.STORAGE + ["X"]:
+        values[f"pre_{node.lower()}"] = (before or volts)[node]
+        values[f"end_{node.lower()}"] = (after or volts)[node]
+    values["pre_q"] = (before or volts)["Q"]
+    values["end_q"] = (after or volts)["Q"]
+    for node in pair:
+        values[f"hit_{node.lower()}"] = (hit or {}).get(node, (1 - held[node]) * VDD)
+    return values, held
+
+
+def test_contention_judge():
+    contention = load_bench("contention")
+    pair = ("N1", "N2")
+    values, held = contention_values(pair, 1)
+    assert contention.judge(values, pair, held, 0, VDD, "case") == ("recovered", [])
+
+    # A strike that leaves N1 just on its own side is not an upset
+    values, held = contention_values(pair, 1, hit={"N1": 0.51 * VDD})
+    assert contention.judge(values, pair, held, 0, VDD, "case") == ("not upset", ["N1"])
+    values, held = contention_values(pair, 1, hit={"N1": 0.49 * VDD})
+    assert contention.judge(values, pair, held, 0, VDD, "case")[0] == "recovered"
+
+    # A wrong start stops the bench
+    volts, _ = held_volts(1)
+    values, held = contention_values(pair, 1, before=dict(volts, N5=0))
+    with pytest.raises(sizing.SizingError, match="N5"):
+        contention.judge(values, pair, held, 0, VDD, "case")
+
+
+def test_contention_window_and_margins():
+    contention = load_bench("contention")
+    pairs = [("N1", "N2")]
+    outcomes = {}
+    for ratio, good in ((2.0, {"tt"}), (2.5, {"tt", "ss"}), (3.0, {"ss"})):
+        for corner in ("tt", "ss"):
+            for data in (0, 1):
+                outcomes[(ratio, corner, pairs[0], data)] = ("recovered", []) if corner in good else ("blocked", ["N1"])
+
+    class Args:
+        pairs = "classes"
+        charge = 150
+        netlist = "case"
+
+    text = contention.render(outcomes, [2.0, 2.5, 3.0], ["tt", "ss"], pairs, 2.5, 0.15, Args)
+    print(text)
+    assert "every pair at all four corners: 2.5\n" in text
+    assert "- tt: recovers every pair; below: no failing ratio below in the sweep; above: +0.5 to the failing ratio 3" in text
+    assert "- ss: recovers every pair; below: +0.5 to the failing ratio 2; above: no failing ratio above" in text
+
+
+def write_values(expected, crossings, finals=None):
+    values = {"t_d": 1.5e-9, "q_d": -3e-15}
+    for node, value in expected.items():
+        values[f"end_{node.lower()}"] = (finals or {}).get(node, value * VDD)
+        values[f"t_{node.lower()}"] = crossings.get(node, 1.6e-9)
+    return values
+
+
+@pytest.mark.parametrize("new_d", [1, 0])
+def test_write_deck_expects_the_new_value(new_d):
+    write = load_bench("write")
+    text, expected = write.deck(new_d)
+    assert expected["Q"] == new_d and expected["X"] == 1 - new_d
+    assert expected["N1"] == 1 - new_d and expected["N2"] == new_d and expected["N11"] == new_d
+    start = f"v(xdut.N1)={{{new_d}*vdd}}"
+    assert start in text and f"v(Q)={{{1 - new_d}*vdd}}" in text
+
+
+def test_write_judge_takes_the_last_node():
+    write = load_bench("write")
+    _, expected = write.deck(1)
+    for late, early in (("N7", "X"), ("X", "N7")):
+        values = write_values(expected, {late: 1.9e-9, early: 1.7e-9})
+        written, time, off = write.judge(values, expected, VDD)
+        assert written and time == pytest.approx(400) and off == []
+
+
+def test_write_judge_fails_a_node_left_behind():
+    write = load_bench("write")
+    _, expected = write.deck(0)
+    values = write_values(expected, {}, finals={"N5": (1 - expected["N5"]) * VDD})
+    assert write.judge(values, expected, VDD)[0] is False
+    values = write_values(expected, {})
+    del values["t_n9"]
+    assert write.judge(values, expected, VDD)[:2] == (False, None)
+    del values["end_n9"]
+    with pytest.raises(sizing.SizingError, match="missing"):
+        write.judge(values, expected, VDD)
+
+
+def test_contention_deck_strikes_against_the_held_value():
+    contention = load_bench("contention")
+    text, held, held_q = contention.deck(("N1", "N2"), 1, 150)
+    assert held["N1"] == 1 and held["N2"] == 0 and held_q == 0
+    assert "Istrike_n1 xdut.N1 0 EXP" in text
+    assert "Istrike_n2 0 xdut.N2 EXP" in text
+    assert "v(xdut.N1)={1*vdd}" in text and "v(Q)={0*vdd}" in text
+    assert "Vd D 0 0\n" in text
+
+
+def test_classes_cover_every_pair_once():
+    contention = load_bench("contention")
+    classes, order = topology.symmetry_classes(2)
+    assert order == 5 and len(classes) == 21
+    members = [pair for group in classes for pair in group]
+    assert len(members) == 105 == len(set(members))
+    chosen = contention.pairs("classes")
+    assert ("N1", "N7") in chosen and ("N2", "N11") in chosen and ("N1", "N11") in chosen
+    assert len(contention.pairs("all")) == 105
+
+
+FUNCTION_NETLIST = """.subckt weft_pdice_lat_1 Q D CK VDD VSS
+XPE5 ep5 N10 ep4 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XNE5 en5 N10 en4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPK4 kp3 CKI VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XNK4 kn3 NCK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_blocked_copy_moves_the_n10_gates():
+    function = load_bench("function")
+    text = function.hold_open(FUNCTION_NETLIST)
+    assert "XPE5 ep5 BLK ep4" in text and "XNE5 en5 BLK en4" in text
+    assert "XPK4 kp3 CKI VDD" in text
+    text = function.hold_open(FUNCTION_NETLIST, keeper=False)
+    assert "XPK4 kp3 VDD VDD" in text and "XNK4 kn3 VSS VSS" in text
+
+
+def test_blocked_copy_needs_its_devices():
+    function = load_bench("function")
+    with pytest.raises(sizing.SizingError, match="not found"):
+        function.hold_open(FUNCTION_NETLIST.replace("XNE5", "XNE9"))
+    with pytest.raises(sizing.SizingError, match="not gated by N10"):
+        function.hold_open(FUNCTION_NETLIST.replace("XPE5 ep5 N10", "XPE5 ep5 N8"))
+
+
+@pytest.mark.parametrize("limit", [0.31, 0.55, 0.97])
+def test_least_scale_brackets_the_limit(limit):
+    write = load_bench("write")
+    tried = []
+
+    def writes(scale, tag):
+        tried.append(scale)
+        return scale >= limit
+
+    least = write.least_scale(writes)
+    assert least >= limit and least - limit <= 0.8 / 2 ** write.SEARCH_STEPS
+    assert len(tried) == 1 + write.SEARCH_STEPS
+
+
+def test_least_scale_when_the_floor_writes():
+    write = load_bench("write")
+    assert write.least_scale(lambda scale, tag: True) is None

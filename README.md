@@ -7,8 +7,9 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 | cell | function | pins | area | state |
 |---|---|---|---|---|
 | weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access; not characterised |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | no layout yet | schematic, sized on the schematic at tt, ss, sf and fs; not drawn |
 
-The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing.
+The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 
 ## Set-up
 
@@ -30,7 +31,7 @@ python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check
 
 ## Build
 
-The Makefile is the only entry point, and each target writes into its own folder under `build/`. `make CELLS=weft_ckmux2_2 layouts` limits any target to some cells.
+The Makefile is the only entry point, and each target writes into its own folder under `build/`. `make CELLS=weft_ckmux2_2 layouts` limits any target to some cells. Layout, LEF, pin access and extraction take only the cells that have a layout script. The sizing benches run ngspice on one thread per run in a pool of `JOBS` workers (default `nproc`), each in its own folder under `build/sizing/`.
 
 | target | does |
 |---|---|
@@ -42,6 +43,10 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
 | `make signoff` | `signoff run signoff/weft.toml` |
 | `make views` | copies the rebuilt template and LEF over the committed ones |
+| `make sizing-contention` | double-node upsets of the P-DICE latch at tt, ss, sf and fs; `RATIOS=2.5,3` sweeps the CCE width ratio |
+| `make sizing-write` | writes of both values into the P-DICE latch at four corners, with the strength margin of the transmission gates and D driver |
+| `make sizing-function` | transparent and hold behaviour at four corners, the keeper over 1 ms at 125 C, and a strike on X |
+| `make sizing` | the three sizing benches |
 | `make test` | the unit tests |
 | `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, extraction and sign-off, timed step by step |
 
