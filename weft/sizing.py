@@ -139,6 +139,7 @@ def run_jobs(jobs, root, workers=None):
     results = [None] * len(jobs)
     failures = []
     done = [0]
+    every = max(1, min(50, len(jobs) // 20))
     lock = threading.Lock()
 
     def work(number):
@@ -159,7 +160,7 @@ def run_jobs(jobs, root, workers=None):
             results[index] = values
             with lock:
                 done[0] += 1
-                if done[0] % 50 == 0 or done[0] == len(jobs):
+                if done[0] % every == 0 or done[0] == len(jobs):
                     progress(f"sizing: {done[0]} of {len(jobs)} runs done")
 
     threads = [threading.Thread(target=work, args=(number,)) for number in range(workers)]

@@ -33,3 +33,18 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the com
 | total | 60 min | 2 min 34 s |
 
 At that commit the pin access tests ran OpenROAD fourteen times on the clock mux, about 20 s, which is most of the growth of the unit tests. The next commit cut this to eight runs by not running the first LEF twice.
+
+## P-DICE schematic and sizing benches
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the commit that added the weft_pdice_lat_1 schematic and its sizing benches (5a4185c), total 4 min 7 s. The cell has no layout yet, so it adds only its export to the netlists step. The sizing benches do not run in CI, but their unit tests do, and so do the second simulations that check their figures, which take about 60 s of the unit test step.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 4 min | 66 s install, 101 s unit tests (198 tests) |
+| netlists, layouts, LEF, pin access, extraction | 4 min | 15 s (template 1 s, netlists 1 s, layouts 5 s, LEF 1 s, pin access 5 s, extraction 2 s) |
+| Liberty, ten cells at two corners | 20 min | not built yet |
+| register bank | 5 min | not built yet |
+| `signoff run` | 25 min | 65 s |
+| total | 60 min | 4 min 7 s |
+
+The sign-off step took 65 s against 37 s at the last landing, with the same configuration, cells and checks, and this single run does not show what made it slower. The install and unit test step is at 2 min 47 s of its 4 minutes.
