@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from itertools import combinations
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -19,7 +20,6 @@ NODES = topology.STORAGE + [topology.OUTPUT]
 
 def pairs(which):
     if which == "all":
-        from itertools import combinations
         return list(combinations(topology.STORAGE, 2))
     classes, _ = topology.symmetry_classes(2)
     chosen = [members[0] for members in classes]

@@ -1,6 +1,7 @@
 # P-DICE topology
 
 import re
+from itertools import combinations
 from pathlib import Path
 
 import networkx as nx
@@ -8,7 +9,6 @@ import networkx as nx
 STAGES = 5
 SHARED = ["N1", "N3", "N5", "N7", "N9"]
 CELEMENT_INPUTS = ["N2", "N4", "N6", "N8", "N10"]
-INNER = ["N11", "N12", "N13", "N14", "N15"]
 STORAGE = [f"N{index}" for index in range(1, 16)]
 OUTPUT = "X"
 CLOCKS = {"p": "CKI", "n": "NCK"}
@@ -52,7 +52,7 @@ def paper_graph():
     """CCE and C-element graph: an edge a -> b for every CCE, and C-element inputs -> X."""
     graph = nx.MultiDiGraph()
     graph.add_nodes_from(STORAGE + [OUTPUT])
-    for number, (a, b) in cces().items():
+    for a, b in cces().values():
         graph.add_edge(a, b, kind="cce", p_gate=a, p_drain=b, n_gate=b, n_drain=a)
     for node in CELEMENT_INPUTS:
         graph.add_edge(node, OUTPUT, kind="celement")
@@ -70,8 +70,6 @@ def held_values(shared):
 
 def symmetry_classes(nodes=2):
     """Orbits of the node sets of one size under the graph's automorphisms, each sorted, first member first."""
-    from itertools import combinations
-
     graph = paper_graph()
     plain = nx.DiGraph()
     plain.add_nodes_from(graph.nodes)
