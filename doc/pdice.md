@@ -80,7 +80,7 @@ Made with `python benches/sizing/contention.py --ratios 2.2,2.3,2.4,2.5,2.6,2.7,
 | sf | 2.2 to 2.5 (2.2 is the lowest run) | 2.6 | 9 of 44 runs blocked, all with D = 1 |
 | fs | 2.7 to 3.2 (3.2 is the highest run) | 2.6 | recovers, 0.13 below |
 
-Below the window the runs with D = 0 stay blocked, and above it those with D = 1, always the same nine pairs, and no run flips Q. The blocked state is one whole stage left at the wrong value, for example N1, N2, N3 and N11 after {N1, N2}. No ratio holds at all four corners, because sf recovers only up to 2.5 and fs only from 2.7. The drawn ratio is the middle of the window that tt and ss share (2.4 to 3.0), so the sizes hold at typ and slow, and the failures at sf are listed in `signoff/pending`. The window is narrow, 13 to 16 % of the drawn ratio on each side.
+Below the window, runs with D = 0 stay blocked, and above it runs with D = 1, eight or nine of the 22 pairs at each failing point, and no run flips Q. At sf with the drawn ratio, the blocked state is one whole stage left at the wrong value, for example N1, N2, N3 and N11 after {N1, N2}. No ratio holds at all four corners, because sf recovers only up to 2.5 and fs only from 2.7. The drawn ratio is near the middle of the window that tt and ss share (2.4 to 3.0), so the sizes hold at typ and slow, and the failures at sf are listed in `signoff/pending`. The window is narrow, 13 to 16 % of the drawn ratio on each side.
 
 All 105 pairs at both data values were then run at the drawn ratio with `python benches/sizing/contention.py --pairs all -j 8 --out build/sizing/all105-final`:
 
