@@ -246,3 +246,11 @@ def test_least_scale_brackets_the_limit(limit):
 def test_least_scale_when_the_floor_writes():
     write = load_bench("write")
     assert write.least_scale(lambda scale, tag: True) is None
+
+
+def test_ratio_must_fall_on_the_width_grid():
+    contention = load_bench("contention")
+    assert contention.ratio_width(2.7, 0.15) == pytest.approx(0.405)
+    assert contention.ratio_width(2.733, 0.15) == pytest.approx(0.41)
+    with pytest.raises(sizing.SizingError, match="off the 5 nm grid"):
+        contention.ratio_width(2.75, 0.15)

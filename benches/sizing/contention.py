@@ -29,6 +29,14 @@ def pairs(which):
     return chosen
 
 
+def ratio_width(ratio, wn):
+    """The CCE pmos width of a ratio, which must fall on the 5 nm width grid."""
+    width = round(ratio * wn / 0.005) * 0.005
+    if abs(width - ratio * wn) > 1e-4:
+        raise sizing.SizingError(f"ratio {ratio:g} gives Wp = {ratio * wn:.4f} um, off the 5 nm grid; the nearest are {(width - 0.005) / wn:.3f} and {width / wn:.3f}")
+    return width
+
+
 def deck(pair, shared, charge_fc):
     """One strike on a pair of nodes, 2 ns into hold, read 5 ns later."""
     held = topology.held_values(shared)
@@ -104,7 +112,7 @@ def main(argv=None):
         netlists = {}
         for ratio in ratios:
             path = out / "netlists" / f"ratio_{ratio:g}.spice"
-            path.write_text(sizing.resize(text, {"cce_p": round(ratio * wn / 0.005) * 0.005}))
+            path.write_text(sizing.resize(text, {"cce_p": ratio_width(ratio, wn)}))
             netlists[ratio] = path
 
         # Build the runs in a fixed order
@@ -115,7 +123,8 @@ def main(argv=None):
                     for shared in (1, 0):
                         text_deck, held, held_q = deck(pair, shared, args.charge)
                         label = f"ratio {ratio:g} {corner} {'/'.join(pair)} D={1 - shared}"
-                        required = [f"end_{node.lower()}" for node in NODES] + ["end_q"]
+                        required = [f"{tag}_{node.lower()}" for tag in ("pre", "end") for node in NODES] + ["pre_q", "end_q"]
+                        required += [f"hit_{node.lower()}" for node in pair]
                         jobs.append(sizing.Job(label, text_deck, CORNERS[corner], [netlists[ratio]], required))
                         keys.append((ratio, corner, pair, shared, held, held_q, label))
         sizing.progress(f"contention: {len(jobs)} runs ({len(ratios)} ratios, {len(corners)} corners, {len(chosen_pairs)} pairs, 2 data values, {args.charge:g} fC per node)")
