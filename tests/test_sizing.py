@@ -79,8 +79,14 @@ def test_group_width_must_be_one_value():
 def test_garbled_widths_fail():
     with pytest.raises(sizing.SizingError, match="no width"):
         sizing.widths(NETLIST.replace("w=0.15u", "w=0.15"))
-    with pytest.raises(sizing.SizingError, match="no devices"):
+    with pytest.raises(sizing.SizingError, match="no subcircuit"):
         sizing.widths(NETLIST.replace("weft_pdice_lat_1", "nokit_cell"))
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.widths(NETLIST.replace(".ends", "R1 N1 N2 10\n.ends"))
+
+
+def test_wiring_capacitance_is_passed_over():
+    assert sizing.widths(NETLIST.replace(".ends", "C1 N1 VSS 1f\n.ends")) == sizing.widths(NETLIST)
 
 
 def test_failed_run_stops_the_pool(tmp_path):

@@ -8,9 +8,13 @@ import threading
 from pathlib import Path
 
 from weft import spice
+from weft.upset import topology
 
 CELL = "weft_pdice_lat_1"
 SETTLED = 0.1
+
+# Bench corners by process name, each one of the runner's corners
+CORNERS = {corner.process: name for name, corner in spice.CORNERS.items()}
 
 # Device groups of weft_pdice_lat_1 by instance name
 GROUPS = {
@@ -39,25 +43,32 @@ def progress(message):
     print(message, flush=True)
 
 
+def corner_list(text):
+    """Process corners from a comma-separated list, each of them known."""
+    corners = text.split(",")
+    if unknown := [corner for corner in corners if corner not in CORNERS]:
+        raise SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+    return corners
+
+
+def supply(corner):
+    return spice.CORNERS[CORNERS[corner]].vdd
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no netlist {path}; run make netlists")
+    return path.read_text()
+
+
 def widths(text, cell=CELL):
-    """Width in um of every device of a subcircuit, by instance name."""
-    found, inside = {}, False
-    for line in re.sub(r"\n\+", " ", text).split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "XxMm":
-            width = re.search(r"\bw=([\d.]+)u\b", line)
-            if not width:
-                raise SizingError(f"no width in um on '{line.strip()}'")
-            found[words[0]] = float(width[1])
-    if not found:
-        raise SizingError(f"no devices of {cell} found")
-    return found
+    """Width in um of every device of a subcircuit, by instance name. Widths must be written in um."""
+    try:
+        devices = topology.parse_devices(text, cell, units=("u",))
+    except topology.TopologyError as error:
+        raise SizingError(str(error)) from None
+    return {device[0]: device[5] for device in devices}
 
 
 def resize(text, sizes, cell=CELL):

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft import sizing, spice  # noqa: E402
 from weft.upset import inject, topology  # noqa: E402
 
-CORNERS = {"tt": "typ", "ss": "slow", "sf": "sf", "fs": "fs"}
 PAPER_PAIRS = [("N1", f"N{k}") for k in range(2, 8)] + [("N2", "N11"), ("N1", "N11")]
 STRIKE_S = 2e-9
 READ_S = 7e-9
@@ -92,18 +91,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        source = Path(args.netlist)
-        if not source.is_file():
-            raise sizing.SizingError(f"no netlist {source}; run make netlists")
-        text = source.read_text()
+        text = sizing.read_netlist(args.netlist)
         wn = sizing.group_width(text, "cce_n")
         drawn = round(sizing.group_width(text, "cce_p") / wn, 3)
         # The drawn ratio is always run, so its margins can be read
         ratios = [] if args.ratios == "drawn" else [float(word) for word in args.ratios.split(",")]
         ratios = sorted(set(ratios) | {drawn})
-        corners = args.corners.split(",")
-        if unknown := [corner for corner in corners if corner not in CORNERS]:
-            raise sizing.SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+        corners = sizing.corner_list(args.corners)
         chosen_pairs = pairs(args.pairs)
         out = Path(args.out)
         (out / "netlists").mkdir(parents=True, exist_ok=True)
@@ -125,7 +119,7 @@ def main(argv=None):
                         label = f"ratio {ratio:g} {corner} {'/'.join(pair)} D={1 - shared}"
                         required = [f"{tag}_{node.lower()}" for tag in ("pre", "end") for node in NODES] + ["pre_q", "end_q"]
                         required += [f"hit_{node.lower()}" for node in pair]
-                        jobs.append(sizing.Job(label, text_deck, CORNERS[corner], [netlists[ratio]], required))
+                        jobs.append(sizing.Job(label, text_deck, sizing.CORNERS[corner], [netlists[ratio]], required))
                         keys.append((ratio, corner, pair, shared, held, held_q, label))
         sizing.progress(f"contention: {len(jobs)} runs ({len(ratios)} ratios, {len(corners)} corners, {len(chosen_pairs)} pairs, 2 data values, {args.charge:g} fC per node)")
         results = sizing.run_jobs(jobs, out / "runs", args.jobs)
@@ -133,7 +127,7 @@ def main(argv=None):
         # Judge every run
         outcomes = {}
         for (ratio, corner, pair, shared, held, held_q, label), values in zip(keys, results):
-            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            vdd = sizing.supply(corner)
             outcomes[(ratio, corner, pair, 1 - shared)] = judge(values, pair, held, held_q, vdd, label)
     except (sizing.SizingError, spice.SpiceError) as error:
         print(f"contention: error: {error}", file=sys.stderr)

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft import sizing, spice  # noqa: E402
 from weft.upset import inject, topology  # noqa: E402
 
-CORNERS = {"tt": "typ", "ss": "slow", "sf": "sf", "fs": "fs"}
 HOT = ("ss", "sf", "fs")
 NODES = topology.STORAGE + [topology.OUTPUT]
 RAMP = "50p"
@@ -155,37 +154,34 @@ def main(argv=None):
 
     try:
         netlist = Path(args.netlist)
-        if not netlist.is_file():
-            raise sizing.SizingError(f"no netlist {netlist}; run make netlists")
-        corners = args.corners.split(",")
-        if unknown := [corner for corner in corners if corner not in CORNERS]:
-            raise sizing.SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+        source = sizing.read_netlist(netlist)
+        corners = sizing.corner_list(args.corners)
         out = Path(args.out)
 
         # Build the runs
         jobs, keys = [], []
         for corner in corners:
             required = ["d_to_q_rise", "d_to_q_fall", "ck_to_q", "q_ck", "q_d"] + [f"q_{index}" for index in range(len(CHECKS))]
-            jobs.append(sizing.Job(f"transparent {corner}", transparent_deck(), CORNERS[corner], [netlist], required))
+            jobs.append(sizing.Job(f"transparent {corner}", transparent_deck(), sizing.CORNERS[corner], [netlist], required))
             keys.append(("transparent", corner, None))
         folder = out / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         variants = {}
         for keeper in (True, False):
             variants[keeper] = folder / ("blocked.spice" if keeper else "blocked_without_keeper.spice")
-            variants[keeper].write_text(hold_open(netlist.read_text(), keeper))
+            variants[keeper].write_text(hold_open(source, keeper))
         for corner in [corner for corner in corners if corner in HOT]:
             for keeper in (True, False):
                 for shared in (1, 0):
                     text, expected = keeper_deck(shared)
                     required = [f"end_{node.lower()}" for node in NODES] + ["end_q", "x_worst"]
-                    jobs.append(sizing.Job(f"keeper {corner} D={1 - shared}", text, CORNERS[corner], [variants[keeper]], required))
+                    jobs.append(sizing.Job(f"keeper {corner} D={1 - shared}", text, sizing.CORNERS[corner], [variants[keeper]], required))
                     keys.append(("keeper" if keeper else "no keeper", corner, expected))
         for corner in corners:
             for shared in (1, 0):
                 text, expected = x_strike_deck(shared)
                 required = ["hit_x", "end_q"] + [f"end_{node.lower()}" for node in NODES]
-                jobs.append(sizing.Job(f"strike on X {corner} D={1 - shared}", text, CORNERS[corner], [netlist], required))
+                jobs.append(sizing.Job(f"strike on X {corner} D={1 - shared}", text, sizing.CORNERS[corner], [netlist], required))
                 keys.append(("strike", corner, expected))
         sizing.progress(f"function: {len(jobs)} runs")
         results = sizing.run_jobs(jobs, out / "runs", args.jobs)
@@ -195,7 +191,7 @@ def main(argv=None):
         for (kind, corner, _), values in zip(keys, results):
             if kind != "transparent":
                 continue
-            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            vdd = sizing.supply(corner)
             missed = [text for index, (_, want, text) in enumerate(CHECKS) if (values[f"q_{index}"] > vdd / 2) != bool(want)]
             for time, want in HOLD_READS.items():
                 tag = f"{time:g}".replace(".", "p")
@@ -214,7 +210,7 @@ def main(argv=None):
         for (kind, corner, expected), values in zip(keys, results):
             if kind not in ("keeper", "no keeper"):
                 continue
-            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            vdd = sizing.supply(corner)
             q_ok = (values["end_q"] > vdd / 2) == bool(expected["Q"])
             x_ok = sizing.node_state(values["end_x"], expected["X"], vdd) == "right"
             if kind == "keeper" and not (q_ok and x_ok):
@@ -228,7 +224,7 @@ def main(argv=None):
         for (kind, corner, expected), values in zip(keys, results):
             if kind != "strike":
                 continue
-            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            vdd = sizing.supply(corner)
             crossed = (values["hit_x"] > vdd / 2) != bool(expected["X"])
             final = {node: values[f"end_{node.lower()}"] for node in NODES} | {"Q": values["end_q"]}
             outcome, off = sizing.classify(final, expected, vdd)

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft import sizing, spice  # noqa: E402
 from weft.upset import topology  # noqa: E402
 
-CORNERS = {"tt": "typ", "ss": "slow", "sf": "sf", "fs": "fs"}
 NODES = topology.STORAGE + [topology.OUTPUT]
 OPEN_NS, CHANGE_NS, CLOSE_NS, READ_NS = 1.0, 1.5, 3.0, 5.0
 RAMP_PS = 50
@@ -103,12 +102,12 @@ def run_set(text, sets, corners, out, jobs_count, tag):
         for corner in corners:
             for new_d in (1, 0):
                 deck_text, expected = deck(new_d)
-                jobs.append(sizing.Job(f"{tag} {label} {corner} D={new_d}", deck_text, CORNERS[corner], [netlist], ["t_d", "q_d"]))
+                jobs.append(sizing.Job(f"{tag} {label} {corner} D={new_d}", deck_text, sizing.CORNERS[corner], [netlist], ["t_d", "q_d"]))
                 keys.append((label, corner, new_d, expected))
     results = sizing.run_jobs(jobs, folder / "runs", jobs_count)
     table, charge = {}, {}
     for (label, corner, new_d, expected), values in zip(keys, results):
-        vdd = spice.CORNERS[CORNERS[corner]].vdd
+        vdd = sizing.supply(corner)
         table[(label, corner, new_d)] = judge(values, expected, vdd)
         charge[(label, corner, new_d)] = values["q_d"]
     return table, charge
@@ -125,13 +124,8 @@ def main(argv=None):
     lines = []
 
     try:
-        source = Path(args.netlist)
-        if not source.is_file():
-            raise sizing.SizingError(f"no netlist {source}; run make netlists")
-        text = source.read_text()
-        corners = args.corners.split(",")
-        if unknown := [corner for corner in corners if corner not in CORNERS]:
-            raise sizing.SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+        text = sizing.read_netlist(args.netlist)
+        corners = sizing.corner_list(args.corners)
         out = Path(args.out)
         drawn = {group: sizing.group_width(text, group) for group in ("tg_p", "tg_n", "d2_p", "d2_n", "d3_p", "d3_n", "d1_p", "d1_n")}
         lines.append(f"Write bench on {args.netlist}: CK high from {OPEN_NS:g} to {CLOSE_NS:g} ns, D changes at {CHANGE_NS:g} ns, nodes read at {READ_NS:g} ns")
@@ -181,7 +175,7 @@ def main(argv=None):
             for d in (1, 0):
                 written, time, off = table[("drawn", corner, d)]
                 cells += ["yes" if written else f"no ({', '.join(off[:4])})", f"{time:.0f}" if written else "-"]
-            vdd = spice.CORNERS[CORNERS[corner]].vdd
+            vdd = sizing.supply(corner)
             pin = abs(charge[("drawn", corner, 1)]) / vdd * 1e15
             cells.append(f"{pin:.2f}")
             cells.append(margins[corner] or "fails at full size")

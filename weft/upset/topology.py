@@ -91,11 +91,19 @@ def symmetry_classes(nodes=2):
 # Netlist reading
 
 def read_devices(path, cell):
-    """The MOS devices of one subcircuit as (name, kind, drain, gate, source, width_um)."""
+    """The MOS devices of one subcircuit in a netlist file."""
     path = Path(path)
     if not path.is_file():
         raise TopologyError(f"no netlist {path}")
-    text = re.sub(r"\n\+", " ", path.read_text())
+    return parse_devices(path.read_text(), cell, path)
+
+
+def parse_devices(text, cell, source="netlist", units=("u", "n", None)):
+    """The MOS devices of one subcircuit as (name, kind, drain, gate, source, width_um).
+
+    units lists the width suffixes that are accepted (None for metres).
+    """
+    text = re.sub(r"\n\+", " ", text)
     inside, found, devices = False, False, []
     for line in text.split("\n"):
         words = line.split()
@@ -109,21 +117,24 @@ def read_devices(path, cell):
         if head == ".ends":
             inside = False
             continue
-        if not inside:
+        # Wiring capacitance of an extracted netlist leaves the devices as they are
+        if not inside or head[0] == "c":
             continue
         model = next((word for word in words if re.fullmatch(r"sg13_(lv|hv)_[np]mos", word)), None)
         if head[0] not in "xm" or model is None or len(words) < 6:
-            raise TopologyError(f"{path}: cannot read the line '{line.strip()}'")
+            raise TopologyError(f"{source}: cannot read the line '{line.strip()}'")
         width = re.search(r"\bw=([\d.]+)(u|n)?\b", line, re.I)
-        if not width:
-            raise TopologyError(f"{path}: no width on '{line.strip()}'")
-        scale = {"u": 1.0, "n": 1e-3, None: 1e6}[width[2] and width[2].lower()]
+        unit = width and width[2] and width[2].lower()
+        if not width or unit not in units:
+            shown = " or ".join(f"w=...{suffix or ''}" for suffix in units)
+            raise TopologyError(f"{source}: no width as {shown} on '{line.strip()}'")
+        scale = {"u": 1.0, "n": 1e-3, None: 1e6}[unit]
         kind = "p" if model.endswith("pmos") else "n"
         devices.append((words[0], kind, words[1], words[2], words[3], float(width[1]) * scale))
     if not found:
-        raise TopologyError(f"{path}: no subcircuit {cell}")
+        raise TopologyError(f"{source}: no subcircuit {cell}")
     if not devices:
-        raise TopologyError(f"{path}: subcircuit {cell} holds no devices")
+        raise TopologyError(f"{source}: subcircuit {cell} holds no devices")
     return devices
 
 
