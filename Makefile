@@ -33,7 +33,7 @@ RATIOS ?= drawn
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function
+.PHONY: all template netlists layouts routes lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function
 
 all: signoff
 
@@ -54,9 +54,19 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym weft/xschem.py
 # Layout scripts to GDS
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: cells/$$*/$$*_layout.py template/sg13g2_row.json $(wildcard weft/layout/*.py)
+build/gds/%.gds: cells/$$*/$$*_layout.py template/sg13g2_row.json $(wildcard weft/layout/*.py) $$(wildcard cells/$$*/$$*.routes)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# Cells wired by the maze router keep their routes in a committed file,
+# because routing takes minutes; this remakes it after a placement change
+ROUTED := $(foreach cell,$(DRAWN),$(if $(shell grep -l Router cells/$(cell)/$(cell)_layout.py),$(cell)))
+
+routes:
+	@mkdir -p build/gds
+	for cell in $(ROUTED); do \
+	  $(KLAYOUT) -zz -r cells/$$cell/$${cell}_layout.py -rd out=build/gds/$$cell.gds -rd route=1 || exit 1; \
+	done
 
 # LEF abstracts from the GDS
 lef: $(LEFS)

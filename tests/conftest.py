@@ -1,7 +1,12 @@
 # Shared test helpers
 
 import importlib.util
+import shutil
 from pathlib import Path
+
+import pytest
+
+from weft import xschem
 
 ROOT = Path(__file__).parent.parent
 
@@ -13,3 +18,13 @@ def load_bench(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="session")
+def exported_netlist(tmp_path_factory):
+    """Text of the P-DICE netlist exported from its schematic."""
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not installed")
+    out = tmp_path_factory.mktemp("exported")
+    print("exporting weft_pdice_lat_1")
+    return Path(xschem.export(ROOT / "cells/weft_pdice_lat_1/weft_pdice_lat_1.sch", out)).read_text()

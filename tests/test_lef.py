@@ -386,3 +386,29 @@ def test_pininfo_errors(body, message, tmp_path):
     netlist.write_text("* cell\n" + body)
     with pytest.raises(lef.LefError, match=message.replace("*", r"\*").replace("(", r"\(")):
         lef.read_pininfo(netlist, "cell")
+
+
+# upper metals inside a large cell
+def add_upper_metals(layout, cell, layers):
+    cell.shapes(layout.layer(*layers["metal2"])).insert(db.Box(300, 1000, 500, 2600))
+    cell.shapes(layout.layer(*layers["metal3"])).insert(db.Box(100, 1700, 1300, 1900))
+
+
+def test_upper_metals_are_obstructions(kit_cell, tmp_path):
+    out = tmp_path / "inv.lef"
+    result = run_lef(kit_cell(change=add_upper_metals), netlist_path(INV), out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert text.rstrip().endswith("END sg13g2_inv_1\n\nEND LIBRARY")
+    obs = text[text.index("  OBS"):text.index("END sg13g2_inv_1")]
+    assert "    LAYER Metal2 ;\n      RECT 0.3 1 0.5 2.6 ;" in obs
+    assert "    LAYER Metal3 ;\n      RECT 0.1 1.7 1.3 1.9 ;" in obs
+    for name, pin in read_macro(text, INV)["pins"].items():
+        assert all(box != db.Box(300, 1000, 500, 2600) for box in pin["rects"]), name
+
+
+def test_kit_cell_has_no_upper_obstructions(kit_cell, tmp_path):
+    out = tmp_path / "inv.lef"
+    result = run_lef(kit_cell(), netlist_path(INV), out)
+    assert result.returncode == 0, result.stderr
+    assert "LAYER Metal2" not in out.read_text()

@@ -260,3 +260,56 @@ def test_ratio_must_fall_on_the_width_grid():
     assert contention.ratio_width(2.733, 0.15) == pytest.approx(0.41)
     with pytest.raises(sizing.SizingError, match="off the 5 nm grid"):
         contention.ratio_width(2.75, 0.15)
+
+
+# An extracted netlist loses the schematic's instance names
+def extracted_like(text):
+    """The exported schematic as an extraction writes it: numbered instances,
+    one line per finger, lower-case nets and drain and source swapped on
+    every other device."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or words[0].lower().startswith("x1"):
+            lines.append(line)
+            continue
+        fingers = int(next(word for word in words if word.startswith("ng="))[3:])
+        width = float(next(word for word in words if word.startswith("w="))[2:-1])
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
+        for _ in range(fingers):
+            if count % 2:
+                drain, source = source, drain
+            lines.append(f"X{count} {drain} {gate} {source} {bulk} {words[5]} w={width / fingers:.3f}u l=0.13u pre_layout=0")
+            count += 1
+    lines.insert(-1, "C0 n1 VSS 0.5f")
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_devices_are_grouped_by_topology(exported_netlist):
+    named = sizing.device_groups(exported_netlist)
+    text = extracted_like(exported_netlist)
+    found = sizing.device_groups(text)
+    assert not any(name.startswith("XP") for name in found)
+    print("groups found:", sorted(set(found.values()) - {None}))
+    for group in ("cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n"):
+        assert sum(1 for value in found.values() if value == group) >= sum(1 for value in named.values() if value == group), group
+    assert sizing.group_width(text, "cce_p") == pytest.approx(sizing.group_width(exported_netlist, "cce_p"))
+    assert sizing.group_width(text, "tg_p") == pytest.approx(sizing.group_width(exported_netlist, "tg_p") / 2)
+
+
+def test_extracted_resize_follows_the_topology(exported_netlist):
+    text = sizing.resize(extracted_like(exported_netlist), {"cce_p": 0.5})
+    assert sizing.group_width(text, "cce_p") == pytest.approx(0.5)
+    assert sizing.group_width(text, "cce_n") == pytest.approx(0.15)
+
+
+def test_a_cce_turned_round_is_not_a_cce():
+    # p device gated by N2 pulling N1 up is CCE 1 reversed
+    assert sizing.topology_group("p", "N1", "N2", "VDD") is None
+    assert sizing.topology_group("p", "N2", "N1", "VDD") == "cce_p"
+    assert sizing.topology_group("p", "VDD", "n1", "n2") == "cce_p"
+    assert sizing.topology_group("n", "N1", "N2", "VSS") == "cce_n"
+    assert sizing.topology_group("n", "N2", "N1", "VSS") is None
+    assert sizing.topology_group("p", "DN", "NCK", "N5") == "tg_p"
+    assert sizing.topology_group("p", "DN", "NCK", "N2") is None
+    assert sizing.topology_group("n", "DN", "NCK", "N5") is None

@@ -21,8 +21,13 @@ LAYER_NAMES = {
     "contact": "Cont.drawing",
     "metal1": "Metal1.drawing",
     "metal1_text": "Metal1.text",
+    "metal2": "Metal2.drawing",
+    "metal3": "Metal3.drawing",
     "boundary": "prBoundary.boundary",
 }
+
+# Upper metals that a large cell may use inside; all of it is obstruction
+UPPER_METALS = (("metal2", "Metal2"), ("metal3", "Metal3"))
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -284,6 +289,12 @@ def build_abstract(gds, cell_name, netlist, layers=None):
         )
 
     obstructions = rectangles([polygon for index, polygon in enumerate(metal) if index not in owner])
+    upper = {}
+    for key, name in UPPER_METALS:
+        if key in layers:
+            shapes = sorted(flat_region(layout, cell, layers[key]).each(), key=polygon_key)
+            if shapes:
+                upper[name] = rectangles(shapes)
     return {
         "cell": cell_name,
         "width": width,
@@ -291,6 +302,7 @@ def build_abstract(gds, cell_name, netlist, layers=None):
         "units": units,
         "pins": pins,
         "obstructions": obstructions,
+        "upper": upper,
     }
 
 
@@ -336,11 +348,16 @@ def format_lef(abstract, gds_label):
         lines.append("    END")
         lines.append(f"  END {pin['name']}")
 
-    # write the remaining Metal1 as OBS
-    if abstract["obstructions"]:
+    # write the remaining Metal1 and every upper metal as OBS
+    upper = abstract.get("upper", {})
+    if abstract["obstructions"] or upper:
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        lines.extend(rect_line(units, box, "      ") for box in abstract["obstructions"])
+        if abstract["obstructions"]:
+            lines.append("    LAYER Metal1 ;")
+            lines.extend(rect_line(units, box, "      ") for box in abstract["obstructions"])
+        for layer, boxes in upper.items():
+            lines.append(f"    LAYER {layer} ;")
+            lines.extend(rect_line(units, box, "      ") for box in boxes)
         lines.append("  END")
 
     lines += [f"END {name}", "", "END LIBRARY", ""]

@@ -62,32 +62,65 @@ def read_netlist(path):
     return path.read_text()
 
 
-def widths(text, cell=CELL):
-    """Width in um of every device of a subcircuit, by instance name. Widths must be written in um."""
+def devices(text, cell=CELL):
+    """MOS devices of the cell; widths must be written in um."""
     try:
-        devices = topology.parse_devices(text, cell, units=("u",))
+        return topology.parse_devices(text, cell, units=("u",))
     except topology.TopologyError as error:
         raise SizingError(str(error)) from None
-    return {device[0]: device[5] for device in devices}
+
+
+def widths(text, cell=CELL):
+    """Width in um of every device of a subcircuit, by instance name."""
+    return {device[0]: device[5] for device in devices(text, cell)}
+
+
+def topology_group(kind, drain, gate, source):
+    """Group of a device found from its type, gate and the nets on its two sides."""
+    ends = {drain.upper(), source.upper()}
+    gate = gate.upper()
+    rail = "VDD" if kind == "p" else "VSS"
+    for a, b in topology.cces().values():
+        if (kind, gate, ends) in (("p", a, {rail, b}), ("n", b, {rail, a})):
+            return f"cce_{kind}"
+    written = {node.upper() for node in topology.SHARED} | {topology.OUTPUT}
+    clock = "NCK" if kind == "p" else "CKI"
+    if gate == clock and "DN" in ends and len(ends - {"DN"}) == 1 and ends - {"DN"} <= written:
+        return f"tg_{kind}"
+    for stage, (data, out) in {"d1": ("D", "DB"), "d2": ("DB", "DM"), "d3": ("DM", "DN")}.items():
+        if gate == data and ends == {rail, out}:
+            return f"{stage}_{kind}"
+    return None
+
+
+def device_groups(text, cell=CELL):
+    """Group of every device by instance name.  A netlist exported from the
+    schematic keeps the schematic's instance names; an extracted one does
+    not, so its devices are grouped by what they connect."""
+    found = devices(text, cell)
+    by_name = {name: next((group for group, pattern in GROUPS.items() if re.fullmatch(pattern, name)), None)
+               for name, *_ in found}
+    if any(by_name.values()):
+        return by_name
+    return {name: topology_group(kind, drain, gate, source) for name, kind, drain, gate, source, _ in found}
 
 
 def resize(text, sizes, cell=CELL):
-    """The netlist with the widths of some device groups replaced, in um."""
-    names = widths(text, cell)
+    """The netlist with the width of every device of some groups replaced, in um."""
+    groups = device_groups(text, cell)
     for group, width in sizes.items():
         if group not in GROUPS:
             raise SizingError(f"unknown device group {group}")
         if not 0.15 <= width <= 50:
             raise SizingError(f"width {width} um for {group} is outside 0.15 to 50 um")
-        if not any(re.fullmatch(GROUPS[group], name) for name in names):
+        if group not in groups.values():
             raise SizingError(f"no device of group {group} in the netlist")
 
     def change(match):
         line = match[0]
-        name = line.split()[0]
-        for group, width in sizes.items():
-            if re.fullmatch(GROUPS[group], name):
-                return re.sub(r"\bw=[\d.]+u\b", f"w={width:.3f}u", line)
+        group = groups.get(line.split()[0])
+        if group in sizes:
+            return re.sub(r"\bw=[\d.]+u\b", f"w={sizes[group]:.3f}u", line)
         return line
 
     return re.sub(r"(?m)^[Xx]\S+ .*$", change, text)
@@ -95,7 +128,8 @@ def resize(text, sizes, cell=CELL):
 
 def group_width(text, group, cell=CELL):
     """The one width of a device group, which must be the same on all its devices."""
-    found = {width for name, width in widths(text, cell).items() if re.fullmatch(GROUPS[group], name)}
+    groups = device_groups(text, cell)
+    found = {width for name, width in widths(text, cell).items() if groups[name] == group}
     if len(found) != 1:
         raise SizingError(f"group {group} has widths {sorted(found) or 'none'}")
     return found.pop()

@@ -31,6 +31,10 @@ LAYERS = (
     "Metal1.drawing",
     "Metal1.pin",
     "Metal1.text",
+    "Via1.drawing",
+    "Metal2.drawing",
+    "Via2.drawing",
+    "Metal3.drawing",
     "prBoundary.boundary",
 )
 TAP_POLICY = (

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from weft.layout import Cell, Stack, snap  # noqa: E402
+from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
 
 NAME = "weft_ckmux2_2"
 SITES = 12
@@ -65,7 +65,7 @@ def main(out):
     sa_p = Stack(cell, sa_x, P_BOTTOM, WP_SELECT, ["SN", "VDD"], ["S"]).draw(poly=False)
     sa_n = Stack(cell, sa_x, N_BOTTOM, WN_SELECT, ["SN", "VSS"], ["S"]).draw(poly=False)
     if sa_p.right + MARGIN > cell.width + 1e-9:
-        raise SystemExit(f"{NAME}: {sa_p.right + MARGIN:.3f} um does not fit in {SITES} sites")
+        raise LayoutError(f"{NAME}: {sa_p.right + MARGIN:.3f} um does not fit in {SITES} sites")
 
     n_top = N_BOTTOM + WN_STACK
     gate = p.gate_x

@@ -19,6 +19,10 @@ SHORT = {
     "Metal1": "Metal1.drawing",
     "Metal1.pin": "Metal1.pin",
     "Metal1.text": "Metal1.text",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
+    "Via2": "Via2.drawing",
+    "Metal3": "Metal3.drawing",
     "prBoundary": "prBoundary.boundary",
 }
 

@@ -11,6 +11,12 @@ GRID = 0.005
 DRAIN_EXTENSION = 0.23
 STEP_TO_GATE = 0.07
 
+# A contact needs 0.30 um of Activ; narrower devices get a pad at their
+# contacts, kept clear of the gate by the poly to Activ space
+PAD_WIDTH = 0.30
+POLY_TO_ACTIV = 0.07
+NARROW_CONT_TO_GATE = POLY_TO_ACTIV + CONT_IN_ACTIV
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -38,15 +44,20 @@ class Stack:
     over the rest of the device.  stretch maps a node index to extra
     diffusion length.  widths gives each gate its own device width; the
     Activ steps at the contact between two devices of unequal width, and
-    every device starts at y.
+    every device starts at y, or ends at y when hang is set.  A contacted
+    node beside a device narrower than PAD_WIDTH gets an Activ pad that
+    holds its contact.  clearance widens every contact to gate space, so
+    that a p and an n stack of different widths keep their gates in line.
     """
 
-    def __init__(self, cell, x, y, width, nodes, gates, spans=None, stretch=None, widths=None):
+    def __init__(self, cell, x, y, width, nodes, gates, spans=None, stretch=None, widths=None, hang=False, clearance=0.0):
         if len(nodes) != len(gates) + 1:
             raise LayoutError(f"{cell.name}: a stack needs one node more than gates")
         self.cell = cell
         self.x = x
         self.y = y
+        self.hang = hang
+        self.clearance = clearance
         self.width = width
         self.nodes = list(nodes)
         self.gates = list(gates)
@@ -63,10 +74,10 @@ class Stack:
         last = len(nodes) - 1
         for index, node in enumerate(nodes):
             contacted = not node.startswith("_")
-            if contacted and index in (0, last):
-                length = CONT_IN_ACTIV + CONT + CONT_TO_GATE
-            elif contacted:
-                length = 2 * CONT_TO_GATE + CONT
+            before = self.gap(index - 1) if index > 0 else CONT_IN_ACTIV
+            after = self.gap(index) if index < last else CONT_IN_ACTIV
+            if contacted:
+                length = before + CONT + after
             else:
                 if index in (0, last):
                     raise LayoutError(f"{cell.name}: stack end node {node} needs a contact")
@@ -79,23 +90,44 @@ class Stack:
                 position += GATE_LENGTH
         self.right = snap(position)
 
+    def gap(self, gate):
+        """Room between a contact and the gate beside it."""
+        room = NARROW_CONT_TO_GATE if self.widths[gate] < PAD_WIDTH - 1e-9 else CONT_TO_GATE
+        return max(room, self.clearance)
+
+    def span_y(self, near, far):
+        """Rows measured from the stack's base edge, as (bottom, top)."""
+        if self.hang:
+            return snap(self.y - far), snap(self.y - near)
+        return snap(self.y + near), snap(self.y + far)
+
     @property
     def top(self):
-        return self.y + max(self.widths)
+        return self.y if self.hang else self.y + max(self.widths)
+
+    @property
+    def bottom(self):
+        return self.y - max(self.widths) if self.hang else self.y
+
+    def reach(self, index):
+        """Height of the Activ that a node's contacts may use."""
+        around = min(self.widths[max(index - 1, 0):index + 1])
+        if self.nodes[index].startswith("_"):
+            return around
+        return max(around, PAD_WIDTH)
 
     def node_top(self, index):
-        """Top of the Activ that both neighbours of a node share."""
-        around = self.widths[max(index - 1, 0):index + 1]
-        return self.y + min(around)
+        """Far edge of the Activ that both neighbours of a node share."""
+        return self.span_y(0, self.reach(index))[1]
 
     def contact_x(self, index):
         """Centre of the contact column of a node."""
         left, right = self.node_x[index]
         last = len(self.nodes) - 1
         if index == 0:
-            return snap(right - CONT_TO_GATE - CONT / 2)
+            return snap(right - self.gap(0) - CONT / 2)
         if index == last:
-            return snap(left + CONT_TO_GATE + CONT / 2)
+            return snap(left + self.gap(last - 1) + CONT / 2)
         return snap((left + right) / 2)
 
     def step_x(self, index):
@@ -117,7 +149,7 @@ class Stack:
         return snap((left + right) / 2)
 
     def contact_ys(self, index):
-        default = (self.y + CONT_IN_ACTIV, self.node_top(index) - CONT_IN_ACTIV)
+        default = self.span_y(CONT_IN_ACTIV, self.reach(index) - CONT_IN_ACTIV)
         bottom, top = self.spans.get(index, default)
         if bottom < default[0] - 1e-9 or top > default[1] + 1e-9:
             raise LayoutError(f"{self.cell.name}: contacts of node {self.nodes[index]} leave the Activ")
@@ -133,12 +165,26 @@ class Stack:
         for index, width in enumerate(self.widths):
             left = self.x if index == 0 else self.step_x(index)
             right = self.right if index == last else self.step_x(index + 1)
-            cell.rect("Activ", left, self.y, right, self.y + width)
+            bottom, top = self.span_y(0, width)
+            cell.rect("Activ", left, bottom, right, top)
+
+        # Pads at the contacts of narrow devices
+        for index, node in enumerate(self.nodes):
+            if node.startswith("_") or min(self.widths[max(index - 1, 0):index + 1]) >= PAD_WIDTH - 1e-9:
+                continue
+            left, right = self.node_x[index]
+            if index > 0:
+                left = self.gate_x[index - 1][1] + POLY_TO_ACTIV
+            if index < len(self.gates):
+                right = self.gate_x[index][0] - POLY_TO_ACTIV
+            bottom, top = self.span_y(0, PAD_WIDTH)
+            cell.rect("Activ", left, bottom, right, top)
 
         # Gates with their minimum end caps
         if poly:
             for (left, right), width in zip(self.gate_x, self.widths):
-                cell.rect("GatPoly", left, self.y - ENDCAP, right, self.y + width + ENDCAP)
+                bottom, top = self.span_y(-ENDCAP, width + ENDCAP)
+                cell.rect("GatPoly", left, bottom, right, top)
 
         # Contacts and the Metal1 over them
         for index, node in enumerate(self.nodes):

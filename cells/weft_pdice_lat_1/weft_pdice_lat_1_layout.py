@@ -1,0 +1,329 @@
+# weft_pdice_lat_1 layout
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
+from weft.layout.route import Router  # noqa: E402
+
+NAME = "weft_pdice_lat_1"
+
+# Row edges (um): n devices stand on N_BASE, p devices hang from P_TOP
+N_BASE = 0.48
+P_TOP = 3.30
+MARGIN = 0.12
+STRIP_SPACE = 0.21
+ENDCAP = 0.18
+STUB = 0.25
+HALF_CONT = 0.08
+
+# Inner nodes of stacks whose gates take a contact each are stretched to a
+# 0.61 um gate pitch, so that neighbouring gates can carry their pads and wires
+PAD_PITCH_STRETCH = 0.30
+
+# The supply node of a CCE strip has the four gate contacts of the strip
+# around it
+CCE_STRETCH = 0.15
+
+# The clock combs of the transmission gates take their contacts beyond the
+# last DN wall
+COMB_STRETCH = 0.7
+
+# A gate split into a p and an n net needs two pads beside a wall
+SPLIT_STRETCH = 0.45
+
+# Supply nodes of the input strip are stretched to make room for the gate
+# contacts and the pins, which sit over them in the channel
+SUPPLY_STRETCH = 0.3
+
+# Device widths (um) per finger; the totals are the schematic's
+CCE_P, CCE_N = 0.41, 0.15
+TG_P, TG_N = 1.0, 0.5
+CLOCK_P, CLOCK_N = 1.0, 0.5
+DRIVE1_P, DRIVE1_N = 0.84, 0.55
+DRIVE2_P, DRIVE2_N = 1.11, 0.555
+DRIVE3_P, DRIVE3_N = 1.0, 0.5
+CEL_P, CEL_N = 1.2, 0.5
+KEEP = 0.15
+OUT_P, OUT_N = 1.12, 0.74
+
+STAGES = 5
+PASSES = int(globals().get("passes", 12))
+ROUTE = bool(int(globals().get("route", 0)))
+ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
+
+# Metal2 keeps this far (um) from the pins, so that the router above can
+# drop a Via1 on them
+PIN_CLEARANCE = 0.25
+
+# Nets whose terminals lie further apart than this (um) get a Metal3 trunk
+TRUNK_SPAN = 3.5
+
+# C-element inputs drive only gates and may also run in poly, so they take
+# the rows that are left
+GATE_ONLY = {"N2", "N4", "N6", "N8", "N10"}
+
+
+def stage_nets(stage):
+    """Left shared node, C-element input, right shared node and inner node of a DICE stage."""
+    outer = lambda index: f"N{(index - 1) % 10 + 1}"  # noqa: E731
+    return outer(2 * stage - 1), outer(2 * stage), outer(2 * stage + 1), f"N{10 + stage}"
+
+
+def stage_strips(stage, mirror):
+    """The two CCE strips of a DICE stage; mirror reverses them."""
+    a, b, c, inner = stage_nets(stage)
+    strips = [(f"stage{stage}a", [a, "VDD", c], [inner, b], [b, inner]),
+              (f"stage{stage}b", [b, "VDD", inner], [a, c], [c, a])]
+    if mirror:
+        strips = [(name, nodes[::-1], p_gates[::-1], n_gates[::-1]) for name, nodes, p_gates, n_gates in strips[::-1]]
+    return [(name, nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2,
+             {"clearance": 0.14, "stretch": {1: CCE_STRETCH}})
+            for name, nodes, p_gates, n_gates in strips]
+
+
+def blocks():
+    """Diffusion strips from left to right: (name, nodes, p gates, n gates, p widths, n widths, options)."""
+    strips = []
+
+    # D input stage, clock buffer and middle driver stage share one strip
+    strips.append(("input",
+                   ["DB", "VDD", "NCK", "VDD", "CKI", "VDD", "DM", "VDD", "DM"],
+                   ["D", "CK", "CK", "NCK", "NCK", "DB", "DB", "DB"], None,
+                   [DRIVE1_P] + [CLOCK_P] * 4 + [DRIVE2_P] * 3,
+                   [DRIVE1_N] + [CLOCK_N] * 4 + [DRIVE2_N] * 3,
+                   {"stretch": {1: SUPPLY_STRETCH, 3: SUPPLY_STRETCH, 5: SUPPLY_STRETCH, 7: SUPPLY_STRETCH}}))
+
+    # Last driver stage runs into the six transmission gates on DN
+    tg_nodes = []
+    for node in ["N7", "N5", "N9", "N3", "N1", "X"]:
+        tg_nodes += [node, "DN"]
+    strips.append(("driver",
+                   ["DN", "VDD"] * 5 + ["DN"] + tg_nodes,
+                   ["DM"] * 10 + ["NCK"] * 12, ["DM"] * 10 + ["CKI"] * 12,
+                   [DRIVE3_P] * 10 + [TG_P] * 12, [DRIVE3_N] * 10 + [TG_N] * 12,
+                   {"bars": {"DM": 1.65, "NCK": 2.0, "CKI": 1.2}, "stretch": {22: COMB_STRETCH}}))
+
+    # C-element, keeper and output inverter, drawn from the right so that
+    # the C-element inputs face the DICE stages
+    inner = [f"_e{index}" for index in range(1, 6)]
+    nodes = ["VDD"] + inner + ["X", "_k1", "_k2", "_k3", "VDD", "Q"]
+    p_gates = ["N2", "N4", "N6", "N8", "N10", "CKI", "Q", "Q", "Q", "CKI", "X"]
+    n_gates = ["N2", "N4", "N6", "N8", "N10", "NCK", "Q", "Q", "Q", "NCK", "X"]
+    p_widths = [CEL_P] * 6 + [KEEP] * 4 + [OUT_P]
+    n_widths = [CEL_N] * 6 + [KEEP] * 4 + [OUT_N]
+    stretch = {1: PAD_PITCH_STRETCH, 2: PAD_PITCH_STRETCH, 3: PAD_PITCH_STRETCH, 4: PAD_PITCH_STRETCH,
+               5: SPLIT_STRETCH, 6: SPLIT_STRETCH, 9: SPLIT_STRETCH, 10: SUPPLY_STRETCH}
+    last = len(nodes) - 1
+    strips.append(("celement", nodes[::-1], p_gates[::-1], n_gates[::-1], p_widths[::-1], n_widths[::-1],
+                   {"stretch": {last - index: value for index, value in stretch.items()}}))
+
+    # DICE stages folded, so that every shared node spans at most one other stage
+    strips += stage_strips(1, False)
+    strips += stage_strips(5, True)
+    strips += stage_strips(2, False)
+    strips += stage_strips(4, True)
+    strips += stage_strips(3, True)
+    return strips
+
+
+def gate_contact(cell, router, net, x, y):
+    """Poly pad, contact and Metal1 pad on a gate stub, as a terminal of the net."""
+    cell.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    cell.rect("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+    cell.rect("Metal1", x - HALF_CONT, y - 0.13, x + HALF_CONT, y + 0.13)
+    router.shape("GatPoly", net, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    router.shape("Cont", None, x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+    router.terminal(net, "Metal1", x - HALF_CONT, y - 0.13, x + HALF_CONT, y + 0.13)
+
+
+def n_nodes(nodes):
+    return ["VSS" if node == "VDD" else node for node in nodes]
+
+
+def main(out):
+    strips = blocks()
+
+    # Place every strip once to find the cell width
+    probe = Cell(NAME, 1)
+    x = MARGIN
+    for name, nodes, p_gates, n_gates, p_widths, n_widths, options in strips:
+        options = {key: value for key, value in options.items() if key != "bars"}
+        stack = Stack(probe, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
+        x = stack.right + STRIP_SPACE
+    used = x - STRIP_SPACE + MARGIN
+    sites = math.ceil(used / probe.row["site"]["width"] - 1e-9)
+
+    cell = Cell(NAME, sites)
+    cell.frame()
+    row = cell.row
+    rows = [round(0.21 + 0.41 * index, 3) for index in range(9)]
+    router = Router(cell, (0.0, cell.width), (0.0, cell.height), rows=rows)
+
+    # Rails, taps and wells as seen by the router
+    half_rail = row["rails"]["width"] / 2
+    for y in (row["rails"]["vss_y"], row["rails"]["vdd_y"]):
+        router.wide("Metal1", 0, y - half_rail, cell.width, y + half_rail)
+    taps = row["taps"]
+    for strip in (taps["substrate"], taps["nwell"]):
+        router.shape("Activ", None, 0, strip["bottom"], cell.width, strip["top"])
+    for layer in ("Metal2", "Metal3"):
+        router.allow(layer, MARGIN + 0.2, 0.105, cell.width - MARGIN - 0.2, 3.675)
+
+    x = MARGIN
+    placed = []
+    for name, nodes, p_gates, n_gates, p_widths, n_widths, options in strips:
+        n_gates = n_gates or p_gates
+        bars = options.pop("bars", {})
+        p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
+        n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates, widths=n_widths, **options)
+        if p.gate_x != n.gate_x:
+            raise LayoutError(f"{NAME}: p and n gates of {name} are not in line")
+        p.draw(poly=False)
+        n.draw(poly=False)
+        placed.append((name, p, n))
+        x = p.right + STRIP_SPACE
+
+        # Activ of both stacks blocks poly routes
+        for stack in (p, n):
+            for index in range(len(stack.gates)):
+                left = stack.x if index == 0 else stack.node_x[index][0]
+                right = stack.right if index == len(stack.gates) - 1 else stack.node_x[index + 1][1]
+                bottom, top = stack.span_y(0, max(stack.widths[index], 0.30))
+                router.shape("Activ", None, left, bottom, right, top)
+
+        # Gates: one column where both halves share a net, else two stubs
+        # that reach past the Activ of the devices on either side
+        p_bottom = min(P_TOP - width for width in p_widths)
+        n_top = max(N_BASE + max(width, 0.30) for width in n_widths)
+        for index, ((left, right), p_net, n_net) in enumerate(zip(p.gate_x, p_gates, n_gates)):
+            around = range(max(index - 1, 0), min(index + 2, len(p_widths)))
+            p_edge = min(P_TOP - p_widths[near] for near in around)
+            n_edge = max(N_BASE + max(n_widths[near], 0.30) for near in around)
+            if p_net == n_net:
+                cell.rect("GatPoly", left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
+                router.shape("GatPoly", p_net, left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
+                router.terminal(p_net, "GatPoly", left, n_top + 0.13, right, p_bottom - 0.13)
+                continue
+            p_end = p_edge - STUB
+            n_end = n_edge + STUB
+            cell.rect("GatPoly", left, p_end, right, P_TOP + ENDCAP)
+            cell.rect("GatPoly", left, N_BASE - ENDCAP, right, n_end)
+            router.shape("GatPoly", p_net, left, p_end, right, P_TOP + ENDCAP)
+            router.shape("GatPoly", n_net, left, N_BASE - ENDCAP, right, n_end)
+            router.terminal(p_net, "GatPoly", left, p_end, right, p_edge)
+            router.terminal(n_net, "GatPoly", left, n_edge, right, n_end)
+
+        # Poly bars that join the gates of one net across a strip
+        for net, y in bars.items():
+            columns = [p.gate_x[index] for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)) if net in (p_net, n_net)]
+            left, right = columns[0][0], columns[-1][1]
+            if columns[-1] == p.gate_x[-1]:
+                right = p.right - HALF_CONT
+            cell.rect("GatPoly", left, y - 0.065, right, y + 0.065)
+            router.terminal(net, "GatPoly", left, y - 0.065, right, y + 0.065)
+
+        # Contacts: supply nodes strap to their rail, a signal node gets one
+        # Metal1 wall over its p and n contacts
+        vdd, vss = row["rails"]["vdd_y"], row["rails"]["vss_y"]
+        for index, node in enumerate(p.nodes):
+            if node.startswith("_"):
+                continue
+            centre = p.contact_x(index)
+            p_ys, n_ys = p.contact_ys(index), n.contact_ys(index)
+            for y in p_ys + n_ys:
+                router.shape("Cont", None, centre - HALF_CONT, y - HALF_CONT, centre + HALF_CONT, y + HALF_CONT)
+            if node == "VDD":
+                for low, high in ((p_ys[0] - HALF_CONT - 0.05, vdd), (vss, n_ys[-1] + HALF_CONT + 0.05)):
+                    cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
+                    router.shape("Metal1", None, centre - HALF_CONT, low, centre + HALF_CONT, high)
+                continue
+            low, high = n_ys[0] - HALF_CONT - 0.05, p_ys[-1] + HALF_CONT + 0.05
+            cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
+            router.terminal(node, "Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
+
+    # Clock gates of the C-element and keeper take fixed contacts, clear of
+    # the X wall and of each other
+    celement = [stack for name, stack, _ in placed if name == "celement"][0]
+    gates = len(celement.gates) - 1
+    for index, p_y, n_y in ((gates - 5, P_TOP - CEL_P - 0.25, N_BASE + CEL_N + 0.32), (gates - 9, 2.5, 1.1)):
+        centre = celement.gate_centre(index)
+        for net, y in ((celement.gates[index], p_y), ("NCK", n_y)):
+            gate_contact(cell, router, net, centre, y)
+
+    # Pins
+    input_p = [stack for name, stack, _ in placed if name == "input"][0]
+    channel = (1.35, 1.85)
+    pins = {}
+    for name, index in (("D", 1), ("CK", 3)):
+        centre = input_p.contact_x(index)
+        pins[name] = (centre - 0.105, channel[0], centre + 0.105, channel[1])
+    out_p = [stack for name, stack, _ in placed if name == "celement"][0]
+    q_x = out_p.contact_x(0)
+    for name, (x1, y1, x2, y2) in pins.items():
+        router.terminal(name, "Metal1", x1, y1, x2, y2)
+        router.shape("Metal2", None, x1 - PIN_CLEARANCE, y1 - PIN_CLEARANCE, x2 + PIN_CLEARANCE, y2 + PIN_CLEARANCE)
+        cell.pin(name, x1, y1, x2, y2)
+
+    # Q wall over both contacts, one Via1 landing wide
+    q_bottom = N_BASE + 0.07 - HALF_CONT - 0.05
+    q_top = P_TOP - 0.07 + HALF_CONT + 0.05
+    cell.pin("Q", q_x - HALF_CONT - 0.05, q_bottom, q_x + HALF_CONT, q_top)
+    router.terminal("Q", "Metal1", q_x - HALF_CONT - 0.05, q_bottom, q_x + HALF_CONT, q_top)
+    router.shape("Metal2", None, q_x - HALF_CONT - 0.05 - PIN_CLEARANCE, q_bottom, q_x + HALF_CONT + PIN_CLEARANCE, q_top)
+
+    # Metal3 trunks: every net that spans more than a strip gets a row of its
+    # own over its span, packed from the left; the C-element inputs, which
+    # drive only gates, take a row only where one is left
+    trunks = {}
+    rows_used = {row_y: [] for row_y in rows}
+    spans = {}
+    for net, terminals in router.terminals.items():
+        centres = [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for _, box in terminals]
+        left, right = min(x for x, _ in centres), max(x for x, _ in centres)
+        if right - left > TRUNK_SPAN:
+            spans[net] = (snap(left - 0.15), snap(right + 0.15), sum(y for _, y in centres) / len(centres))
+    for net, (left, right, prefer) in sorted(spans.items(), key=lambda item: (item[0] in GATE_ONLY, item[1][0], item[0])):
+        free_rows = [row_y for row_y in rows
+                     if all(right + 0.31 <= other_left or other_right + 0.31 <= left for other_left, other_right in rows_used[row_y])]
+        if not free_rows and net in GATE_ONLY:
+            continue
+        if not free_rows:
+            density = sum(1 for other in spans.values() if other[0] <= left <= other[1])
+            raise LayoutError(f"{NAME}: no Metal3 row left for {net} at x = {left:.2f} um ({density} nets span it)")
+        row_y = min(free_rows, key=lambda value: (abs(value - prefer), value))
+        rows_used[row_y].append((left, right))
+        trunks[net] = (left, row_y - 0.1, right, row_y + 0.1)
+    for net, box in sorted(trunks.items()):
+        router.terminal(net, "Metal3", *box)
+        cell.rect("Metal3", *box)
+        print(f"{NAME}: trunk {net} at y = {box[1] + 0.1:.2f} um from {box[0]:.2f} to {box[2]:.2f} um")
+
+    # Routes are made by make routes and read back from the committed file
+    if ROUTE:
+        def span(net):
+            boxes = [box for _, box in router.terminals[net]]
+            return max(box[2] for box in boxes) - min(box[0] for box in boxes)
+
+        order = sorted((net for net in router.terminals if len(router.terminals[net]) > 1),
+                       key=lambda net: (span(net), net))
+        failed = router.route_all(order, passes=PASSES)
+        if failed:
+            router.draw()
+            cell.write(out)
+            raise LayoutError(f"{NAME}: unrouted nets {', '.join(failed)}")
+        router.save(ROUTES, f"make routes CELLS={NAME} (the layout script with route=1)")
+        print(f"{NAME}: wrote {ROUTES.name}")
+    else:
+        router.load(ROUTES)
+    router.finish()
+    router.draw()
+    cell.write(out)
+    print(f"{NAME}: {sites} sites, {cell.width:.2f} x {cell.height:.2f} um, {cell.area_um2():.4f} um2, "
+          f"{used:.3f} um used")
+
+
+if __name__ == "__main__" or "out" in globals():
+    main(globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{NAME}.gds"))

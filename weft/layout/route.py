@@ -1,0 +1,670 @@
+# Maze router for the wiring inside a row cell
+
+import hashlib
+import heapq
+
+import klayout.db as db
+import numpy as np
+
+from .cell import LayoutError
+
+# Width, space and minimum area of the routing layers (um, um2)
+RULES = {
+    "GatPoly": {"width": 0.13, "space": 0.18, "area": 0.09},
+    "Metal1": {"width": 0.16, "space": 0.18, "area": 0.09},
+    "Metal2": {"width": 0.20, "space": 0.21, "area": 0.144},
+    "Metal3": {"width": 0.20, "space": 0.21, "area": 0.144},
+}
+LAYERS = ["GatPoly", "Metal1", "Metal2", "Metal3"]
+
+# Contact and Via1 with their landing pads, as half sizes (x, y)
+CONT_HALF = 0.08
+CONT_POLY_PAD = (0.15, 0.15)
+CONT_METAL_PAD = (0.08, 0.13)
+CONT_SPACE = 0.18
+CONT_TO_ACTIV = 0.14
+POLY_TO_ACTIV = 0.07
+VIA_HALF = 0.095
+VIA_SPACE = 0.22
+VIA_PADS = {
+    "Via1": {"Metal1": (0.105, 0.145), "Metal2": (0.10, 0.145)},
+    "Via2": {"Metal2": (0.145, 0.10), "Metal3": (0.145, 0.10)},
+}
+VIA_LAYERS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+
+# Least distance in x and y between two contacts or two vias of one net
+CUT_PITCH = {"Cont": 2 * CONT_HALF + 0.18, "Via1": 0.19 + 0.22, "Via2": 0.19 + 0.22}
+
+# Wide Metal1 (the rails) needs more room
+WIDE_SPACE_EXTRA = 0.04
+
+# Path costs per lattice step and per layer change
+STEP_COST = {"GatPoly": (4.0, 4.0), "Metal1": (3.0, 1.0), "Metal2": (2.0, 1.2), "Metal3": (0.8, 0.8)}
+CONT_COST = 4.0
+VIA_COST = 2.0
+
+RASTER = 0.005
+HARD = -1
+
+
+class RouteError(LayoutError):
+    pass
+
+
+def clear(region, others, space):
+    """Whether region keeps the space, measured as the deck does, from others."""
+    if not (region & others).is_empty():
+        return False
+    return region.separation_check(others, space).is_empty()
+
+
+class Router:
+    """Routes nets over poly, Metal1, Metal2 and Metal3 on a lattice, keeping
+    every rule of RULES against shapes of other nets.  Metal3 runs only
+    along the given rows.
+
+    Shapes are rasterised on the 5 nm grid, and every check is made on the
+    square window around a shape grown by the space, so the router is more
+    cautious than the DRC deck, which measures Euclidean distance.
+    """
+
+    def __init__(self, cell, x_range, y_range, pitch=0.05, rows=None, x_pitch=0.025):
+        self.cell = cell
+        self.pitch = pitch
+        self.x0, self.x1 = x_range
+        self.y0, self.y1 = y_range
+        self.nx = int(round((self.x1 - self.x0) / RASTER)) + 1
+        self.ny = int(round((self.y1 - self.y0) / RASTER)) + 1
+        self.labels = {layer: np.zeros((self.nx, self.ny), dtype=np.int32) for layer in LAYERS}
+        self.activ = np.zeros((self.nx, self.ny), dtype=np.int32)
+        self.cuts = np.zeros((self.nx, self.ny), dtype=np.int32)
+        self.vias = {name: np.zeros((self.nx, self.ny), dtype=np.int32) for name in VIA_LAYERS}
+        self.nets = {}
+        self.terminals = {}
+        self.owned = []
+        self.allowed = {layer: [] for layer in LAYERS}
+        self.drawn = []
+
+        # Lattice nodes
+        self.x_pitch = x_pitch
+        self.rows = sorted(round(y, 3) for y in rows) if rows else None
+        self.build_lattice()
+
+    def build_lattice(self):
+        """Lattice nodes on a regular grid, moved onto the centre lines of the
+        terminals nearby so that a wire never joins a terminal with a jog.
+        Metal3 runs only on the given rows."""
+        def merge(grid, centres, keep):
+            centres = sorted(set(round(value, 3) for value in centres))
+            values = [value for value in grid if all(abs(value - centre) >= keep for centre in centres)]
+            return np.array(sorted(set(values) | set(centres)))
+
+        terminals = [box for boxes in self.terminals.values() for _, box in boxes]
+        def on_grid(value):
+            return round(round(value / 0.005) * 0.005, 3)
+
+        x_centres = [on_grid((box[0] + box[2]) / 2) for box in terminals if box[3] - box[1] >= box[2] - box[0]]
+        y_centres = [on_grid((box[1] + box[3]) / 2) for box in terminals if box[2] - box[0] > box[3] - box[1]]
+        x_grid = np.round(np.arange(self.x0, self.x1 + 1e-9, self.x_pitch), 3)
+        y_grid = np.round(np.arange(self.y0, self.y1 + 1e-9, self.pitch), 3)
+        self.xs = merge(x_grid, [x for x in x_centres if self.x0 <= x <= self.x1], self.x_pitch * 0.8)
+        self.ys = merge(y_grid, [y for y in y_centres if self.y0 <= y <= self.y1] + (self.rows or []), self.pitch * 0.4)
+        self.x_steps = np.diff(self.xs)
+        self.steps = np.diff(self.ys)
+
+    # Shape bookkeeping
+
+    def net_id(self, net):
+        if net not in self.nets:
+            self.nets[net] = len(self.nets) + 1
+        return self.nets[net]
+
+    def index_box(self, x1, y1, x2, y2):
+        i1 = int(np.floor((min(x1, x2) - self.x0) / RASTER + 1e-6))
+        i2 = int(np.ceil((max(x1, x2) - self.x0) / RASTER - 1e-6))
+        j1 = int(np.floor((min(y1, y2) - self.y0) / RASTER + 1e-6))
+        j2 = int(np.ceil((max(y1, y2) - self.y0) / RASTER - 1e-6))
+        return max(i1, 0), min(i2, self.nx), max(j1, 0), min(j2, self.ny)
+
+    def mark(self, array, value, x1, y1, x2, y2):
+        i1, i2, j1, j2 = self.index_box(x1, y1, x2, y2)
+        if i2 > i1 and j2 > j1:
+            array[i1:i2, j1:j2] = value
+
+    def shape(self, layer, net, x1, y1, x2, y2):
+        """A shape drawn elsewhere; net None blocks every net."""
+        self.mark_shape(layer, net, x1, y1, x2, y2)
+        self.owned.append((layer, net if net is not None else HARD, (x1, y1, x2, y2)))
+
+    def mark_shape(self, layer, net, x1, y1, x2, y2):
+        value = HARD if net is None else self.net_id(net)
+        if layer == "Activ":
+            self.mark(self.activ, 1, x1, y1, x2, y2)
+        elif layer == "Cont":
+            self.mark(self.cuts, 1, x1, y1, x2, y2)
+        elif layer in VIA_LAYERS:
+            self.mark(self.vias[layer], 1, x1, y1, x2, y2)
+        else:
+            self.mark(self.labels[layer], value, x1, y1, x2, y2)
+
+    def wide(self, layer, x1, y1, x2, y2):
+        """A wide shape such as a rail, kept further from every route."""
+        extra = WIDE_SPACE_EXTRA
+        self.mark(self.labels[layer], HARD, x1 - extra, y1 - extra, x2 + extra, y2 + extra)
+        self.owned.append((layer, HARD, (x1 - extra, y1 - extra, x2 + extra, y2 + extra)))
+
+    def terminal(self, net, layer, x1, y1, x2, y2):
+        """A shape of the net that the route must reach."""
+        self.shape(layer, net, x1, y1, x2, y2)
+        self.terminals.setdefault(net, []).append((layer, (x1, y1, x2, y2)))
+
+    def allow(self, layer, x1, y1, x2, y2):
+        """Limit a layer's routes to the union of the allowed boxes."""
+        self.allowed[layer].append((x1, y1, x2, y2))
+
+    # Free nodes
+
+    def integral(self, mask, lo, hi):
+        """Summed-area table of mask over raster columns lo to hi."""
+        total = np.zeros((hi - lo + 1, self.ny + 1), dtype=np.int32)
+        total[1:, 1:] = np.cumsum(np.cumsum(mask[lo:hi].astype(np.int32), axis=0), axis=1)
+        return total
+
+    def window_hits(self, table, lo, columns, half_x, half_y):
+        """For the lattice columns given, whether the window around each node holds a set cell."""
+        cx = (self.xs[columns] - self.x0) / RASTER - lo
+        cy = (self.ys - self.y0) / RASTER
+        size = table.shape[0] - 1
+        # A shape exactly at the space is allowed, so the window stops
+        # half a raster cell short of it
+        i1 = np.clip(np.round(cx - half_x / RASTER).astype(int), 0, size)
+        i2 = np.clip(np.round(cx + half_x / RASTER).astype(int), 0, size)
+        j1 = np.clip(np.round(cy - half_y / RASTER).astype(int), 0, self.ny)
+        j2 = np.clip(np.round(cy + half_y / RASTER).astype(int), 0, self.ny)
+        hits = table[np.ix_(i2, j2)] - table[np.ix_(i1, j2)] - table[np.ix_(i2, j1)] + table[np.ix_(i1, j1)]
+        return hits > 0
+
+    def in_allowed(self, layer, columns, half=(0.0, 0.0)):
+        """Nodes where a shape of the given half size lies inside the allowed boxes."""
+        boxes = self.allowed[layer]
+        xs = self.xs[columns]
+        inside = np.zeros((len(xs), len(self.ys)), dtype=bool)
+        if not boxes:
+            inside[:] = True
+        for x1, y1, x2, y2 in boxes:
+            inside |= ((xs[:, None] >= x1 + half[0] - 1e-9) & (xs[:, None] <= x2 - half[0] + 1e-9)
+                       & (self.ys[None, :] >= y1 + half[1] - 1e-9) & (self.ys[None, :] <= y2 - half[1] + 1e-9))
+        return inside
+
+    def free_maps(self, net, window=None):
+        """Where the net may place a wire, a contact or a via, for the lattice columns of window."""
+        first, last = window or (0, len(self.xs))
+        columns = np.arange(first, last)
+        reach = 0.6
+        lo = max(int(np.floor((self.xs[first] - reach - self.x0) / RASTER)), 0)
+        hi = min(int(np.ceil((self.xs[last - 1] + reach - self.x0) / RASTER)) + 1, self.nx)
+        ident = self.net_id(net)
+        tables = {}
+        for layer, labels in self.labels.items():
+            part = labels[lo:hi]
+            tables[layer] = self.integral((part != 0) & (part != ident), 0, hi - lo)
+        activ = self.integral(self.activ, lo, hi)
+        cuts = self.integral(self.cuts, lo, hi)
+        vias = {name: self.integral(array, lo, hi) for name, array in self.vias.items()}
+
+        def hits(table, half_x, half_y):
+            return self.window_hits(table, lo, columns, half_x, half_y)
+
+        allowed = {layer: self.in_allowed(layer, columns, (RULES[layer]["width"] / 2,) * 2) for layer in LAYERS}
+        partial = {}
+        for layer in LAYERS:
+            half = RULES[layer]["width"] / 2 + RULES[layer]["space"]
+            partial[layer] = ~hits(tables[layer], half, half) & allowed[layer]
+        on_row = np.isin(np.round(self.ys, 3), self.rows or [])
+        partial["Metal3"] &= on_row[None, :]
+        poly_half = RULES["GatPoly"]["width"] / 2 + POLY_TO_ACTIV
+        partial["GatPoly"] &= ~hits(activ, poly_half, poly_half)
+
+        # Contact from poly to Metal1
+        space = RULES["GatPoly"]["space"]
+        cont = ~hits(tables["GatPoly"], CONT_POLY_PAD[0] + space, CONT_POLY_PAD[1] + space)
+        cont &= ~hits(activ, CONT_POLY_PAD[0] + POLY_TO_ACTIV, CONT_POLY_PAD[1] + POLY_TO_ACTIV)
+        cont &= ~hits(activ, CONT_HALF + CONT_TO_ACTIV, CONT_HALF + CONT_TO_ACTIV)
+        cont &= ~hits(cuts, CONT_HALF + CONT_SPACE, CONT_HALF + CONT_SPACE)
+        space = RULES["Metal1"]["space"]
+        cont &= ~hits(tables["Metal1"], CONT_METAL_PAD[0] + space, CONT_METAL_PAD[1] + space)
+        partial["Cont"] = cont & allowed["GatPoly"] & allowed["Metal1"]
+
+        # Via1 and Via2, each with its two landing pads
+        for name, pads in VIA_PADS.items():
+            via = ~hits(vias[name], VIA_HALF + VIA_SPACE, VIA_HALF + VIA_SPACE)
+            for layer, (half_x, half_y) in pads.items():
+                space = RULES[layer]["space"]
+                via &= ~hits(tables[layer], half_x + space, half_y + space)
+                via &= self.in_allowed(layer, columns, (half_x, half_y))
+            partial[name] = via
+
+        free = {}
+        for key, values in partial.items():
+            full = np.zeros((len(self.xs), len(self.ys)), dtype=bool)
+            full[first:last] = values
+            free[key] = full
+        return free
+
+    # Search
+
+    def terminal_nodes(self, net, index, free):
+        layer, (x1, y1, x2, y2) = self.terminals[net][index]
+        nodes = set()
+        li = LAYERS.index(layer)
+
+        # A wire must end wholly inside the terminal, or it leaves a step
+        # that is narrower than the layer's width
+        half = min(RULES[layer]["width"] / 2, (x2 - x1) / 2, (y2 - y1) / 2)
+        cols = np.nonzero((self.xs >= x1 + half - 1e-6) & (self.xs <= x2 - half + 1e-6))[0]
+        rows = np.nonzero((self.ys >= y1 + half - 1e-6) & (self.ys <= y2 - half + 1e-6))[0]
+        for i in cols:
+            for j in rows:
+                if free[layer][i, j]:
+                    nodes.add((li, int(i), int(j)))
+        return nodes
+
+    def search(self, sources, targets, free, window):
+        i_lo, i_hi = window
+        best = {node: 0.0 for node in sources}
+        came = {}
+        queue = [(0.0, node) for node in sorted(sources)]
+        heapq.heapify(queue)
+        while queue:
+            cost, node = heapq.heappop(queue)
+            if cost > best.get(node, float("inf")):
+                continue
+            if node in targets:
+                path = [node]
+                while path[-1] in came:
+                    path.append(came[path[-1]])
+                return path[::-1]
+            li, i, j = node
+            layer = LAYERS[li]
+            steps = []
+            horizontal, vertical = STEP_COST[layer]
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                ni, nj = i + di, j + dj
+                if i_lo <= ni < i_hi and 0 <= nj < len(self.ys) and free[layer][ni, nj]:
+                    if dj:
+                        step = vertical * self.steps[min(j, nj)] / self.pitch
+                    else:
+                        step = horizontal * self.x_steps[min(i, ni)] / self.pitch
+                    steps.append(((li, ni, nj), step))
+            if layer == "GatPoly" and free["Cont"][i, j] and free["Metal1"][i, j]:
+                steps.append(((1, i, j), CONT_COST))
+            if layer == "Metal1" and free["Cont"][i, j] and free["GatPoly"][i, j]:
+                steps.append(((0, i, j), CONT_COST))
+            for name, (lower, upper) in VIA_LAYERS.items():
+                if layer == lower and free[name][i, j] and free[upper][i, j]:
+                    steps.append(((LAYERS.index(upper), i, j), VIA_COST))
+                if layer == upper and free[name][i, j] and free[lower][i, j]:
+                    steps.append(((LAYERS.index(lower), i, j), VIA_COST))
+            self.explored = best
+            for nxt, step in steps:
+                total = cost + step
+                if total < best.get(nxt, float("inf")) - 1e-12:
+                    best[nxt] = total
+                    came[nxt] = node
+                    heapq.heappush(queue, (total, nxt))
+        return None
+
+    def cuts_of(self, path):
+        """The contacts and vias of a path as (kind, node)."""
+        found = []
+        for a, b in zip(path, path[1:]):
+            if a[0] != b[0]:
+                kinds = {frozenset((0, 1)): "Cont", frozenset((1, 2)): "Via1", frozenset((2, 3)): "Via2"}
+                found.append((kinds[frozenset((a[0], b[0]))], a))
+        return found
+
+    def crowded_cut(self, path):
+        """A contact or via of the path too close to an earlier one of its kind."""
+        seen = []
+        for kind, node in self.cuts_of(path):
+            pitch = CUT_PITCH[kind]
+            x, y = self.node_xy(node)
+            for other_kind, (ox, oy) in seen:
+                if other_kind == kind and abs(ox - x) < pitch - 1e-6 and abs(oy - y) < pitch - 1e-6 and (ox, oy) != (x, y):
+                    return kind, node
+            seen.append((kind, (x, y)))
+        return None
+
+    def keep_cuts_apart(self, path, free):
+        """After a path is found, keep later paths of the same net from putting
+        a contact or via too close to the ones on it."""
+        for kind, node in self.cuts_of(path):
+            pitch = CUT_PITCH[kind]
+            x, y = self.node_xy(node)
+            near_x = np.nonzero(np.abs(self.xs - x) < pitch - 1e-6)[0]
+            near_y = np.nonzero(np.abs(self.ys - y) < pitch - 1e-6)[0]
+            keep = free[kind][node[1], node[2]]
+            free[kind][np.ix_(near_x, near_y)] = False
+            free[kind][node[1], node[2]] = keep
+
+    def route_net(self, net, margin=2.0):
+        terminals = self.terminals.get(net, [])
+        if len(terminals) < 2:
+            return []
+        left = min(box[0] for _, box in terminals) - margin
+        right = max(box[2] for _, box in terminals) + margin
+        window = (max(int(np.searchsorted(self.xs, left)), 0), min(int(np.searchsorted(self.xs, right)) + 1, len(self.xs)))
+        free = self.free_maps(net, window)
+
+        # Terminals that touch on one layer are already joined
+        owner = list(range(len(terminals)))
+
+        def find(index):
+            while owner[index] != index:
+                index = owner[index]
+            return index
+
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                (layer_a, a), (layer_b, b) = terminals[first], terminals[second]
+                if layer_a == layer_b and a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]:
+                    owner[find(second)] = find(first)
+        joined, members = {}, {}
+        for index in range(len(terminals)):
+            joined.setdefault(find(index), set()).update(self.terminal_nodes(net, index, free))
+            members.setdefault(find(index), []).append(terminals[index][1])
+        keys = sorted(joined)
+        groups = [joined[key] for key in keys]
+        if len(groups) < 2:
+            return []
+        for key, nodes in zip(keys, groups):
+            if not nodes:
+                layer, box = terminals[key]
+                error = RouteError(f"{self.cell.name}: terminal {key} of {net} on {layer} at {box} has no free node")
+                error.boxes = members[key]
+                raise error
+        tree = set(groups[0])
+        waiting = list(range(1, len(groups)))
+        paths = []
+        while waiting:
+            targets = {}
+            for index in waiting:
+                for node in groups[index]:
+                    targets[node] = index
+            path = self.search(tree, targets, free, window)
+
+            # A path may not hop up and down again within a via pitch
+            for _ in range(40):
+                crowded = path and self.crowded_cut(path)
+                if not crowded:
+                    break
+                kind, node = crowded
+                free[kind][node[1], node[2]] = False
+                path = self.search(tree, targets, free, window)
+            if path is None:
+                names = ", ".join(f"group {index}" for index in waiting)
+                seen = getattr(self, "explored", {})
+                layers = sorted({LAYERS[node[0]] for node in seen})
+                xs = [float(self.xs[node[1]]) for node in seen] or [0.0]
+                ys = [float(self.ys[node[2]]) for node in seen] or [0.0]
+                error = RouteError(f"{self.cell.name}: no route for {net} to {names}; searched {len(seen)} nodes on "
+                                   f"{', '.join(layers)}, x {min(xs):.2f} to {max(xs):.2f}, y {min(ys):.2f} to {max(ys):.2f}")
+                error.boxes = [box for index in waiting for box in members[keys[index]]]
+                if len(seen) < 20000:
+                    error.boxes += members[keys[0]]
+                raise error
+            self.keep_cuts_apart(path, free)
+            reached = targets[path[-1]]
+            waiting.remove(reached)
+            tree |= set(path) | groups[reached]
+            paths.append(path)
+        for path in paths:
+            self.commit(net, path)
+        return paths
+
+    def rebuild(self, base):
+        """Reset every raster to base and draw the routes kept in self.drawn again."""
+        labels, cuts, vias = base
+        self.labels = {layer: array.copy() for layer, array in labels.items()}
+        self.cuts = cuts.copy()
+        self.vias = {name: array.copy() for name, array in vias.items()}
+        for layer, net, box in self.drawn:
+            self.mark_shape(layer, net, *box)
+
+    def route_all(self, nets, passes=12, report=print):
+        """Route the nets in order.  When some fail, every route is removed and
+        the failed nets go first in the next pass, up to passes times."""
+        self.build_lattice()
+        self.placement = self.fingerprint()
+        base = ({layer: labels.copy() for layer, labels in self.labels.items()},
+                self.cuts.copy(), {name: array.copy() for name, array in self.vias.items()})
+        kept = list(self.drawn)
+        order = list(dict.fromkeys(nets))
+        for attempt in range(1, passes + 1):
+            failed = []
+            for net in order:
+                try:
+                    self.route_net(net)
+                except RouteError as error:
+                    failed.append(net)
+                    last = error
+            report(f"{self.cell.name}: routing pass {attempt}, {len(order) - len(failed)} of {len(order)} nets routed"
+                   + (f", {', '.join(failed)} failed" if failed else ""))
+            if not failed:
+                return []
+            if attempt < passes:
+                order = failed + [net for net in order if net not in failed]
+                self.drawn = list(kept)
+                self.rebuild(base)
+        report(f"{self.cell.name}: {', '.join(failed)} unrouted after {passes} passes; last: {last}")
+        return failed
+
+    # Saved routes
+
+    def fingerprint(self):
+        """Digest of everything the routes depend on: shapes, terminals, rules and lattice."""
+        digest = hashlib.sha256()
+        for layer, net, box in self.owned:
+            if net == HARD:
+                continue
+            digest.update(f"{layer} {net} {' '.join(f'{value:.3f}' for value in box)}\n".encode())
+        for net in sorted(self.terminals):
+            for layer, box in self.terminals[net]:
+                digest.update(f"T {net} {layer} {' '.join(f'{value:.3f}' for value in box)}\n".encode())
+        for layer in LAYERS:
+            for box in self.allowed[layer]:
+                digest.update(f"A {layer} {' '.join(f'{value:.3f}' for value in box)}\n".encode())
+            digest.update(f"R {layer} {RULES[layer]}\n".encode())
+        for name, array in [("activ", self.activ), ("cuts", self.cuts)] + sorted(self.vias.items()):
+            digest.update(name.encode())
+            digest.update(np.packbits(array != 0).tobytes())
+        for layer in LAYERS:
+            digest.update(np.packbits(self.labels[layer] == HARD).tobytes())
+        digest.update(f"rows {self.rows}\n".encode())
+        return digest.hexdigest()
+
+    def save(self, path, generator):
+        lines = [f"# Generated by {generator}; do not edit", f"# placement {self.placement}"]
+        for layer, net, box in self.drawn:
+            lines.append(f"{layer} {net} " + " ".join(f"{value:.3f}" for value in box))
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def load(self, path):
+        """Read routes saved for this very placement."""
+        try:
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise RouteError(f"{self.cell.name}: cannot read routes {path}: {error.strerror}") from None
+        if len(lines) < 2 or not lines[1].startswith("# placement "):
+            raise RouteError(f"{self.cell.name}: {path} has no placement line")
+        self.placement = self.fingerprint()
+        if lines[1].split()[2] != self.placement:
+            raise RouteError(f"{self.cell.name}: {path} was routed for another placement; run make routes")
+        drawn = []
+        for number, line in enumerate(lines[2:], start=3):
+            fields = line.split()
+            try:
+                layer, net = fields[0], fields[1]
+                box = tuple(float(value) for value in fields[2:])
+            except (IndexError, ValueError):
+                raise RouteError(f"{self.cell.name}: {path} line {number} cannot be read: {line!r}") from None
+            known = layer in LAYERS or layer in VIA_LAYERS or layer == "Cont"
+            if not known or len(box) != 4 or box[0] >= box[2] or box[1] >= box[3]:
+                raise RouteError(f"{self.cell.name}: {path} line {number} cannot be read: {line!r}")
+            drawn.append((layer, net, box))
+        self.drawn = drawn
+        for layer, net, box in drawn:
+            self.mark_shape(layer, net, *box)
+
+    # Drawing
+
+    def node_xy(self, node):
+        li, i, j = node
+        return float(self.xs[i]), float(self.ys[j])
+
+    def add(self, layer, net, x1, y1, x2, y2):
+        self.drawn.append((layer, net, (x1, y1, x2, y2)))
+        self.mark_shape(layer, net, x1, y1, x2, y2)
+
+    def commit(self, net, path):
+        for a, b in zip(path, path[1:]):
+            la, lb = LAYERS[a[0]], LAYERS[b[0]]
+            xa, ya = self.node_xy(a)
+            xb, yb = self.node_xy(b)
+            if la == lb:
+                half = RULES[la]["width"] / 2
+                self.add(la, net, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+                continue
+            if {la, lb} == {"GatPoly", "Metal1"}:
+                self.add("GatPoly", net, xa - CONT_POLY_PAD[0], ya - CONT_POLY_PAD[1], xa + CONT_POLY_PAD[0], ya + CONT_POLY_PAD[1])
+                self.add("Metal1", net, xa - CONT_METAL_PAD[0], ya - CONT_METAL_PAD[1], xa + CONT_METAL_PAD[0], ya + CONT_METAL_PAD[1])
+                self.add("Cont", net, xa - CONT_HALF, ya - CONT_HALF, xa + CONT_HALF, ya + CONT_HALF)
+            else:
+                name = "Via1" if {la, lb} == {"Metal1", "Metal2"} else "Via2"
+                for layer, (half_x, half_y) in VIA_PADS[name].items():
+                    self.add(layer, net, xa - half_x, ya - half_y, xa + half_x, ya + half_y)
+                self.add(name, net, xa - VIA_HALF, ya - VIA_HALF, xa + VIA_HALF, ya + VIA_HALF)
+        # Single-node paths still need a shape on their layer
+        if len(path) == 1:
+            layer = LAYERS[path[0][0]]
+            x, y = self.node_xy(path[0])
+            half = RULES[layer]["width"] / 2
+            self.add(layer, net, x - half, y - half, x + half, y + half)
+
+    def net_regions(self, layer):
+        """Every net's shapes on a layer, terminals and routes, merged."""
+        regions = {}
+        scale = 1 / self.cell.layout.dbu
+        for shape_layer, net, box in self.owned + self.drawn:
+            if shape_layer == layer:
+                regions.setdefault(net, db.Region()).insert(db.Box(*[round(value * scale) for value in box]))
+        return regions
+
+    def finish(self):
+        """Fill the notches between shapes of one net and grow islands below
+        the minimum area, then check that the fill keeps clear of other nets."""
+        scale = 1 / self.cell.layout.dbu
+        for layer in LAYERS:
+            space = round(RULES[layer]["space"] * scale)
+            regions = {net: region.merged() for net, region in self.net_regions(layer).items()}
+            for net in sorted(name for name in regions if name != HARD):
+                region = regions[net]
+                others = db.Region()
+                for other, shapes in regions.items():
+                    if other != net:
+                        others += shapes
+                others.merge()
+                # Gaps narrower than the space are filled; a gap of exactly
+                # the space, as between two rows, stays open
+                half = (space - 1) // 2
+                filled = region.sized(half).sized(-half) - region
+                added = db.Region()
+                least_width = round(RULES[layer]["width"] * scale)
+                for piece in filled.each():
+                    box = piece.bbox()
+                    choices = [piece]
+
+                    # A fill between two offset pads can be narrower than the
+                    # layer allows; the wider choice spans both pads
+                    if layer != "GatPoly" and box.width() < least_width:
+                        touching = region.interacting(db.Region(db.Box(box.left, box.bottom - 1, box.right, box.top + 1)))
+                        if touching.count() >= 2:
+                            span = touching.bbox()
+                            choices.insert(0, db.Polygon(db.Box(span.left, box.bottom, span.right, box.top)))
+                    elif layer != "GatPoly" and box.height() < least_width:
+                        touching = region.interacting(db.Region(db.Box(box.left - 1, box.bottom, box.right + 1, box.top)))
+                        if touching.count() >= 2:
+                            span = touching.bbox()
+                            choices.insert(0, db.Polygon(db.Box(box.left, span.bottom, box.right, span.top)))
+                    for choice in choices:
+                        if clear(db.Region(choice), others, space):
+                            added.insert(choice)
+                            break
+                region = (region + added).merged()
+
+                # Islands under the minimum area grow along their longer side
+                least = RULES[layer]["area"] * scale * scale
+                for island in list(region.each()):
+                    if island.area() >= least - 1e-6:
+                        continue
+                    box = island.bbox()
+                    shape = db.Region(island)
+                    grown = None
+
+                    def end_span(vertical, low):
+                        """The island's extent along its end face, as (start, stop)."""
+                        if vertical:
+                            y = box.bottom if low else box.top - 1
+                            face = (shape & db.Region(db.Box(box.left, y, box.right, y + 1))).bbox()
+                            return face.left, face.right
+                        x = box.left if low else box.right - 1
+                        face = (shape & db.Region(db.Box(x, box.bottom, x + 1, box.top))).bbox()
+                        return face.bottom, face.top
+
+                    for vertical in (box.height() >= box.width(), box.height() < box.width()):
+                        low_span, high_span = end_span(vertical, True), end_span(vertical, False)
+                        across = min(low_span[1] - low_span[0], high_span[1] - high_span[0])
+                        need = (max(0, round((least - island.area()) / across)) + 29) // 10 * 10
+                        splits = sorted(range(0, need + 1, 5), key=lambda value: abs(2 * value - need))
+                        for before, after in ((split, need - split) for split in splits):
+                            pieces = db.Region()
+                            if vertical:
+                                if before:
+                                    pieces.insert(db.Box(low_span[0], box.bottom - before, low_span[1], box.bottom))
+                                if after:
+                                    pieces.insert(db.Box(high_span[0], box.top, high_span[1], box.top + after))
+                            else:
+                                if before:
+                                    pieces.insert(db.Box(box.left - before, low_span[0], box.left, low_span[1]))
+                                if after:
+                                    pieces.insert(db.Box(box.right, high_span[0], box.right + after, high_span[1]))
+                            candidate = pieces.bbox()
+                            inside = not self.allowed[layer] or any(
+                                candidate.left >= round(x1 * scale) and candidate.right <= round(x2 * scale)
+                                and candidate.bottom >= round(y1 * scale) and candidate.top <= round(y2 * scale)
+                                for x1, y1, x2, y2 in self.allowed[layer])
+                            if inside and clear(pieces, others, space):
+                                grown = pieces
+                                break
+                        if grown is not None:
+                            break
+                    if grown is None:
+                        raise RouteError(f"{self.cell.name}: a {layer} island of {net} at "
+                                         f"({box.left / scale:.3f}, {box.bottom / scale:.3f}) um is below "
+                                         f"{RULES[layer]['area']} um2 and has no room to grow")
+                    added += grown
+                regions[net] = (region + added).merged()
+                for piece in added.merged().each():
+                    for part in piece.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                        if not part.is_box():
+                            raise RouteError(f"{self.cell.name}: fill of {net} on {layer} is not Manhattan")
+                        box = part.bbox()
+                        self.drawn.append((layer, net, tuple(value / scale for value in
+                                                             (box.left, box.bottom, box.right, box.top))))
+
+    def draw(self):
+        """Draw every routed shape into the cell."""
+        for layer, net, (x1, y1, x2, y2) in self.drawn:
+            self.cell.rect(layer, x1, y1, x2, y2)

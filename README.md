@@ -38,6 +38,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make template` | reads the kit's cells into `build/template/` and compares the result with `template/sg13g2_row.json` |
 | `make netlists` | exports every schematic with xschem into `build/netlist/` |
 | `make layouts` | runs every layout script under KLayout into `build/gds/` |
+| `make routes` | routes the cells whose layout script uses the maze router and writes their committed `.routes` files; run it after a placement change |
 | `make lef` | writes LEF from the GDS into `build/lef/` |
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |

@@ -2,7 +2,7 @@
 
 weft_pdice_lat_1 is the P-DICE latch of "A Quadruple-Node Upsets Hardened Latch Design Based on Cross-Coupled Elements" (Section 3.1), transparent while CK is high. Its core is the paper's, unchanged. Five DICE stages of four nodes each are built from twenty cross-coupled elements (CCEs), and neighbouring stages share N1, N3, N5, N7 and N9. A five-input C-element on N2, N4, N6, N8 and N10 drives X and is closed while CK is high. Six transmission gates, open while CK is high, write DN into the five shared nodes and into X.
 
-Around the core, CK is buffered into NCK and CKI, D is inverted into DN by a tapered driver of three stages, a clock-gated keeper holds X, and Q is an inverter on X, so Q follows D. In hold, the shared nodes and X hold the inverse of D, and N2 to N15 hold D. The schematic is `cells/weft_pdice_lat_1/weft_pdice_lat_1.sch` with 84 devices. It has no layout yet.
+Around the core, CK is buffered into NCK and CKI, D is inverted into DN by a tapered driver of three stages, a clock-gated keeper holds X, and Q is an inverter on X, so Q follows D. In hold, the shared nodes and X hold the inverse of D, and N2 to N15 hold D. The schematic is `cells/weft_pdice_lat_1/weft_pdice_lat_1.sch` with 84 devices, and the layout is drawn by `cells/weft_pdice_lat_1/weft_pdice_lat_1_layout.py`.
 
 | port | direction | function |
 |---|---|---|
@@ -60,6 +60,25 @@ The text of the paper has lost its figures, so the table below is derived from i
 | 20 | 5 | N1, N15 | N1 | N15 | N15 | N1 |
 
 `tests/test_pdice_topology.py` exports the schematic, builds its CCE and C-element graph with networkx and checks that it is exactly this table, with the C-element on N2, N4, N6, N8 and N10. The same test removes CCE 7 from the netlist, reverses CCE 7, and exchanges N4 and N12, and each of those must fail.
+
+## Layout
+
+The cell is 91 sites wide (43.68 by 3.78 um, 165.11 um2), which misses the goal of 72 sites (130.64 um2) by 19 sites and is listed in `signoff/pending`. The layout script places one row of diffusion strips from left to right:
+
+| strips | devices |
+|---|---|
+| input | D input stage, clock buffer CK to NCK to CKI, middle driver stage, one strip with D and CK gates at its supply nodes |
+| driver | last driver stage of ten fingers and the six transmission gates, on one strip that shares DN |
+| C-element | C-element stack, keeper and output inverter on one strip, drawn from the right so that the N2 to N10 gates face the stages |
+| stages | two CCE strips per DICE stage, in the order 1, 5, 2, 4, 3 so that every shared node spans at most one other stage |
+
+Some devices are drawn with other fingers than the schematic's: the last driver stage has ten fingers of 1.0 and 0.5 um (10.0 and 5.0 um, as in the schematic), the middle stage's nmos three fingers of 0.555 um (1.665 um, 0.3 % under the schematic's 1.67 um, within the 1 % that LVS allows), and each nmos of the transmission gates and clock buffer two fingers of 0.5 um. Every signal node has one Metal1 wall over its p and n contacts. The transmission gates take NCK and CKI through two poly combs, and the last driver stage takes DM through a third. The n devices stand on 0.48 um and the p devices hang from 3.30 um, which keeps the gates 0.30 um from the pSD edges. The 0.15 um CCE and keeper devices get an Activ pad at each contact, 0.07 um clear of the gate.
+
+The wiring is too dense for Metal1 alone. Nets whose terminals lie more than 3.5 um apart get a Metal3 trunk on one of nine rows, 0.41 um apart, packed from the left. A maze router in `weft/layout/route.py` then connects every terminal over poly, Metal1, Metal2 and Metal3, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. Metal2 keeps 0.25 um clear of the D, CK and Q pins. All Metal2 and Metal3 is written to the LEF as obstruction, so the block router cannot cross the cell on those layers.
+
+Routing takes several minutes, so its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back. The file records a digest of the placement, and the layout script refuses it when the placement has changed. `tests/test_route.py` routes a small case across a wall of another net and checks the spaces and areas, and checks the routes file against a moved terminal and garbled lines.
+
+`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell. `make pinaccess` finds 4 access points for each pin between kit cells in both flips.
 
 ## Sizing
 
@@ -131,13 +150,39 @@ Made with `python benches/sizing/function.py -j 3 --out build/sizing/function1` 
 
 X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
 
+### Sizing on the extracted netlist
+
+The contention and write benches were run again on the netlist that `signoff extract signoff/weft.toml weft_pdice_lat_1` writes, which holds the wiring capacitance of the layout. The shared nodes carry 9 to 20 fF of wiring (N5 19.6 fF, N7 18.8 fF, N9 15.0 fF, N3 13.6 fF, N1 9.1 fF), because the transmission gates at the left end reach them over Metal3 trunks across the stages, while the inner nodes N11 to N15 carry 2 to 3 fF. This difference between neighbouring stages moves the contention results across their limit.
+
+Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --pairs all -j 5 --out build/sizing/all105-extracted`:
+
+| corner | recovered | blocked | flipped | schematic, blocked |
+|---|---|---|---|---|
+| tt | 200 | 10 | 0 | 0 |
+| ss | 197 | 13 | 0 | 0 |
+| sf | 169 | 41 | 0 | 45 |
+| fs | 203 | 7 | 0 | 0 |
+
+Q never flips, but 71 runs stay blocked, most of them in stages 3, 4 and 5, whose shared nodes carry the most wiring. Each is a `weft-plan:case:pdice-dnu-extracted-*` row of `signoff/pending`. Moving the transmission gates next to the stages that share their nodes would shorten those trunks. The one-pair-per-class run (`--pairs classes`, 176 runs) shows 9 blocked runs at sf and 2 at fs, and none at tt and ss, because its pairs miss the weakest members.
+
+Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_lat_1.spice -j 3 --out build/sizing/write-extracted`:
+
+| corner | D = 1 written | D = 1 write time (ps) | D = 0 written | D = 0 write time (ps) | D pin (fF) | strength margin |
+|---|---|---|---|---|---|---|
+| tt | yes | 498 | yes | 541 | 2.54 | writes down to 71 % |
+| ss | yes | 892 | yes | 900 | 2.46 | writes down to 76 % |
+| sf | yes | 732 | yes | 584 | 2.53 | writes down to 79 % |
+| fs | yes | 607 | yes | 715 | 2.52 | writes down to 75 % |
+
+Both values are written at every corner. The write takes about twice as long as on the schematic, because the driver charges the trunks of all five shared nodes, and the margin shrinks from 69 to 72 % to 71 to 79 %. The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them; `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
+
 ## Checks of the bench figures
 
 `tests/test_pdice_benches.py` compares each kind of figure on this page with a second simulation at tt unless named otherwise, and runs in CI. The write time from `.meas` at a 10 ps step agrees to 5 % with the last crossing read from the waveforms of a 2 ps run. The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is blocked at sf and recovered at tt at both steps. At 2 ps the latch writes both values at 72 % of the transmission gate and last driver widths and fails at 66 %, around the 69 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.922 us at a 10 ns step and 0.928 us at 2 ns.
 
 ## Running the benches
 
-Export the schematic first with `make netlists`. Each target then writes its report to `build/sizing/<bench>/report.md` and prints it, and fails if the bench cannot run or, for the write and function benches, if a check fails.
+Export the schematic first with `make netlists`; to run on the extracted netlist, run `make extract` and add `SIZING_NETLIST=build/extracted/weft_pdice_lat_1.spice`. Each target then writes its report to `build/sizing/<bench>/report.md` and prints it, and fails if the bench cannot run or, for the write and function benches, if a check fails.
 
 | target | runs |
 |---|---|
@@ -149,4 +194,4 @@ Export the schematic first with `make netlists`. Each target then writes its rep
 
 ## Not done here
 
-Every figure on this page comes from the schematic, with no wiring capacitance. The contention and write benches must be run again on the netlist that `signoff extract` writes once the cell is drawn, and the window may move. The sizing benches are not part of CI. The latch has no layout, LEF, Liberty or Verilog model yet, and the upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The CCE ratio sweep and the function bench were run on the schematic only; the function bench blocks the C-element through instance names, which the extracted netlist does not keep. The sizing benches are not part of CI. The area goal is missed and the extracted contention runs leave 71 pairs blocked, both listed in `signoff/pending`. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
