@@ -19,7 +19,7 @@ First review
      - P-DICE with equal minimum widths leaves a stage flipped after {N1, N3} with the shared nodes high (45 of 105 pairs at typ and ss). At Wp:Wn = 3:1 some pairs flip Q at sf, and at 4:1 Q flips at ss.
      - high
      - The CCE ratio is set by a contention bench on the extracted netlist at tt, ss, sf and fs, at both data values and for every DNU class, with the window and margin reported. The upset model takes one contested-node rule for each polarity.
-     - The contention bench (``make sizing-contention``) runs on the schematic at tt, ss, sf and fs, both data values, one pair per DNU class and all 105 pairs at the drawn ratio. No ratio holds at all four corners, so the drawn ratio is the middle of the tt and ss window and the sf failures are rows of ``signoff/pending``. Not built yet: the run on the extracted netlist, which waits for the layout, the ``dnu_pdice`` rows and ``make upset-corners``.
+     - The contention bench (``make sizing-contention``) runs on the schematic at tt, ss, sf and fs, both data values, one pair per DNU class and all 105 pairs at the drawn ratio. No ratio holds at all four corners, so the drawn ratio is the middle of the tt and ss window and the sf failures are rows of ``signoff/pending``. The same bench was run on the netlist that ``signoff extract`` writes from the layout, all 105 pairs at the four corners: Q never flips, and 71 runs stay blocked, at tt and ss too, because the shared nodes carry 9 to 20 fF of wiring; each is a row of ``signoff/pending``. Not built yet: the ``dnu_pdice`` rows and ``make upset-corners``.
    * - 2
      - One 0.9/1.5 um DN inverter cannot write a 1 into the P-DICE ring at ss, while Q already looks right.
      - high
@@ -74,7 +74,7 @@ First review
      - The stretch area of the P-DICE latch was stated in two units that disagree, and the device count already exceeded it.
      - medium
      - The bars are 72 sites (130.64 um2) with a stretch of 60, and the DICE-based cells carry their guard gates in their budgets.
-     - The locked ``[[goal]]`` rows, judged by the ``goals`` check. weft_ckmux2_2 meets its 12-site goal; the other cells have no layout yet.
+     - The locked ``[[goal]]`` rows, judged by the ``goals`` check. weft_ckmux2_2 meets its 12-site goal; weft_pdice_lat_1 measures 91 sites against 72 and is listed; the other cells have no layout yet.
 
 Cases raised from the plan and the specification
 -------------------------------------------------

@@ -48,3 +48,18 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the com
 | total | 60 min | 4 min 7 s |
 
 The sign-off step took 65 s against 37 s at the last landing, with the same configuration, cells and checks, and this single run does not show what made it slower. The install and unit test step is at 2 min 47 s of its 4 minutes.
+
+## P-DICE layout
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the commit that drew weft_pdice_lat_1 (e64243c), total 3 min 57 s. The cell's routes are read from the committed `.routes` file, so its layout step takes seconds; `make routes`, which is not part of CI, takes several minutes on eight cores.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 4 min | 52 s install, 81 s unit tests (215 tests) |
+| netlists, layouts, LEF, pin access, extraction | 4 min | 53 s (template 0 s, netlists 0 s, layouts 7 s, LEF 1 s, pin access 44 s, extraction 1 s) |
+| Liberty, ten cells at two corners | 20 min | not built yet |
+| register bank | 5 min | not built yet |
+| `signoff run` | 25 min | 51 s |
+| total | 60 min | 3 min 57 s |
+
+Pin access grew from 5 s to 44 s, because OpenROAD now places the 91-site P-DICE cell with its Metal2 and Metal3 obstructions between the kit cells. The sign-off step adds DRC, LVS, extraction, the LEF check and the abutment array of the second cell, and the fault `swap_d_ck`.
