@@ -21,10 +21,15 @@ def load_bench(name):
 
 
 @pytest.fixture(scope="session")
-def exported_netlist(tmp_path_factory):
-    """Text of the P-DICE netlist exported from its schematic."""
+def exported_netlist_path(tmp_path_factory):
+    """The P-DICE netlist exported from its schematic."""
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not installed")
     out = tmp_path_factory.mktemp("exported")
     print("exporting weft_pdice_lat_1")
-    return Path(xschem.export(ROOT / "cells/weft_pdice_lat_1/weft_pdice_lat_1.sch", out)).read_text()
+    return Path(xschem.export(ROOT / "cells/weft_pdice_lat_1/weft_pdice_lat_1.sch", out))
+
+
+@pytest.fixture(scope="session")
+def exported_netlist(exported_netlist_path):
+    return exported_netlist_path.read_text()

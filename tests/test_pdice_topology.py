@@ -1,16 +1,13 @@
 # P-DICE CCE table against the exported schematic
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from weft import xschem
 from weft.upset import topology
 
 ROOT = Path(__file__).parent.parent
-SCHEMATIC = ROOT / "cells/weft_pdice_lat_1/weft_pdice_lat_1.sch"
 DOC = ROOT / "doc/pdice.md"
 
 
@@ -32,12 +29,8 @@ def doc_table():
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    out = tmp_path_factory.mktemp("netlist")
-    print("exporting weft_pdice_lat_1")
-    return xschem.export(SCHEMATIC, out)
+def netlist(exported_netlist_path):
+    return exported_netlist_path
 
 
 def check(path):

@@ -17,7 +17,7 @@ RULES = {
 }
 LAYERS = ["GatPoly", "Metal1", "Metal2", "Metal3"]
 
-# Contact and Via1 with their landing pads, as half sizes (x, y)
+# Contacts and vias with their landing pads, as half sizes (x, y)
 CONT_HALF = 0.08
 CONT_POLY_PAD = (0.15, 0.15)
 CONT_METAL_PAD = (0.08, 0.13)
@@ -272,6 +272,7 @@ class Router:
     def search(self, sources, targets, free, window):
         i_lo, i_hi = window
         best = {node: 0.0 for node in sources}
+        self.explored = best
         came = {}
         queue = [(0.0, node) for node in sorted(sources)]
         heapq.heapify(queue)
@@ -305,7 +306,6 @@ class Router:
                     steps.append(((LAYERS.index(upper), i, j), VIA_COST))
                 if layer == upper and free[name][i, j] and free[lower][i, j]:
                     steps.append(((LAYERS.index(lower), i, j), VIA_COST))
-            self.explored = best
             for nxt, step in steps:
                 total = cost + step
                 if total < best.get(nxt, float("inf")) - 1e-12:
@@ -369,10 +369,9 @@ class Router:
                 (layer_a, a), (layer_b, b) = terminals[first], terminals[second]
                 if layer_a == layer_b and a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]:
                     owner[find(second)] = find(first)
-        joined, members = {}, {}
+        joined = {}
         for index in range(len(terminals)):
             joined.setdefault(find(index), set()).update(self.terminal_nodes(net, index, free))
-            members.setdefault(find(index), []).append(terminals[index][1])
         keys = sorted(joined)
         groups = [joined[key] for key in keys]
         if len(groups) < 2:
@@ -380,9 +379,7 @@ class Router:
         for key, nodes in zip(keys, groups):
             if not nodes:
                 layer, box = terminals[key]
-                error = RouteError(f"{self.cell.name}: terminal {key} of {net} on {layer} at {box} has no free node")
-                error.boxes = members[key]
-                raise error
+                raise RouteError(f"{self.cell.name}: terminal {key} of {net} on {layer} at {box} has no free node")
         tree = set(groups[0])
         waiting = list(range(1, len(groups)))
         paths = []
@@ -401,18 +398,16 @@ class Router:
                 kind, node = crowded
                 free[kind][node[1], node[2]] = False
                 path = self.search(tree, targets, free, window)
+            if path and self.crowded_cut(path):
+                raise RouteError(f"{self.cell.name}: {net} finds no path without two cuts too close together")
             if path is None:
                 names = ", ".join(f"group {index}" for index in waiting)
                 seen = getattr(self, "explored", {})
                 layers = sorted({LAYERS[node[0]] for node in seen})
                 xs = [float(self.xs[node[1]]) for node in seen] or [0.0]
                 ys = [float(self.ys[node[2]]) for node in seen] or [0.0]
-                error = RouteError(f"{self.cell.name}: no route for {net} to {names}; searched {len(seen)} nodes on "
-                                   f"{', '.join(layers)}, x {min(xs):.2f} to {max(xs):.2f}, y {min(ys):.2f} to {max(ys):.2f}")
-                error.boxes = [box for index in waiting for box in members[keys[index]]]
-                if len(seen) < 20000:
-                    error.boxes += members[keys[0]]
-                raise error
+                raise RouteError(f"{self.cell.name}: no route for {net} to {names}; searched {len(seen)} nodes on "
+                                 f"{', '.join(layers)}, x {min(xs):.2f} to {max(xs):.2f}, y {min(ys):.2f} to {max(ys):.2f}")
             self.keep_cuts_apart(path, free)
             reached = targets[path[-1]]
             waiting.remove(reached)

@@ -78,7 +78,7 @@ The wiring is too dense for Metal1 alone. Nets whose terminals lie more than 3.5
 
 Routing takes several minutes, so its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back. The file records a digest of the placement, and the layout script refuses it when the placement has changed. `tests/test_route.py` routes a small case across a wall of another net and checks the spaces and areas, and checks the routes file against a moved terminal and garbled lines.
 
-`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell. `make pinaccess` finds 4 access points for each pin between kit cells in both flips.
+`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell. `make pinaccess` finds at least 4 access points for every pin, between kit cells and in both flips.
 
 ## Sizing
 
