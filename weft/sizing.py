@@ -58,7 +58,7 @@ def supply(corner):
 def read_netlist(path):
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"no netlist {path}; run make netlists")
+        raise SizingError(f"no netlist {path}; run make netlists, or make extract for the extracted one")
     return path.read_text()
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
-from weft.layout.route import Router  # noqa: E402
+from weft.layout.route import CONT_METAL_PAD, CONT_POLY_PAD, Router  # noqa: E402
 
 NAME = "weft_pdice_lat_1"
 
@@ -131,12 +131,15 @@ def blocks():
 
 def gate_contact(cell, router, net, x, y):
     """Poly pad, contact and Metal1 pad on a gate stub, as a terminal of the net."""
-    cell.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    cell.rect("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
-    cell.rect("Metal1", x - HALF_CONT, y - 0.13, x + HALF_CONT, y + 0.13)
-    router.shape("GatPoly", net, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    router.shape("Cont", None, x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
-    router.terminal(net, "Metal1", x - HALF_CONT, y - 0.13, x + HALF_CONT, y + 0.13)
+    poly = (x - CONT_POLY_PAD[0], y - CONT_POLY_PAD[1], x + CONT_POLY_PAD[0], y + CONT_POLY_PAD[1])
+    metal = (x - CONT_METAL_PAD[0], y - CONT_METAL_PAD[1], x + CONT_METAL_PAD[0], y + CONT_METAL_PAD[1])
+    cut = (x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+    cell.rect("GatPoly", *poly)
+    cell.rect("Cont", *cut)
+    cell.rect("Metal1", *metal)
+    router.shape("GatPoly", net, *poly)
+    router.shape("Cont", None, *cut)
+    router.terminal(net, "Metal1", *metal)
 
 
 def n_nodes(nodes):
