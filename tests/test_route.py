@@ -115,3 +115,16 @@ def test_missing_routes_fail(tmp_path):
     cell, router = small_router()
     with pytest.raises(RouteError, match="cannot read routes"):
         router.load(tmp_path / "none.routes")
+
+
+def test_grown_islands_keep_their_own_space():
+    # Two short Metal2 pieces of one net, one above the other, must not
+    # grow to the least area towards each other and end closer than the space
+    cell, router = small_router()
+    router.terminal("A", "Metal2", 1.0, 1.0, 1.2, 1.2)
+    router.terminal("A", "Metal2", 1.0, 1.8, 1.2, 2.0)
+    router.finish()
+    metal2 = merged(router, "Metal2", "A")
+    assert metal2.space_check(round(RULES["Metal2"]["space"] * 1000)).is_empty()
+    for island in metal2.each():
+        assert island.area() >= RULES["Metal2"]["area"] * 1e6 - 1

@@ -557,6 +557,13 @@ class Router:
                 regions.setdefault(net, db.Region()).insert(db.Box(*[round(value * scale) for value in box]))
         return regions
 
+    @staticmethod
+    def keeps_own_space(region, pieces, space):
+        """Whether pieces added to a net keep the space from the net's other shapes, which they may also join."""
+        merged = (region + pieces).merged()
+        near = merged.space_check(space).polygons()
+        return (near & pieces.sized(1)).is_empty()
+
     def finish(self):
         """Fill the notches between shapes of one net and grow islands below
         the minimum area, then check that the fill keeps clear of other nets."""
@@ -640,7 +647,7 @@ class Router:
                                 candidate.left >= round(x1 * scale) and candidate.right <= round(x2 * scale)
                                 and candidate.bottom >= round(y1 * scale) and candidate.top <= round(y2 * scale)
                                 for x1, y1, x2, y2 in self.allowed[layer])
-                            if inside and clear(pieces, others, space):
+                            if inside and clear(pieces, others, space) and self.keeps_own_space(region + added, pieces, space):
                                 grown = pieces
                                 break
                         if grown is not None:
