@@ -1,6 +1,7 @@
 # Stack device against the kit's PCell, run under klayout -zz -r
 #
-# Reads the globals "devices" (kind:width, comma separated) and "offset"
+# Reads the globals "devices" (kind:width or kind:width:length in um, comma
+# separated, length 0.13 unless given) and "offset"
 # (um added to the stack's width, 0 unless a test plants a difference) and
 # prints one JSON line per device with the figures of both drawings.
 
@@ -51,27 +52,28 @@ def figures(layout, cell):
     }
 
 
-def pcell(layout, kind, width):
+def pcell(layout, kind, width, length):
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise SystemExit("SG13_dev PCell library not found; set KLAYOUT_PATH to the kit's klayout folder")
     declaration = library.layout().pcell_declaration(kind)
-    values = {"w": f"{width}u", "l": "0.13u", "ng": "1"}
+    values = {"w": f"{width}u", "l": f"{length}u", "ng": "1"}
     parameters = [values.get(p.name, p.default) for p in declaration.get_parameters()]
     return layout.cell(layout.add_pcell_variant(library, declaration.id(), parameters))
 
 
 for item in devices.split(","):  # noqa: F821 (set by klayout -rd)
-    kind, width = item.split(":")
+    kind, width, *rest = item.split(":")
     width = float(width)
+    length = float(rest[0]) if rest else 0.13
 
     kit = db.Layout()
     kit.dbu = 0.001
     kit.technology_name = "sg13g2"
-    kit_figures = figures(kit, pcell(kit, kind, width))
+    kit_figures = figures(kit, pcell(kit, kind, width, length))
 
     own = Cell("stack_device", 4)
-    Stack(own, 0.0, 0.0, width + float(offset), ["S", "D"], ["G"]).draw()  # noqa: F821
+    Stack(own, 0.0, 0.0, width + float(offset), ["S", "D"], ["G"], lengths=[length]).draw()  # noqa: F821
     own_figures = figures(own.layout, own.cell)
 
     print(json.dumps({"device": item, "kit": kit_figures, "stack": own_figures}), flush=True)

@@ -48,9 +48,15 @@ class Stack:
     node beside a device narrower than PAD_WIDTH gets an Activ pad that
     holds its contact.  clearance widens every contact to gate space, so
     that a p and an n stack of different widths keep their gates in line.
+    lengths gives each gate its own length, GATE_LENGTH by default, and
+    slots the room that each gate takes along the strip, its length by
+    default.  A gate shorter than its slot sits at the slot's centre, so a
+    p and an n stack whose gates differ in length share their slots and
+    keep gate centres and contacts in line.
     """
 
-    def __init__(self, cell, x, y, width, nodes, gates, spans=None, stretch=None, widths=None, hang=False, clearance=0.0):
+    def __init__(self, cell, x, y, width, nodes, gates, spans=None, stretch=None, widths=None, hang=False, clearance=0.0,
+                 lengths=None, slots=None):
         if len(nodes) != len(gates) + 1:
             raise LayoutError(f"{cell.name}: a stack needs one node more than gates")
         self.cell = cell
@@ -65,7 +71,19 @@ class Stack:
         self.widths = list(widths) if widths is not None else [width] * len(gates)
         if len(self.widths) != len(gates):
             raise LayoutError(f"{cell.name}: a stack needs one width per gate")
+        self.lengths = list(lengths) if lengths is not None else [GATE_LENGTH] * len(gates)
+        self.slots = list(slots) if slots is not None else list(self.lengths)
+        if len(self.lengths) != len(gates) or len(self.slots) != len(gates):
+            raise LayoutError(f"{cell.name}: a stack needs one length and one slot per gate")
         stretch = dict(stretch or {})
+
+        # Gate lengths on the grid, no shorter than the kit allows (Gat.a1,
+        # Gat.a2), and centred in their slots on the grid too
+        for length, slot in zip(self.lengths, self.slots):
+            if length < GATE_LENGTH - 1e-9 or abs(snap(length) - length) > 1e-9:
+                raise LayoutError(f"{cell.name}: gate length {length} is under {GATE_LENGTH} um or off the {GRID} um grid")
+            if slot < length - 1e-9 or abs(snap((slot - length) / 2) - (slot - length) / 2) > 1e-9:
+                raise LayoutError(f"{cell.name}: a {length} um gate cannot be centred in a {slot} um slot")
 
         # Node and gate positions
         self.node_x = []
@@ -86,8 +104,9 @@ class Stack:
             self.node_x.append((snap(position), snap(position + length)))
             position += length
             if index < len(gates):
-                self.gate_x.append((snap(position), snap(position + GATE_LENGTH)))
-                position += GATE_LENGTH
+                offset = (self.slots[index] - self.lengths[index]) / 2
+                self.gate_x.append((snap(position + offset), snap(position + offset + self.lengths[index])))
+                position += self.slots[index]
         self.right = snap(position)
 
     def gap(self, gate):
