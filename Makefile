@@ -27,13 +27,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LEFS := $(DRAWN:%=build/lef/%.lef)
 
-# Sizing benches of the P-DICE latch
+# Sizing benches of the P-DICE latch; LOADS=none for the extracted netlist,
+# which carries its own wiring
 SIZING_NETLIST := build/netlist/weft_pdice_lat_1.spice
 RATIOS ?= drawn
+LOADS ?= shared=10,inner=3
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts routes lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function
+.PHONY: all template netlists layouts routes lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
 
 all: signoff
 
@@ -94,19 +96,23 @@ views: build/template/sg13g2_row.json lef
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/$$cell.lef; done
 
 # P-DICE sizing, one run folder per worker; RATIOS=2.5,3 sweeps the CCE ratio
-sizing: sizing-contention sizing-write sizing-function
+sizing: sizing-stability sizing-contention sizing-write sizing-function
+
+sizing-stability: $(SIZING_NETLIST)
+	rm -rf build/sizing/stability
+	$(PYTHON) benches/sizing/stability.py --netlist $< --loads $(LOADS) -j $(JOBS) --out build/sizing/stability
 
 sizing-contention: $(SIZING_NETLIST)
 	rm -rf build/sizing/contention
-	$(PYTHON) benches/sizing/contention.py --netlist $< --ratios $(RATIOS) -j $(JOBS) --out build/sizing/contention
+	$(PYTHON) benches/sizing/contention.py --netlist $< --ratios $(RATIOS) --loads $(LOADS) -j $(JOBS) --out build/sizing/contention
 
 sizing-write: $(SIZING_NETLIST)
 	rm -rf build/sizing/write
-	$(PYTHON) benches/sizing/write.py --netlist $< -j $(JOBS) --out build/sizing/write
+	$(PYTHON) benches/sizing/write.py --netlist $< --loads $(LOADS) -j $(JOBS) --out build/sizing/write
 
 sizing-function: $(SIZING_NETLIST)
 	rm -rf build/sizing/function
-	$(PYTHON) benches/sizing/function.py --netlist $< -j $(JOBS) --out build/sizing/function
+	$(PYTHON) benches/sizing/function.py --netlist $< --loads $(LOADS) -j $(JOBS) --out build/sizing/function
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,7 @@
 # Sizing bench support tests
 
+import re
+
 import pytest
 
 from conftest import load_bench
@@ -140,12 +142,56 @@ def test_contention_window_and_margins():
         pairs = "classes"
         charge = 150
         netlist = "case"
+        until = 20
 
-    text = contention.render(outcomes, [2.0, 2.5, 3.0], ["tt", "ss"], pairs, 2.5, 0.15, Args)
+    times = {key: (1e-9, "N1") for key in outcomes}
+    text = contention.render(outcomes, [2.0, 2.5, 3.0], ["tt", "ss"], pairs, 2.5, 0.15, Args, times, {"shared": 0, "inner": 0})
     print(text)
     assert "every pair at all four corners: 2.5\n" in text
     assert "- tt: recovers every pair; below: no failing ratio below in the sweep; above: +0.5 to the failing ratio 3" in text
     assert "- ss: recovers every pair; below: +0.5 to the failing ratio 2; above: no failing ratio above" in text
+
+
+@pytest.mark.parametrize("slow", [("N1", "N2"), ("N1", "N3")])
+def test_contention_reports_the_slowest_recovery(slow):
+    contention = load_bench("contention")
+    pairs = [("N1", "N2"), ("N1", "N3")]
+    outcomes, times = {}, {}
+    for pair in pairs:
+        for data in (0, 1):
+            late = pair == slow and data == 1
+            outcomes[(2.5, "tt", pair, data)] = ("blocked", ["N1"]) if late else ("recovered", [])
+            times[(2.5, "tt", pair, data)] = (6.2e-9 if late else 1.1e-9, "N1")
+    outcomes[(2.5, "tt", pairs[0], 0)] = ("blocked", ["N3"])
+    times[(2.5, "tt", pairs[0], 0)] = (None, ["N3"])
+
+    class Args:
+        pairs = "classes"
+        charge = 150
+        netlist = "case"
+        until = 20
+
+    text = contention.render(outcomes, [2.5], ["tt"], pairs, 2.5, 0.15, Args, times, {"shared": 10, "inner": 3})
+    print(text)
+    assert f"| tt | 4 | 6.20 ns | {', '.join(slow)} D=1 | 1 | 1 |" in text
+    assert "| tt | N1, N2 | 0 | blocked | N3 | still wrong at 20 ns |" in text
+    assert "10 fF on each shared node" in text
+
+
+def test_contention_recovery_counts_from_the_strike():
+    contention = load_bench("contention")
+    held = topology.held_values(1)
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
+    columns = {"time": time, "v(Q)": [0.0] * 6}
+    for node in topology.STORAGE + ["X"]:
+        columns[f"v(xdut.{node})"] = [held[node] * VDD] * 6
+    # N1 is struck at 2 ns and is back in its band between 3 and 4 ns
+    columns["v(xdut.N1)"] = [VDD, VDD, VDD, 0.0, VDD, VDD]
+    _, seconds, node = contention.recovery(held, 0, VDD)({}, columns)
+    assert node == "N1"
+    assert seconds == pytest.approx(3.9e-9 - 2e-9)
+    with pytest.raises(sizing.SizingError, match="no waveform"):
+        contention.recovery(held, 0, VDD)({}, {key: value for key, value in columns.items() if key != "v(Q)"})
 
 
 def write_values(expected, crossings, finals=None):
@@ -275,11 +321,12 @@ def extracted_like(text):
             continue
         fingers = int(next(word for word in words if word.startswith("ng="))[3:])
         width = float(next(word for word in words if word.startswith("w="))[2:-1])
+        length = next(word for word in words if word.startswith("l="))
         drain, gate, source, bulk = (word.lower() for word in words[1:5])
         for _ in range(fingers):
             if count % 2:
                 drain, source = source, drain
-            lines.append(f"X{count} {drain} {gate} {source} {bulk} {words[5]} w={width / fingers:.3f}u l=0.13u pre_layout=0")
+            lines.append(f"X{count} {drain} {gate} {source} {bulk} {words[5]} w={width / fingers:.3f}u {length} pre_layout=0")
             count += 1
     lines.insert(-1, "C0 n1 VSS 0.5f")
     return "\n".join(lines) + "\n"
@@ -294,13 +341,15 @@ def test_extracted_devices_are_grouped_by_topology(exported_netlist):
     for group in ("cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n"):
         assert sum(1 for value in found.values() if value == group) >= sum(1 for value in named.values() if value == group), group
     assert sizing.group_width(text, "cce_p") == pytest.approx(sizing.group_width(exported_netlist, "cce_p"))
-    assert sizing.group_width(text, "tg_p") == pytest.approx(sizing.group_width(exported_netlist, "tg_p") / 2)
+    fingers = int(re.search(r"^XPT1 .* ng=(\d+)", exported_netlist, re.M)[1])
+    assert sizing.group_width(text, "tg_p") == pytest.approx(sizing.group_width(exported_netlist, "tg_p") / fingers)
+    assert sizing.group_length(text, "cce_n") == pytest.approx(sizing.group_length(exported_netlist, "cce_n"))
 
 
 def test_extracted_resize_follows_the_topology(exported_netlist):
     text = sizing.resize(extracted_like(exported_netlist), {"cce_p": 0.5})
     assert sizing.group_width(text, "cce_p") == pytest.approx(0.5)
-    assert sizing.group_width(text, "cce_n") == pytest.approx(0.15)
+    assert sizing.group_width(text, "cce_n") == pytest.approx(sizing.group_width(exported_netlist, "cce_n"))
 
 
 def test_a_cce_turned_round_is_not_a_cce():
@@ -313,3 +362,28 @@ def test_a_cce_turned_round_is_not_a_cce():
     assert sizing.topology_group("p", "DN", "NCK", "N5") == "tg_p"
     assert sizing.topology_group("p", "DN", "NCK", "N2") is None
     assert sizing.topology_group("n", "DN", "NCK", "N5") is None
+
+
+def test_resize_sets_gate_lengths():
+    text = sizing.resize(NETLIST, {}, lengths={"cce_p": 0.2})
+    assert sizing.group_length(text, "cce_p") == pytest.approx(0.2)
+    assert sizing.group_length(text, "cce_n") == pytest.approx(0.13)
+    assert "XPE1 ep1 N2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u" in text
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.resize(NETLIST, {}, lengths={"cce_p": 0.12})
+
+
+def test_subgroups_split_by_the_driven_node():
+    # XNC1 pulls down shared N1; XPC1 drives N2 and XPC12 drives N11
+    text = sizing.resize(NETLIST, {"cce_n_shared": 0.3, "cce_p_inner": 0.6})
+    assert sizing.widths(text) == {"XPC1": 0.6, "XNC1": 0.3, "XPC12": 0.6, "XPE1": 1.2}
+    with pytest.raises(sizing.SizingError, match="no device of group cce_p_shared"):
+        sizing.resize(NETLIST, {"cce_p_shared": 0.6})
+    with pytest.raises(sizing.SizingError, match="both given"):
+        sizing.resize(NETLIST, {"cce_p": 0.5, "cce_p_inner": 0.6})
+
+
+def test_group_length_must_be_one_value():
+    text = NETLIST.replace("XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u", "XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u l=0.2u")
+    with pytest.raises(sizing.SizingError, match="gate lengths"):
+        sizing.group_length(text, "cce_p")

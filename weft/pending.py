@@ -27,7 +27,7 @@ PLAN_BENCHES = (
     "skew_ckmux2_2", "skew_ckmux2_4",
     "snu_pdice_lat_1", "snu_dice_lat_1", "snu_cgdice_lat_1", "snu_icgdice_1",
     "dnu_pdice", "mnu_pdice", "qcrit_pdice",
-    "sizing-contention", "sizing-write",
+    "sizing-contention", "sizing-write", "sizing-stability",
 )
 # Study name and the make target that builds it
 PLAN_STUDIES = {
@@ -48,6 +48,7 @@ PLAN_STUDIES = {
 OWN_BENCHES = {
     "sizing-contention": "benches/sizing/contention.py",
     "sizing-write": "benches/sizing/write.py",
+    "sizing-stability": "benches/sizing/stability.py",
 }
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")

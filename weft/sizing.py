@@ -13,8 +13,12 @@ from weft.upset import topology
 CELL = "weft_pdice_lat_1"
 SETTLED = 0.1
 
-# Bench corners by process name, each one of the runner's corners
-CORNERS = {corner.process: name for name, corner in spice.CORNERS.items()}
+# Bench corners, each one of the runner's corners; cold is tt at -40 C
+CORNERS = {"tt": "typ", "ss": "slow", "sf": "sf", "fs": "fs", "cold": "cold"}
+
+# Wiring loads (fF) that the schematic benches put on the storage nodes
+SHARED_LOAD_FF = 10.0
+INNER_LOAD_FF = 3.0
 
 # Device groups of weft_pdice_lat_1 by instance name
 GROUPS = {
@@ -32,6 +36,15 @@ GROUPS = {
     "d3_n": r"XND3",
     "keeper_p": r"XPK\d",
     "keeper_n": r"XNK\d",
+}
+
+
+# CCE devices split by the node they drive: a shared node, or any other
+SUBGROUPS = {
+    "cce_p_shared": ("cce_p", True),
+    "cce_p_inner": ("cce_p", False),
+    "cce_n_shared": ("cce_n", True),
+    "cce_n_inner": ("cce_n", False),
 }
 
 
@@ -105,31 +118,138 @@ def device_groups(text, cell=CELL):
     return {name: topology_group(kind, drain, gate, source) for name, kind, drain, gate, source, _ in found}
 
 
-def resize(text, sizes, cell=CELL):
-    """The netlist with the width of every device of some groups replaced, in um."""
+def members(text, cell=CELL):
+    """Every group and subgroup that each device belongs to, by instance name."""
     groups = device_groups(text, cell)
-    for group, width in sizes.items():
-        if group not in GROUPS:
+    found = {}
+    for name, kind, drain, gate, source, _ in devices(text, cell):
+        group = groups[name]
+        found[name] = {group} if group else set()
+        for sub, (main, shared) in SUBGROUPS.items():
+            if group == main:
+                driven = ({drain.upper(), source.upper()} - {"VDD", "VSS"})
+                if (driven <= set(topology.SHARED)) == shared:
+                    found[name].add(sub)
+    return found
+
+
+def resize(text, sizes, cell=CELL, lengths=None):
+    """The netlist with the width, and the gate length where lengths names the group, of every device of some groups replaced, in um."""
+    membership = members(text, cell)
+    held = set().union(*membership.values())
+    lengths = lengths or {}
+    for group, value in list(sizes.items()) + list(lengths.items()):
+        if group not in GROUPS and group not in SUBGROUPS:
             raise SizingError(f"unknown device group {group}")
+        if group not in held:
+            raise SizingError(f"no device of group {group} in the netlist")
+    for chosen in (sizes, lengths):
+        for group in chosen:
+            if group in SUBGROUPS and SUBGROUPS[group][0] in chosen:
+                raise SizingError(f"{group} and {SUBGROUPS[group][0]} are both given")
+    for group, width in sizes.items():
         if not 0.15 <= width <= 50:
             raise SizingError(f"width {width} um for {group} is outside 0.15 to 50 um")
-        if group not in groups.values():
-            raise SizingError(f"no device of group {group} in the netlist")
+    for group, length in lengths.items():
+        if not 0.13 <= length <= 10:
+            raise SizingError(f"gate length {length} um for {group} is outside 0.13 to 10 um")
 
     def change(match):
         line = match[0]
-        group = groups.get(line.split()[0])
-        if group in sizes:
-            return re.sub(r"\bw=[\d.]+u\b", f"w={sizes[group]:.3f}u", line)
+        mine = membership.get(line.split()[0], set())
+        width = next((sizes[group] for group in mine if group in sizes), None)
+        length = next((lengths[group] for group in mine if group in lengths), None)
+        if width is not None:
+            line, count = re.subn(r"\bw=[\d.]+u\b", f"w={width:.3f}u", line)
+            if count != 1:
+                raise SizingError(f"no width in um on '{line}'")
+        if length is not None:
+            line, count = re.subn(r"\bl=[\d.]+u\b", f"l={length:.3f}u", line)
+            if count != 1:
+                raise SizingError(f"no gate length in um on '{line}'")
         return line
 
     return re.sub(r"(?m)^[Xx]\S+ .*$", change, text)
 
 
+def group_length(text, group, cell=CELL):
+    """The one gate length (um) of a device group or subgroup, read from its instance lines."""
+    membership = members(text, cell)
+    found = set()
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = line.split()
+        if words and group in membership.get(words[0], ()):
+            length = re.search(r"\bl=([\d.]+)u\b", line)
+            if not length:
+                raise SizingError(f"no gate length in um on '{line.strip()}'")
+            found.add(float(length[1]))
+    if len(found) != 1:
+        raise SizingError(f"group {group} has gate lengths {sorted(found) or 'none'}")
+    return found.pop()
+
+
+# Wiring loads of the schematic benches
+
+def parse_loads(text):
+    """Loads in fF from 'shared=10,inner=3', or none."""
+    if text.strip().lower() == "none":
+        return {"shared": 0.0, "inner": 0.0}
+    loads = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        name = name.strip()
+        if name not in ("shared", "inner") or name in loads:
+            raise SizingError(f"cannot read the load '{item}'; give shared=FF,inner=FF or none")
+        try:
+            loads[name] = float(value)
+        except ValueError:
+            raise SizingError(f"cannot read the load '{item}'; give shared=FF,inner=FF or none") from None
+        if not 0 <= loads[name] <= 100:
+            raise SizingError(f"load {loads[name]:g} fF on the {name} nodes is outside 0 to 100 fF")
+    if set(loads) != {"shared", "inner"}:
+        raise SizingError(f"loads '{text}' name {', '.join(sorted(loads)) or 'nothing'}; give both shared and inner")
+    return loads
+
+
+def load_lines(loads, netlist_text, prefix="xdut."):
+    """Capacitors to ground on every storage node: shared nodes take one load, all other storage nodes the other.
+
+    A netlist that holds wiring capacitance already carries its loads, so
+    adding more to it is refused.
+    """
+    if not any(loads.values()):
+        return []
+    if wiring_capacitors(netlist_text):
+        raise SizingError("the netlist holds wiring capacitance; run it with --loads none")
+    lines = []
+    for node in topology.STORAGE:
+        value = loads["shared"] if node in topology.SHARED else loads["inner"]
+        if value:
+            lines.append(f"Cload_{node.lower()} {prefix}{node} 0 {value:g}f")
+    return lines
+
+
+def wiring_capacitors(text, cell=CELL):
+    """Number of capacitor lines inside the cell's subcircuit."""
+    inside, count = False, 0
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "c":
+            count += 1
+    return count
+
+
 def group_width(text, group, cell=CELL):
     """The one width of a device group, which must be the same on all its devices."""
-    groups = device_groups(text, cell)
-    found = {width for name, width in widths(text, cell).items() if groups[name] == group}
+    membership = members(text, cell)
+    found = {width for name, width in widths(text, cell).items() if group in membership[name]}
     if len(found) != 1:
         raise SizingError(f"group {group} has widths {sorted(found) or 'none'}")
     return found.pop()
@@ -144,6 +264,52 @@ def node_state(volts, held, vdd):
     if abs(volts - (1 - held) * vdd) <= SETTLED * vdd:
         return "wrong"
     return "between"
+
+
+def natural(name):
+    """Sort key that puts N2 before N10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def recovery_time(time, waves, held, vdd):
+    """When the last node entered the band of its held value for good, as (seconds, node).
+
+    time and waves are the sampled waveforms, waves and held map node names
+    to volts and to 0 or 1. A node that never left its band counts from the
+    first sample. Returns (None, nodes outside the band at the end) when some
+    node has not come back.
+    """
+    if not time:
+        raise SizingError("no time points in the waveforms")
+    if set(waves) != set(held):
+        missing = sorted(set(held) ^ set(waves))
+        raise SizingError(f"waveforms and held values differ in {', '.join(missing)}")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise SizingError("the time points of the waveforms do not rise")
+    last, node_last, late = time[0], None, []
+    for node in sorted(waves, key=natural):
+        wave = waves[node]
+        if len(wave) != len(time):
+            raise SizingError(f"{node} has {len(wave)} samples against {len(time)} time points")
+        outside = [index for index, volts in enumerate(wave) if node_state(volts, held[node], vdd) != "right"]
+        if not outside:
+            continue
+        index = outside[-1]
+        if index == len(time) - 1:
+            late.append(node)
+            continue
+
+        # Interpolate the entry into the band
+        edge = (1 - SETTLED) * vdd if held[node] else SETTLED * vdd
+        before, after = wave[index], wave[index + 1]
+        share = (edge - before) / (after - before) if after != before else 1.0
+        share = min(max(share, 0.0), 1.0)
+        entered = time[index] + share * (time[index + 1] - time[index])
+        if node_last is None or entered > last:
+            last, node_last = entered, node
+    if late:
+        return None, late
+    return last, node_last
 
 
 def classify(final, held, vdd, output="Q"):
@@ -172,10 +338,17 @@ class Job:
     corner: str
     netlists: list
     required: list
+    waves: tuple = ()
+    digest: object = None
+    seed: int = 1
+    mismatch: bool = False
 
 
 def run_jobs(jobs, root, workers=None):
-    """Run every job, one ngspice run at a time in each worker's own folder. Results come back in job order."""
+    """Run every job, one ngspice run at a time in each worker's own folder. Results come back in job order.
+
+    A job with a digest returns what the digest makes of its figures and waveforms.
+    """
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
     root = Path(root)
     pending = queue.Queue()
@@ -198,8 +371,12 @@ def run_jobs(jobs, root, workers=None):
             deck = folder / "deck.sp"
             deck.write_text(job.deck)
             try:
-                values = spice.run(deck, job.corner, job.netlists, folder, job.required, announce=False)
-            except spice.SpiceError as error:
+                values = spice.run(deck, job.corner, job.netlists, folder, job.required, waves=job.waves,
+                                   announce=False, seed=job.seed, mismatch=job.mismatch)
+                # Waveforms are read in the worker, before its next run overwrites them
+                if job.digest is not None:
+                    values = job.digest(values, spice.read_waves(folder) if job.waves else None)
+            except (spice.SpiceError, SizingError) as error:
                 failures.append(f"{job.label}: {error}")
                 return
             results[index] = values

@@ -30,6 +30,7 @@ CORNERS = {
     "slow": Corner("slow", "ss", 1.08, 125),
     "sf": Corner("sf", "sf", 1.08, 125),
     "fs": Corner("fs", "fs", 1.08, 125),
+    "cold": Corner("cold", "tt", 1.20, -40),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
@@ -73,15 +74,16 @@ def kit_root():
     return Path(root, KIT)
 
 
-def header(title, corner, netlists):
+def header(title, corner, netlists, seed=1, mismatch=False):
+    section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
     lines = [
-        f"* {title} at {corner.name}",
-        f'.lib "{kit_root() / MODELS}" mos_{corner.process}',
+        f"* {title} at {corner.name}" + (f", mismatch seed {seed}" if mismatch else ""),
+        f'.lib "{kit_root() / MODELS}" {section}',
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
     lines += [f'.include "{Path(os.path.expandvars(str(path))).resolve()}"' for path in netlists]
-    lines.append(".options num_threads=1 seed=1")
+    lines.append(f".options num_threads=1 seed={int(seed)}")
     return lines
 
 
@@ -140,8 +142,11 @@ def errors(text, failed):
     return kept
 
 
-def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS, announce=True):
-    """Run a deck at a corner in its own folder. Returns {figure: value} for every figure printed as a number."""
+def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS, announce=True, seed=1, mismatch=False):
+    """Run a deck at a corner in its own folder. Returns {figure: value} for every figure printed as a number.
+
+    mismatch takes the kit's mismatch models, whose draws follow the seed.
+    """
     if isinstance(corner, str):
         if corner not in CORNERS:
             raise SpiceError(f"unknown corner {corner}; known are {', '.join(CORNERS)}")
@@ -159,7 +164,7 @@ def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_PO
         raise SpiceError(f"{deck} has no .tran line")
     if points > max_points:
         raise SpiceError(f"{deck} asks for at least {points} time points, more than the limit of {max_points}")
-    text = header(title, corner, netlists) + body + (wave_control(waves) if waves else []) + [".end"]
+    text = header(title, corner, netlists, seed, mismatch) + body + (wave_control(waves) if waves else []) + [".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
     shutil.copyfile(kit_root() / SPICEINIT, folder / ".spiceinit")
 

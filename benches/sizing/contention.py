@@ -14,7 +14,9 @@ from weft.upset import inject, topology  # noqa: E402
 PAPER_PAIRS = [("N1", f"N{k}") for k in range(2, 8)] + [("N2", "N11"), ("N1", "N11")]
 STRIKE_S = 2e-9
 READ_S = 7e-9
+UNTIL_S = 22e-9
 NODES = topology.STORAGE + [topology.OUTPUT]
+WAVES = [f"v(xdut.{node})" for node in NODES] + ["v(Q)"]
 
 
 def pairs(which):
@@ -36,8 +38,10 @@ def ratio_width(ratio, wn):
     return width
 
 
-def deck(pair, shared, charge_fc):
-    """One strike on a pair of nodes, 2 ns into hold, read 5 ns later."""
+def deck(pair, shared, charge_fc, loads_text=(), until_s=UNTIL_S):
+    """One strike on a pair of nodes, 2 ns into hold, read 5 ns later; the run goes on to until_s for the recovery time."""
+    if until_s < READ_S:
+        raise sizing.SizingError(f"a run that ends at {until_s * 1e9:g} ns cannot be read at {READ_S * 1e9:g} ns")
     held = topology.held_values(shared)
     held_q = 1 - shared
     data = "{vdd}" if held_q else "0"
@@ -50,10 +54,11 @@ def deck(pair, shared, charge_fc):
         "Xdut Q D CK VDD VSS weft_pdice_lat_1",
         "Cq Q 0 2f",
     ]
+    lines += loads_text
     levels = [f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES] + [f"v(Q)={{{held_q}*vdd}}"]
     lines.append(".ic " + " ".join(levels))
     lines += inject.strikes(pair, held, charge_fc, STRIKE_S, prefix="xdut.")
-    lines.append(f".tran 1p {READ_S * 1e9:g}n 0 10p")
+    lines.append(f".tran 1p {until_s * 1e9:g}n 0 10p")
     for node in NODES:
         lines.append(f".meas tran pre_{node} find v(xdut.{node}) at={STRIKE_S * 1e9 - 0.1:g}n")
         lines.append(f".meas tran end_{node} find v(xdut.{node}) at={READ_S * 1e9:g}n")
@@ -63,6 +68,27 @@ def deck(pair, shared, charge_fc):
         extreme = "min" if held[node] else "max"
         lines.append(f".meas tran hit_{node} {extreme} v(xdut.{node}) from={STRIKE_S * 1e9:g}n to={STRIKE_S * 1e9 + 1:g}n")
     return "\n".join(lines) + "\n.end\n", held, held_q
+
+
+def recovery(held, held_q, vdd):
+    """Digest of one run: its figures, and the recovery time after the strike with the node that set it."""
+    reference = dict(held) | {"Q": held_q}
+
+    def read(values, columns):
+        if columns is None or "time" not in columns:
+            raise sizing.SizingError("the run wrote no waveforms")
+        first = next((index for index, moment in enumerate(columns["time"]) if moment >= STRIKE_S), None)
+        if first is None:
+            raise sizing.SizingError("the waveforms end before the strike")
+        waves = {}
+        for node in reference:
+            name = "v(Q)" if node == "Q" else f"v(xdut.{node})"
+            if name not in columns:
+                raise sizing.SizingError(f"no waveform {name}")
+            waves[node] = columns[name][first:]
+        seconds, nodes = sizing.recovery_time(columns["time"][first:], waves, reference, vdd)
+        return values, (None if seconds is None else seconds - STRIKE_S), nodes
+    return read
 
 
 def judge(values, pair, held, held_q, vdd, label):
@@ -86,6 +112,8 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss,sf,fs")
     parser.add_argument("--pairs", default="classes", choices=["classes", "all"], help="one pair per DNU class with the paper's pairs, or all 105")
     parser.add_argument("--charge", type=float, default=150.0, help="charge per struck node in fC")
+    parser.add_argument("--loads", default="none", help="wiring loads in fF on the schematic, shared=FF,inner=FF, or none")
+    parser.add_argument("--until", type=float, default=(UNTIL_S - STRIKE_S) * 1e9, help="ns after the strike that each run goes on for its recovery time")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--out", default="build/sizing/contention")
     args = parser.parse_args(argv)
@@ -99,6 +127,9 @@ def main(argv=None):
         ratios = sorted(set(ratios) | {drawn})
         corners = sizing.corner_list(args.corners)
         chosen_pairs = pairs(args.pairs)
+        loads = sizing.parse_loads(args.loads)
+        loads_text = sizing.load_lines(loads, text)
+        until_s = STRIKE_S + args.until * 1e-9
         out = Path(args.out)
         (out / "netlists").mkdir(parents=True, exist_ok=True)
 
@@ -115,25 +146,27 @@ def main(argv=None):
             for corner in corners:
                 for pair in chosen_pairs:
                     for shared in (1, 0):
-                        text_deck, held, held_q = deck(pair, shared, args.charge)
+                        text_deck, held, held_q = deck(pair, shared, args.charge, loads_text, until_s)
                         label = f"ratio {ratio:g} {corner} {'/'.join(pair)} D={1 - shared}"
                         required = [f"{tag}_{node.lower()}" for tag in ("pre", "end") for node in NODES] + ["pre_q", "end_q"]
                         required += [f"hit_{node.lower()}" for node in pair]
-                        jobs.append(sizing.Job(label, text_deck, sizing.CORNERS[corner], [netlists[ratio]], required))
+                        jobs.append(sizing.Job(label, text_deck, sizing.CORNERS[corner], [netlists[ratio]], required,
+                                               waves=tuple(WAVES), digest=recovery(held, held_q, sizing.supply(corner))))
                         keys.append((ratio, corner, pair, shared, held, held_q, label))
         sizing.progress(f"contention: {len(jobs)} runs ({len(ratios)} ratios, {len(corners)} corners, {len(chosen_pairs)} pairs, 2 data values, {args.charge:g} fC per node)")
         results = sizing.run_jobs(jobs, out / "runs", args.jobs)
 
         # Judge every run
-        outcomes = {}
-        for (ratio, corner, pair, shared, held, held_q, label), values in zip(keys, results):
+        outcomes, times = {}, {}
+        for (ratio, corner, pair, shared, held, held_q, label), (values, seconds, nodes) in zip(keys, results):
             vdd = sizing.supply(corner)
             outcomes[(ratio, corner, pair, 1 - shared)] = judge(values, pair, held, held_q, vdd, label)
+            times[(ratio, corner, pair, 1 - shared)] = (seconds, nodes)
     except (sizing.SizingError, spice.SpiceError) as error:
         print(f"contention: error: {error}", file=sys.stderr)
         return 1
 
-    report = render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args)
+    report = render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args, times, loads)
     (out / "report.md").write_text(report)
     print(report)
     if any(outcome == "not upset" for outcome, _ in outcomes.values()):
@@ -142,9 +175,11 @@ def main(argv=None):
     return 0
 
 
-def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args):
+def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args, times, loads):
+    load_note = "no loads added" if not any(loads.values()) else f"{loads['shared']:g} fF on each shared node and {loads['inner']:g} fF on every other storage node"
     lines = [
-        f"Contention bench: {len(chosen_pairs)} pairs ({args.pairs}), both data values, {args.charge:g} fC per node, Wn = {wn:g} um, netlist {args.netlist}",
+        f"Contention bench: {len(chosen_pairs)} pairs ({args.pairs}), both data values, {args.charge:g} fC per node, Wn = {wn:g} um, netlist {args.netlist}, {load_note}",
+        f"Outcome read {(READ_S - STRIKE_S) * 1e9:g} ns after the strike; recovery time is when the last node, X or Q entered its band for good, followed for {args.until:g} ns",
         "",
         "| ratio | corner | recovered | blocked | flipped | not upset | not recovered (pair, D) |",
         "|---|---|---|---|---|---|---|",
@@ -174,15 +209,28 @@ def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args):
         high = f"{min(above) - drawn:+.2g} to the failing ratio {min(above):g}" if above else "no failing ratio above in the sweep"
         lines.append(f"- {corner}: {state}; below: {low}; above: {high}")
 
+    # Recovery times at the drawn ratio
+    lines += ["", f"Recovery at the drawn ratio {drawn:g}:", "",
+              "| corner | runs | slowest recovery | its pair and D | back later than the read | still wrong at the end |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        keys = [(drawn, corner, pair, data) for pair in chosen_pairs for data in (0, 1) if (drawn, corner, pair, data) in times]
+        back = [(times[key][0], key) for key in keys if times[key][0] is not None]
+        slowest = max(back, default=None)
+        late = sum(1 for seconds, _ in back if seconds > READ_S - STRIKE_S)
+        shown = (f"{slowest[0] * 1e9:.2f} ns", f"{', '.join(slowest[1][2])} D={slowest[1][3]}") if slowest else ("-", "-")
+        lines.append(f"| {corner} | {len(keys)} | {shown[0]} | {shown[1]} | {late} | {len(keys) - len(back)} |")
+
     # Every run of the drawn ratio that did not recover
-    lines += ["", f"Runs at the drawn ratio {drawn:g} that did not recover:", "",
-              "| corner | pair | D | outcome | nodes not back |", "|---|---|---|---|---|"]
+    lines += ["", f"Runs at the drawn ratio {drawn:g} that did not recover by the read:", "",
+              "| corner | pair | D | outcome | nodes not back at the read | recovery |", "|---|---|---|---|---|---|"]
     missed = [(corner, pair, data, outcomes[(drawn, corner, pair, data)]) for corner in corners for pair in chosen_pairs for data in (0, 1)
               if (drawn, corner, pair, data) in outcomes and outcomes[(drawn, corner, pair, data)][0] != "recovered"]
     for corner, pair, data, (outcome, off) in missed:
-        lines.append(f"| {corner} | {', '.join(pair)} | {data} | {outcome} | {' '.join(off)} |")
+        seconds, _ = times[(drawn, corner, pair, data)]
+        back = f"{seconds * 1e9:.2f} ns" if seconds is not None else f"still wrong at {args.until:g} ns"
+        lines.append(f"| {corner} | {', '.join(pair)} | {data} | {outcome} | {' '.join(off)} | {back} |")
     if not missed:
-        lines.append("| none | | | | |")
+        lines.append("| none | | | | | |")
     return "\n".join(lines) + "\n"
 
 

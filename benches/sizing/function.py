@@ -34,7 +34,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time} {level}" for time, level in points) + ")"
 
 
-def transparent_deck():
+def transparent_deck(loads_text=()):
     high, low = "{vdd}", "0"
     clock = [("0", low), ("1n", low), ("1.05n", high), ("6n", high), ("6.05n", low), ("10n", low), ("10.05n", high), ("11n", high), ("11.05n", low)]
     data = [("0", low), ("2n", low), ("2.05n", high), ("3.5n", high), ("3.55n", low), ("4.5n", low), ("4.55n", high), ("7n", high), ("7.05n", low), ("12n", low), ("12.05n", high)]
@@ -47,6 +47,7 @@ def transparent_deck():
         f"Vd D 0 {pwl(data)}",
         "Xdut Q D CK VDD VSS weft_pdice_lat_1",
         "Cq Q 0 5f",
+        *loads_text,
         ".ic " + " ".join(f"v(xdut.{node})={{{start[node]}*vdd}}" for node in NODES) + " v(Q)=0",
         ".tran 1p 15n 0 10p",
         ".meas tran d_to_q_rise trig v(D) val={vdd/2} rise=1 targ v(Q) val={vdd/2} rise=1",
@@ -90,7 +91,7 @@ def hold_open(text, keeper=True):
     return changed
 
 
-def keeper_deck(shared):
+def keeper_deck(shared, loads_text=()):
     """Hold a value with the C-element blocked, toggle D and hold for 1 ms."""
     held = topology.held_values(shared)
     q = 1 - shared
@@ -105,6 +106,7 @@ def keeper_deck(shared):
         f"Vd D 0 {pwl(data)}",
         "Xdut Q D CK VDD VSS weft_pdice_lat_1",
         "Cq Q 0 5f",
+        *loads_text,
         # N10's devices in the C-element see the value that N10 does not hold
         f"Vblk xdut.BLK 0 {{{1 - held['N10']}*vdd}}",
         ".ic " + " ".join(f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES) + f" v(Q)={{{q}*vdd}}",
@@ -119,7 +121,7 @@ def keeper_deck(shared):
     return "\n".join(lines) + "\n.end\n", expected
 
 
-def x_strike_deck(shared):
+def x_strike_deck(shared, loads_text=()):
     """Strike X in hold: the C-element must restore it against the keeper."""
     held = topology.held_values(shared)
     q = 1 - shared
@@ -131,6 +133,7 @@ def x_strike_deck(shared):
         f"Vd D 0 {'{vdd}' if q else '0'}",
         "Xdut Q D CK VDD VSS weft_pdice_lat_1",
         "Cq Q 0 5f",
+        *loads_text,
         ".ic " + " ".join(f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES) + f" v(Q)={{{q}*vdd}}",
         inject.source("strike_x", "xdut.X", held["X"], X_CHARGE_FC, 2e-9),
         ".tran 1p 7n 0 10p",
@@ -146,23 +149,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/sizing/function.py", description="Transparent and hold behaviour of the P-DICE latch, and its keeper over 1 ms at 125 C.")
     parser.add_argument("--netlist", default="build/netlist/weft_pdice_lat_1.spice")
     parser.add_argument("--corners", default="tt,ss,sf,fs")
+    parser.add_argument("--loads", default="none", help="wiring loads in fF on the schematic, shared=FF,inner=FF, or none")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--out", default="build/sizing/function")
     args = parser.parse_args(argv)
     failures = []
-    lines = [f"Function bench on {args.netlist}", ""]
+    lines = [f"Function bench on {args.netlist}, loads {args.loads}", ""]
 
     try:
         netlist = Path(args.netlist)
         source = sizing.read_netlist(netlist)
         corners = sizing.corner_list(args.corners)
+        loads_text = sizing.load_lines(sizing.parse_loads(args.loads), source)
         out = Path(args.out)
 
         # Build the runs
         jobs, keys = [], []
         for corner in corners:
             required = ["d_to_q_rise", "d_to_q_fall", "ck_to_q", "q_ck", "q_d"] + [f"q_{index}" for index in range(len(CHECKS))]
-            jobs.append(sizing.Job(f"transparent {corner}", transparent_deck(), sizing.CORNERS[corner], [netlist], required))
+            jobs.append(sizing.Job(f"transparent {corner}", transparent_deck(loads_text), sizing.CORNERS[corner], [netlist], required))
             keys.append(("transparent", corner, None))
         folder = out / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
@@ -173,13 +178,13 @@ def main(argv=None):
         for corner in [corner for corner in corners if corner in HOT]:
             for keeper in (True, False):
                 for shared in (1, 0):
-                    text, expected = keeper_deck(shared)
+                    text, expected = keeper_deck(shared, loads_text)
                     required = [f"end_{node.lower()}" for node in NODES] + ["end_q", "x_worst"]
                     jobs.append(sizing.Job(f"keeper {corner} D={1 - shared}", text, sizing.CORNERS[corner], [variants[keeper]], required))
                     keys.append(("keeper" if keeper else "no keeper", corner, expected))
         for corner in corners:
             for shared in (1, 0):
-                text, expected = x_strike_deck(shared)
+                text, expected = x_strike_deck(shared, loads_text)
                 required = ["hit_x", "end_q"] + [f"end_{node.lower()}" for node in NODES]
                 jobs.append(sizing.Job(f"strike on X {corner} D={1 - shared}", text, sizing.CORNERS[corner], [netlist], required))
                 keys.append(("strike", corner, expected))

@@ -20,7 +20,7 @@ SEARCH_STEPS = 7
 SEARCH_FLOOR = 0.2
 
 
-def deck(new_d):
+def deck(new_d, loads_text=()):
     """Write new_d over the other value while CK is high, then hold for 2 ns."""
     old_d = 1 - new_d
     # Shared nodes and X hold the inverse of D
@@ -37,6 +37,7 @@ def deck(new_d):
         "Xdut Q D CK VDD VSS weft_pdice_lat_1",
         "Cq Q 0 2f",
     ]
+    lines += loads_text
     # Start from the other value held, D already at it
     levels = [f"v(xdut.{node})={{{start[node]}*vdd}}" for node in NODES] + [f"v(Q)={{{old_d}*vdd}}"]
     lines.append(".ic " + " ".join(levels))
@@ -91,7 +92,7 @@ def candidates():
     return sorted(found, key=lambda item: (6 * (item["tg_n"] + item["tg_p"]) + item["d3_n"] + item["d3_p"], item["d3_n"]))
 
 
-def run_set(text, sets, corners, out, jobs_count, tag):
+def run_set(text, sets, corners, out, jobs_count, tag, loads_text=()):
     """Run both writes for every (label, sizes) at every corner; returns {(label, corner, d): (written, time, off)} and D charge."""
     folder = out / tag
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
@@ -101,7 +102,7 @@ def run_set(text, sets, corners, out, jobs_count, tag):
         netlist.write_text(sizing.resize(text, sizes))
         for corner in corners:
             for new_d in (1, 0):
-                deck_text, expected = deck(new_d)
+                deck_text, expected = deck(new_d, loads_text)
                 jobs.append(sizing.Job(f"{tag} {label} {corner} D={new_d}", deck_text, sizing.CORNERS[corner], [netlist], ["t_d", "q_d"]))
                 keys.append((label, corner, new_d, expected))
     results = sizing.run_jobs(jobs, folder / "runs", jobs_count)
@@ -117,6 +118,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/sizing/write.py", description="Write of both values into the P-DICE latch at four corners.")
     parser.add_argument("--netlist", default="build/netlist/weft_pdice_lat_1.spice")
     parser.add_argument("--corners", default="tt,ss,sf,fs")
+    parser.add_argument("--loads", default="none", help="wiring loads in fF on the schematic, shared=FF,inner=FF, or none")
     parser.add_argument("--sweep", action="store_true", help="try a grid of TG and driver sizes first")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--out", default="build/sizing/write")
@@ -126,9 +128,11 @@ def main(argv=None):
     try:
         text = sizing.read_netlist(args.netlist)
         corners = sizing.corner_list(args.corners)
+        loads = sizing.parse_loads(args.loads)
+        loads_text = sizing.load_lines(loads, text)
         out = Path(args.out)
         drawn = {group: sizing.group_width(text, group) for group in ("tg_p", "tg_n", "d2_p", "d2_n", "d3_p", "d3_n", "d1_p", "d1_n")}
-        lines.append(f"Write bench on {args.netlist}: CK high from {OPEN_NS:g} to {CLOSE_NS:g} ns, D changes at {CHANGE_NS:g} ns, nodes read at {READ_NS:g} ns")
+        lines.append(f"Write bench on {args.netlist}: CK high from {OPEN_NS:g} to {CLOSE_NS:g} ns, D changes at {CHANGE_NS:g} ns, nodes read at {READ_NS:g} ns, loads {args.loads}")
 
         # Try the grid at full size and at the margin scale
         if args.sweep:
@@ -138,7 +142,7 @@ def main(argv=None):
                 sets.append((f"c{index}", sizes))
                 sets.append((f"c{index}m", scaled(sizes, MARGIN_SCALE) | {key: sizes[key] for key in sizes if key not in STRONG}))
             sizing.progress(f"write: {len(grid)} candidates, {len(sets) * len(corners) * 2} runs")
-            table, _ = run_set(text, sets, corners, out, args.jobs, "sweep")
+            table, _ = run_set(text, sets, corners, out, args.jobs, "sweep", loads_text)
             lines += ["", "| candidate | tg_n | tg_p | d2_n | d2_p | d3_n | d3_p | writes | writes at 80 % |", "|---|---|---|---|---|---|---|---|---|"]
             for index, sizes in enumerate(grid):
                 full = all(table[(f"c{index}", corner, d)][0] for corner in corners for d in (0, 1))
@@ -150,7 +154,7 @@ def main(argv=None):
             lines.append(f"Smallest candidate that writes at full size and at 80 % at every corner: {first or 'none'}")
 
         # Drawn sizes, write time and D pin charge
-        table, charge = run_set(text, [("drawn", {})], corners, out, args.jobs, "drawn")
+        table, charge = run_set(text, [("drawn", {})], corners, out, args.jobs, "drawn", loads_text)
         lines += ["", f"Drawn sizes: {', '.join(f'{k} {v:g}' for k, v in drawn.items())}", "",
                   "| corner | D=1 written | D=1 write time (ps) | D=0 written | D=0 write time (ps) | D pin (fF) | strength margin |",
                   "|---|---|---|---|---|---|---|"]
@@ -164,7 +168,7 @@ def main(argv=None):
 
             def writes(scale, tag):
                 probe = scaled({group: drawn[group] for group in STRONG}, scale)
-                found, _ = run_set(text, [("probe", probe)], [corner], out, args.jobs, f"search_{corner}_{tag}")
+                found, _ = run_set(text, [("probe", probe)], [corner], out, args.jobs, f"search_{corner}_{tag}", loads_text)
                 return all(found[("probe", corner, d)][0] for d in (0, 1))
 
             least = least_scale(writes)

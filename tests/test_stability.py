@@ -1,0 +1,243 @@
+# Stability bench tests
+
+import math
+import statistics
+
+import pytest
+
+from conftest import load_bench
+from weft import sizing, spice
+from weft.upset import topology
+
+VDD = 1.2
+stability = load_bench("stability")
+
+
+def settle(start, end, at, time):
+    """A wave that holds start, then steps linearly to end between two samples around at."""
+    return [start if moment < at else end for moment in time]
+
+
+def held_pair():
+    return {"N1": 1, "N2": 0}
+
+
+TIME = [index * 1e-10 for index in range(41)]
+
+
+def test_node_just_inside_the_band_is_back():
+    waves = {"N1": settle(0.2, 0.91 * VDD, 1e-9, TIME), "N2": [0.0] * len(TIME)}
+    seconds, node = sizing.recovery_time(TIME, waves, held_pair(), VDD)
+    assert node == "N1"
+    assert 0.9e-9 <= seconds <= 1.0e-9
+
+
+def test_node_just_outside_the_band_is_not_back():
+    waves = {"N1": settle(0.2, 0.89 * VDD, 1e-9, TIME), "N2": [0.0] * len(TIME)}
+    assert sizing.recovery_time(TIME, waves, held_pair(), VDD) == (None, ["N1"])
+
+
+@pytest.mark.parametrize("first, second", [("N1", "N2"), ("N2", "N1")])
+def test_recovery_is_the_last_node(first, second):
+    # The node that comes back later sets the time, in either order
+    held = held_pair()
+    level = {"N1": (0.0, VDD), "N2": (VDD, 0.0)}
+    waves = {first: settle(*level[first], 1e-9, TIME), second: settle(*level[second], 3e-9, TIME)}
+    seconds, node = sizing.recovery_time(TIME, waves, held, VDD)
+    assert node == second
+    assert seconds == pytest.approx(2.99e-9, abs=1e-12)
+
+
+def test_entry_is_interpolated():
+    # A ramp from 0 to VDD over 4 ns enters the band at 0.9 of it
+    time = [0.0, 4e-9, 5e-9]
+    waves = {"N1": [0.0, VDD, VDD], "N2": [0.0, 0.0, 0.0]}
+    seconds, _ = sizing.recovery_time(time, waves, held_pair(), VDD)
+    assert seconds == pytest.approx(3.6e-9)
+
+
+def test_nodes_that_never_left_count_from_the_start():
+    waves = {"N1": [VDD] * len(TIME), "N2": [0.0] * len(TIME)}
+    assert sizing.recovery_time(TIME, waves, held_pair(), VDD) == (0.0, None)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda time, waves: (time, {"N1": waves["N1"]}), "differ in N2"),
+    (lambda time, waves: (time, dict(waves, N2=waves["N2"][:-1])), "samples"),
+    (lambda time, waves: (time[::-1], waves), "do not rise"),
+    (lambda time, waves: ([], waves), "no time points"),
+])
+def test_garbled_waveforms_fail(change, message):
+    waves = {"N1": [VDD] * len(TIME), "N2": [0.0] * len(TIME)}
+    time, waves = change(TIME, waves)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.recovery_time(time, waves, held_pair(), VDD)
+
+
+def test_outcome_at_the_limit():
+    assert stability.outcome(2.99e-9, 3.0) == "recovered"
+    assert stability.outcome(3.01e-9, 3.0) == "late"
+    assert stability.outcome(None, 3.0) == "wrong"
+
+
+def test_digest_needs_every_waveform():
+    held = {"N1": 1, "Q": 0}
+    read = stability.judge(held, VDD)
+    with pytest.raises(sizing.SizingError, match="no waveforms"):
+        read({}, None)
+    with pytest.raises(sizing.SizingError, match="v\\(Q\\)"):
+        read({}, {"time": TIME, "v(xdut.N1)": [VDD] * len(TIME)})
+
+
+def test_deck_sets_one_stage_wrong():
+    text, held = stability.deck((2,), 1, [], 20)
+    line = next(line for line in text.split("\n") if line.startswith(".ic"))
+    for node in topology.STORAGE + ["X"]:
+        wrong = node in topology.stage_nodes(2)
+        value = 1 - held[node] if wrong else held[node]
+        assert f"v(xdut.{node})={{{value}*vdd}}" in line.split()
+    assert "Vck CK 0 0" in text
+
+
+def test_loads_go_on_every_storage_node():
+    lines = sizing.load_lines({"shared": 10, "inner": 3}, "* no capacitors\n")
+    assert len(lines) == 15
+    assert "Cload_n1 xdut.N1 0 10f" in lines
+    assert "Cload_n11 xdut.N11 0 3f" in lines
+
+
+def test_loads_refused_on_an_extracted_netlist():
+    text = ".subckt weft_pdice_lat_1 Q D CK VDD VSS\nC1 N1 VSS 1.2f\n.ends\n"
+    with pytest.raises(sizing.SizingError, match="wiring capacitance"):
+        sizing.load_lines({"shared": 10, "inner": 3}, text)
+    assert sizing.load_lines({"shared": 0, "inner": 0}, text) == []
+
+
+@pytest.mark.parametrize("text", ["shared=10", "shared=ten,inner=3", "outer=1,inner=3", "shared=10,inner=300"])
+def test_garbled_loads_fail(text):
+    with pytest.raises(sizing.SizingError):
+        sizing.parse_loads(text)
+
+
+def edges_of(lows, highs):
+    edges = {}
+    for corner, value in lows.items():
+        edges[(corner, None, "low")] = (value, value - 0.005)
+    for corner, value in highs.items():
+        edges[(corner, None, "high")] = (value, value + 0.005)
+    return edges
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ({"sf": 0.40, "fs": 0.30}, {"sf": 0.50, "fs": 0.60}),
+    ({"sf": 0.30, "fs": 0.40}, {"sf": 0.60, "fs": 0.50}),
+])
+def test_margins_take_the_tightest_corner(lows, highs):
+    edges = edges_of(lows, highs)
+    below, above = stability.margins(edges, ["sf", "fs"], 0.45)
+    assert below == pytest.approx(0.05 / 0.45)
+    assert above == pytest.approx(0.05 / 0.45)
+    low, high = stability.binding(edges, ["sf", "fs"])
+    assert lows[low] == 0.40 and highs[high] == 0.50
+
+
+def test_margins_without_a_window():
+    edges = edges_of({"sf": 0.4}, {"sf": 0.5})
+    edges[("sf", None, "low")] = (None, 0.45)
+    assert stability.margins(edges, ["sf"], 0.45) == (None, None)
+
+
+def test_sigma_margin():
+    mean, spread, sigmas = stability.sigma_margin(0.5, [0.38, 0.40, 0.42], "low")
+    assert mean == pytest.approx(0.40)
+    assert spread == pytest.approx(0.02)
+    assert sigmas == pytest.approx(5.0)
+    _, _, sigmas = stability.sigma_margin(0.5, [0.58, 0.60, 0.62], "high")
+    assert sigmas == pytest.approx(5.0)
+    with pytest.raises(sizing.SizingError, match="two samples"):
+        stability.sigma_margin(0.5, [0.4], "low")
+
+
+class StandIn:
+    """A searcher whose pass rule is a window per corner, with no simulation."""
+
+    def __init__(self, windows):
+        self.windows = windows
+        self.calls = 0
+
+    def test(self, requests):
+        self.calls += 1
+        return [self.windows[corner][0] <= width <= self.windows[corner][1] for corner, width, _ in requests]
+
+
+def test_search_finds_both_edges_on_the_grid():
+    searcher = StandIn({"tt": (0.352, 0.771), "sf": (0.2, 0.5)})
+    searches = [(corner, None, side) for corner in ("tt", "sf") for side in ("low", "high")]
+    edges = stability.search_edges(searcher, searches, 0.45, 0.15, 2.0)
+    assert edges[("tt", None, "low")] == (0.355, 0.35)
+    assert edges[("tt", None, "high")] == (0.77, 0.775)
+    assert edges[("sf", None, "low")] == (0.2, 0.195)
+    assert edges[("sf", None, "high")] == (0.5, 0.505)
+    assert searcher.calls <= 2 + math.ceil(math.log2((2.0 - 0.15) / 0.005))
+
+
+def test_search_reports_a_failing_centre_and_a_passing_end():
+    searcher = StandIn({"tt": (0.5, 0.9), "ss": (0.1, 0.6)})
+    searches = [("tt", None, "low"), ("ss", None, "low"), ("ss", None, "high")]
+    edges = stability.search_edges(searcher, searches, 0.45, 0.15, 2.0)
+    assert edges[("tt", None, "low")] == (None, 0.45)
+    assert edges[("ss", None, "low")] == (0.15, None)
+    assert edges[("ss", None, "high")] == (0.6, 0.605)
+
+
+def test_runs_shorter_than_the_limit_are_refused(exported_netlist_path, tmp_path):
+    code = stability.main(["--netlist", str(exported_netlist_path), "--corners", "tt", "--until", "3", "--limit", "3", "--out", str(tmp_path)])
+    assert code == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert stability.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
+
+
+def test_recovery_time_at_a_finer_step(exported_netlist_path, tmp_path):
+    # One state at tt read from a run at the bench's 10 ps step and at 1 ps
+    text, held = stability.deck((3,), 0, sizing.load_lines({"shared": 10, "inner": 3}, ""), 5)
+    fine = text.replace(" 0 10p\n", " 0 1p\n")
+    assert fine != text
+    found = []
+    for name, body in (("coarse", text), ("fine", fine)):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(body)
+        print(f"running stage 3 wrong at tt with the {name} step")
+        spice.run(deck, "typ", [exported_netlist_path], tmp_path / name, waves=stability.WAVES)
+        found.append(stability.judge(held, VDD)({}, spice.read_waves(tmp_path / name)))
+    print(f"recovery {found[0][0] * 1e12:.1f} ps at 10 ps, {found[1][0] * 1e12:.1f} ps at 1 ps")
+    assert found[0][1] == found[1][1]
+    assert found[0][0] == pytest.approx(found[1][0], abs=5e-12)
+
+
+def test_mismatch_draws_match_the_kit_sigma(tmp_path):
+    # 40 diode-connected CCE nmos at 1 uA: the spread of their gate voltage is
+    # the threshold sigma that the kit gives, 3.9 mV um / sqrt(W L)
+    count, width, length = 40, 0.45, 0.20
+    lines = ["* CCE nmos threshold spread"]
+    for index in range(count):
+        lines.append(f"I{index} 0 g{index} 1u")
+        lines.append(f"XM{index} g{index} g{index} 0 0 sg13_lv_nmos w={width}u l={length}u ng=1 m=1")
+    lines.append(".tran 1n 2n")
+    lines += [f".meas tran v{index} find v(g{index}) at=1n" for index in range(count)]
+    deck = tmp_path / "spread.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    found = {}
+    for seed in (1001, 1002):
+        print(f"drawing {count} devices with seed {seed}")
+        values = spice.run(deck, "typ", [], tmp_path / f"seed{seed}", [f"v{index}" for index in range(count)], seed=seed, mismatch=True)
+        found[seed] = [values[f"v{index}"] for index in range(count)]
+    expected = 0.0039 / math.sqrt(width * length)
+    for seed, volts in found.items():
+        spread = statistics.stdev(volts)
+        print(f"seed {seed}: sigma {spread * 1e3:.1f} mV against {expected * 1e3:.1f} mV from the kit's parameters")
+        assert 0.7 * expected < spread < 1.4 * expected
+    assert found[1001] != found[1002]
+    nominal = spice.run(deck, "typ", [], tmp_path / "nominal", ["v0"])
+    assert statistics.fmean(found[1001]) == pytest.approx(nominal["v0"], abs=3 * expected)
