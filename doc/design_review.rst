@@ -19,12 +19,12 @@ First review
      - P-DICE with equal minimum widths leaves a stage flipped after {N1, N3} with the shared nodes high (45 of 105 pairs at typ and ss). At Wp:Wn = 3:1 some pairs flip Q at sf, and at 4:1 Q flips at ss.
      - high
      - The CCE ratio is set by a contention bench on the extracted netlist at tt, ss, sf and fs, at both data values and for every DNU class, with the window and margin reported. The upset model takes one contested-node rule for each polarity.
-     - The contention bench (``make sizing-contention``) runs on the schematic at tt, ss, sf and fs, both data values, one pair per DNU class and all 105 pairs at the drawn ratio. No ratio holds at all four corners, so the drawn ratio is the middle of the tt and ss window and the sf failures are rows of ``signoff/pending``. The same bench was run on the netlist that ``signoff extract`` writes from the layout, all 105 pairs at the four corners: Q never flips, and 71 runs stay blocked, at tt and ss too, because the shared nodes carry 9 to 20 fF of wiring; each is a row of ``signoff/pending``. Not built yet: the ``dnu_pdice`` rows and ``make upset-corners``.
+     - At L = 0.13 um no CCE ratio held at all four corners. The CCEs are now sized by the stability bench (findings 18 and 21), and the contention bench (``make sizing-contention``) runs all 105 pairs at both data values and four corners with recovery times. On the schematic with the stated wiring loads every run recovers, the slowest in 2.52 ns at sf. On the netlist extracted from the present floorplan, whose shared nodes carry up to 22.7 fF, 5 of 840 runs stay blocked at the read and Q never flips; each is listed. Not built yet: the ``dnu_pdice`` rows and ``make upset-corners``.
    * - 2
      - One 0.9/1.5 um DN inverter cannot write a 1 into the P-DICE ring at ss, while Q already looks right.
      - high
      - A tapered D driver is sized together with the transmission gates by a write bench at four corners, with the D pin held near the kit's 2.3 fF and its devices counted in the area goal.
-     - The write bench (``make sizing-write``) writes both values at tt, ss, sf and fs on the schematic, with the transmission gates and last driver stage still writing at 72 % of their width and the D pin at 2.65 to 2.80 fF. Not built yet: the run on the extracted netlist, and the ``logic`` and ``arcs`` checks of the P-DICE latch.
+     - The write bench (``make sizing-write``) writes both values at tt, ss, sf and fs on the schematic with the stated wiring loads, with the transmission gates and last driver stage still writing at 74 % of their width and the D pin at 2.65 to 2.80 fF. The stronger CCEs of finding 18 made the write harder, so these devices grew instead of shrinking. Not built yet: the ``logic`` and ``arcs`` checks of the P-DICE latch.
    * - 3
      - Blocked TNU and QNU states leave X held only by its capacitance, and X crosses VDD/2 within microseconds at 125 C, while a bench that reads Q after 5 ns sees no flip.
      - high
@@ -138,8 +138,48 @@ The plan was reviewed again after it changed (the pending-list prefix, the clock
    * - 17
      - No floorplan of five equal tiles closes the P-DICE ring with equal wires, so "the first pair of each class" may always strike the strongest pair and never the weakest.
      - medium
-     - CI strikes, for each DNU class, the pair with the least extracted capacitance on its two nodes, and ``make dnu-sweep`` runs all 105.
+     - CI strikes, for each DNU class, the pair with the least extracted capacitance on its two nodes, and ``make dnu-sweep`` runs all 105. Finding 19 replaces this fix.
      - Not built yet: the ``dnu_pdice`` bench and ``make dnu-sweep``.
+
+Review of the third plan change
+-------------------------------
+
+Measurements on the first P-DICE layout changed the plan: a routed block of P-DICE latches failed the kit DRC at the power grid's via stacks, no CCE width at L = 0.13 um made the one-stage-wrong state unstable at all four corners, and extracted double upsets took up to 290 ns to recover. The plan now sizes the CCEs by a stability bench with longer gates, reads recovery 5 ns after a strike, keeps cell Metal2 out of the grid's band over the rails and adds ``make pdngrid``. The review of that change raised five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - Instability is not speed. With L = 0.30 um, Wp = 0.47 um and 20 fF on every shared node, the one-stage-wrong state takes about 4.9 ns to recover at ss and sf, and a double upset that writes a whole stage wrong is back after the 5 ns read.
+     - high
+     - The stability bench loads the nodes as the layout does and requires every one-stage-wrong state to recover within 3 ns at every corner, with 5 % width margin on each side. The floorplan keeps the shared nodes light.
+     - ``make sizing-stability`` with 10 fF on every shared node and 3 fF on every other storage node. At the drawn CCE sizes (L = 0.20 um, Wp = 1.135 um, Wn = 0.45 um) every one-stage-wrong state recovers within 1.90 ns at tt, ss, sf and fs. The width margin is 4.8 % below and 4.4 % above, short of 5 %, and listed. On the extracted netlist of the present floorplan, whose shared nodes carry 10.6 to 22.7 fF, 16 of 50 states fail and are listed. Not built yet: the floorplan with light shared nodes (the next repair issue) and the stability run on its extracted netlist.
+   * - 19
+     - The member of a DNU class with the least capacitance is the fastest, not the weakest, and members of one class split at sf, so neither one sample pair nor a model that is the same under rotation can stand for a class.
+     - high
+     - ``make dnu-sweep`` writes the slowest member of each class per corner and data value into ``tests/cases/`` with a digest of the extracted netlist, CI runs those, and a stale digest fails a test. Late runs and split classes are listed as disagreements with their recovery times.
+     - The contention bench reports the recovery time of every run and the slowest at each corner. Not built yet: ``make dnu-sweep``, the digest test and the ``dnu_pdice`` bench.
+   * - 20
+     - A sampled power-grid check misses a stray Metal2 shape that only a via stack at one offset finds, and forty separate DRC runs would take about 70 minutes.
+     - medium-high
+     - A geometric test finds no Metal2 or Via1 in the band over either rail at any x, the cell router reads its allowed region from the template, ``make pdngrid`` checks one block with every cell in both orientations under both stripes, and a LEF test finds no obstruction gap wider than a track except named landings and channels.
+     - Not built yet: the band test, ``make pdngrid`` and the LEF gap test (the next repair issue).
+   * - 21
+     - The window was not checked over temperature or mismatch. At tt and -40 C an extracted double upset took 12.7 us to recover, and the kit's mismatch models give 4 to 6 % of current sigma on a small CCE device against a window of 6 to 8.5 %.
+     - medium-high
+     - The stability bench also runs tt at -40 C and gives the margin in mismatch sigma at the two corners that bound the window.
+     - ``make sizing-stability`` runs tt at -40 C, where the one-stage-wrong states with D = 0 take 3.04 ns, just over the 3 ns limit. Its mismatch mode drew 16 samples of the kit's mismatch models at tt and sf, the corners that bound the window: the drawn width failed in 3 of the 32 edge searches and sits 1.6 and 1.1 sigma inside the two edges over the samples that passed. Both shortfalls are listed.
+   * - 22
+     - Longer CCE gates cost area that the plan did not budget, and banning Metal3 while keeping Metal2 out of the rail bands leaves fewer tracks than the present Metal3 trunks use.
+     - medium
+     - The area budget counts gate columns, and the transmission gates and last driver stage shrink to pay for the longer gates, beside their stages.
+     - The CCE gates grew to 0.20 um, which adds 1.4 um over the twenty columns. The transmission gates and last driver stage grew instead of shrinking (33 to 59 um of device width), because the CCE devices had to grow for the 3 ns recovery and hold the shared nodes harder. The area stays listed. Not built yet: the floorplan without Metal3 (the next repair issue).
 
 Open points of the project
 --------------------------

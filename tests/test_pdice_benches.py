@@ -114,11 +114,20 @@ def test_d_to_q_from_waveforms(netlist, tmp_path):
     assert (q_fall - d_fall) == pytest.approx(values["d_to_q_fall"], rel=0.05)
 
 
-@pytest.mark.parametrize("corner, outcome", [("sf", "blocked"), ("typ", "recovered")])
-def test_contention_outcome_at_a_fine_step(netlist, tmp_path, corner, outcome):
+# The CCE sizes of the first layout (0.41/0.13 and 0.15/0.13 um) left {N1, N2}
+# blocked at sf, so they give the blocked case
+FIRST_CCE = ({"cce_p": 0.41, "cce_n": 0.15}, {"cce_p": 0.13, "cce_n": 0.13})
+
+
+@pytest.mark.parametrize("corner, first, outcome", [("sf", True, "blocked"), ("typ", False, "recovered")])
+def test_contention_outcome_at_a_fine_step(netlist, tmp_path, corner, first, outcome):
     contention = load_bench("contention")
     pair = ("N1", "N2")
-    text, held, held_q = contention.deck(pair, 0, 150)
+    text, held, held_q = contention.deck(pair, 0, 150, until_s=contention.READ_S)
+    if first:
+        resized = tmp_path / "first.spice"
+        resized.write_text(sizing.resize(netlist.read_text(), FIRST_CCE[0], lengths=FIRST_CCE[1]))
+        netlist = resized
     vdd = spice.CORNERS[corner].vdd
     required = ["end_q", "hit_n1", "hit_n2"]
     jobs = [sizing.Job(f"{name} {corner}", deck, corner, [netlist], required) for name, deck in (("coarse", text), ("fine", fine(text)))]
@@ -127,15 +136,16 @@ def test_contention_outcome_at_a_fine_step(netlist, tmp_path, corner, outcome):
     assert found == [outcome, outcome]
 
 
-@pytest.mark.parametrize("scale, written", [(0.72, True), (0.66, False)])
+@pytest.mark.parametrize("scale, written", [(0.75, True), (0.69, False)])
 def test_write_margin_at_a_fine_step(netlist, tmp_path, scale, written):
-    # The write bench gives a least scale of 69 % at tt
+    # The write bench with the schematic loads gives a least scale of 72 % at tt
     write = load_bench("write")
     text = netlist.read_text()
     drawn = {group: sizing.group_width(text, group) for group in write.STRONG}
     resized = tmp_path / "scaled.spice"
     resized.write_text(sizing.resize(text, write.scaled(drawn, scale)))
-    decks = [write.deck(new_d) for new_d in (1, 0)]
+    loads = sizing.load_lines({"shared": sizing.SHARED_LOAD_FF, "inner": sizing.INNER_LOAD_FF}, text)
+    decks = [write.deck(new_d, loads) for new_d in (1, 0)]
     jobs = [sizing.Job(f"write at {scale:.0%}", fine(deck), "typ", [resized], ["t_d"]) for deck, _ in decks]
     print(f"writing both values at {scale:.0%} with a 2 ps step")
     results = sizing.run_jobs(jobs, tmp_path, 2)
@@ -144,7 +154,7 @@ def test_write_margin_at_a_fine_step(netlist, tmp_path, scale, written):
 
 
 def test_keeper_loss_time_at_a_fine_step(netlist, tmp_path):
-    # Without the keeper X crosses VDD/2 after about 0.9 us at sf with D = 1
+    # Without the keeper X crosses VDD/2 after about 0.5 us at sf with D = 1
     function = load_bench("function")
     blocked = tmp_path / "blocked.spice"
     blocked.write_text(function.hold_open(netlist.read_text(), keeper=False))

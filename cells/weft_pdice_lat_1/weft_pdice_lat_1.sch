@@ -7,8 +7,8 @@ E {}
 T {DICE 1 (N1 N2 N3 N11)} -40 -560 0 0 0.4 0.4 {}
 T {CCE 1} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -380 0 0 {name=PC1
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -23,8 +23,8 @@ C {lab_pin.sym} 60 -330 1 0 {name=l3 sig_type=std_logic lab=N2}
 N 60 -380 90 -380 {lab=VDD}
 C {lab_pin.sym} 90 -380 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -200 0 0 {name=NC1
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -40,8 +40,8 @@ N 60 -200 90 -200 {lab=VSS}
 C {lab_pin.sym} 90 -200 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {CCE 2} 240 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -380 0 0 {name=PC2
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -56,8 +56,8 @@ C {lab_pin.sym} 300 -330 1 0 {name=l11 sig_type=std_logic lab=N3}
 N 300 -380 330 -380 {lab=VDD}
 C {lab_pin.sym} 330 -380 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=NC2
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,8 +73,8 @@ N 300 -200 330 -200 {lab=VSS}
 C {lab_pin.sym} 330 -200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {CCE 11} 480 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -380 0 0 {name=PC11
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -89,8 +89,8 @@ C {lab_pin.sym} 540 -330 1 0 {name=l19 sig_type=std_logic lab=N1}
 N 540 -380 570 -380 {lab=VDD}
 C {lab_pin.sym} 570 -380 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=NC11
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -106,8 +106,8 @@ N 540 -200 570 -200 {lab=VSS}
 C {lab_pin.sym} 570 -200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {CCE 12} 720 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -380 0 0 {name=PC12
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -122,8 +122,8 @@ C {lab_pin.sym} 780 -330 1 0 {name=l27 sig_type=std_logic lab=N11}
 N 780 -380 810 -380 {lab=VDD}
 C {lab_pin.sym} 810 -380 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -200 0 0 {name=NC12
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,8 +140,8 @@ C {lab_pin.sym} 810 -200 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {DICE 2 (N3 N4 N5 N12)} 960 -560 0 0 0.4 0.4 {}
 T {CCE 3} 1000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -380 0 0 {name=PC3
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -156,8 +156,8 @@ C {lab_pin.sym} 1060 -330 1 0 {name=l35 sig_type=std_logic lab=N4}
 N 1060 -380 1090 -380 {lab=VDD}
 C {lab_pin.sym} 1090 -380 2 0 {name=l36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=NC3
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -173,8 +173,8 @@ N 1060 -200 1090 -200 {lab=VSS}
 C {lab_pin.sym} 1090 -200 2 0 {name=l40 sig_type=std_logic lab=VSS}
 T {CCE 4} 1240 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -380 0 0 {name=PC4
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -189,8 +189,8 @@ C {lab_pin.sym} 1300 -330 1 0 {name=l43 sig_type=std_logic lab=N5}
 N 1300 -380 1330 -380 {lab=VDD}
 C {lab_pin.sym} 1330 -380 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=NC4
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -206,8 +206,8 @@ N 1300 -200 1330 -200 {lab=VSS}
 C {lab_pin.sym} 1330 -200 2 0 {name=l48 sig_type=std_logic lab=VSS}
 T {CCE 13} 1480 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -380 0 0 {name=PC13
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,8 +222,8 @@ C {lab_pin.sym} 1540 -330 1 0 {name=l51 sig_type=std_logic lab=N3}
 N 1540 -380 1570 -380 {lab=VDD}
 C {lab_pin.sym} 1570 -380 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -200 0 0 {name=NC13
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -239,8 +239,8 @@ N 1540 -200 1570 -200 {lab=VSS}
 C {lab_pin.sym} 1570 -200 2 0 {name=l56 sig_type=std_logic lab=VSS}
 T {CCE 14} 1720 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -380 0 0 {name=PC14
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -255,8 +255,8 @@ C {lab_pin.sym} 1780 -330 1 0 {name=l59 sig_type=std_logic lab=N12}
 N 1780 -380 1810 -380 {lab=VDD}
 C {lab_pin.sym} 1810 -380 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -200 0 0 {name=NC14
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -273,8 +273,8 @@ C {lab_pin.sym} 1810 -200 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {DICE 3 (N5 N6 N7 N13)} 1960 -560 0 0 0.4 0.4 {}
 T {CCE 5} 2000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 0 {name=PC5
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -289,8 +289,8 @@ C {lab_pin.sym} 2060 -330 1 0 {name=l67 sig_type=std_logic lab=N6}
 N 2060 -380 2090 -380 {lab=VDD}
 C {lab_pin.sym} 2090 -380 2 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -200 0 0 {name=NC5
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -306,8 +306,8 @@ N 2060 -200 2090 -200 {lab=VSS}
 C {lab_pin.sym} 2090 -200 2 0 {name=l72 sig_type=std_logic lab=VSS}
 T {CCE 6} 2240 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -380 0 0 {name=PC6
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -322,8 +322,8 @@ C {lab_pin.sym} 2300 -330 1 0 {name=l75 sig_type=std_logic lab=N7}
 N 2300 -380 2330 -380 {lab=VDD}
 C {lab_pin.sym} 2330 -380 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -200 0 0 {name=NC6
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -339,8 +339,8 @@ N 2300 -200 2330 -200 {lab=VSS}
 C {lab_pin.sym} 2330 -200 2 0 {name=l80 sig_type=std_logic lab=VSS}
 T {CCE 15} 2480 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -380 0 0 {name=PC15
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -355,8 +355,8 @@ C {lab_pin.sym} 2540 -330 1 0 {name=l83 sig_type=std_logic lab=N5}
 N 2540 -380 2570 -380 {lab=VDD}
 C {lab_pin.sym} 2570 -380 2 0 {name=l84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -200 0 0 {name=NC15
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -372,8 +372,8 @@ N 2540 -200 2570 -200 {lab=VSS}
 C {lab_pin.sym} 2570 -200 2 0 {name=l88 sig_type=std_logic lab=VSS}
 T {CCE 16} 2720 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -380 0 0 {name=PC16
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -388,8 +388,8 @@ C {lab_pin.sym} 2780 -330 1 0 {name=l91 sig_type=std_logic lab=N13}
 N 2780 -380 2810 -380 {lab=VDD}
 C {lab_pin.sym} 2810 -380 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 -200 0 0 {name=NC16
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -406,8 +406,8 @@ C {lab_pin.sym} 2810 -200 2 0 {name=l96 sig_type=std_logic lab=VSS}
 T {DICE 4 (N7 N8 N9 N14)} 2960 -560 0 0 0.4 0.4 {}
 T {CCE 7} 3000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -380 0 0 {name=PC7
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -422,8 +422,8 @@ C {lab_pin.sym} 3060 -330 1 0 {name=l99 sig_type=std_logic lab=N8}
 N 3060 -380 3090 -380 {lab=VDD}
 C {lab_pin.sym} 3090 -380 2 0 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -200 0 0 {name=NC7
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -439,8 +439,8 @@ N 3060 -200 3090 -200 {lab=VSS}
 C {lab_pin.sym} 3090 -200 2 0 {name=l104 sig_type=std_logic lab=VSS}
 T {CCE 8} 3240 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -380 0 0 {name=PC8
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -455,8 +455,8 @@ C {lab_pin.sym} 3300 -330 1 0 {name=l107 sig_type=std_logic lab=N9}
 N 3300 -380 3330 -380 {lab=VDD}
 C {lab_pin.sym} 3330 -380 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -200 0 0 {name=NC8
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -472,8 +472,8 @@ N 3300 -200 3330 -200 {lab=VSS}
 C {lab_pin.sym} 3330 -200 2 0 {name=l112 sig_type=std_logic lab=VSS}
 T {CCE 17} 3480 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -380 0 0 {name=PC17
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -488,8 +488,8 @@ C {lab_pin.sym} 3540 -330 1 0 {name=l115 sig_type=std_logic lab=N7}
 N 3540 -380 3570 -380 {lab=VDD}
 C {lab_pin.sym} 3570 -380 2 0 {name=l116 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -200 0 0 {name=NC17
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -505,8 +505,8 @@ N 3540 -200 3570 -200 {lab=VSS}
 C {lab_pin.sym} 3570 -200 2 0 {name=l120 sig_type=std_logic lab=VSS}
 T {CCE 18} 3720 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -380 0 0 {name=PC18
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -521,8 +521,8 @@ C {lab_pin.sym} 3780 -330 1 0 {name=l123 sig_type=std_logic lab=N14}
 N 3780 -380 3810 -380 {lab=VDD}
 C {lab_pin.sym} 3810 -380 2 0 {name=l124 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 -200 0 0 {name=NC18
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -539,8 +539,8 @@ C {lab_pin.sym} 3810 -200 2 0 {name=l128 sig_type=std_logic lab=VSS}
 T {DICE 5 (N9 N10 N1 N15)} 3960 -560 0 0 0.4 0.4 {}
 T {CCE 9} 4000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -380 0 0 {name=PC9
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -555,8 +555,8 @@ C {lab_pin.sym} 4060 -330 1 0 {name=l131 sig_type=std_logic lab=N10}
 N 4060 -380 4090 -380 {lab=VDD}
 C {lab_pin.sym} 4090 -380 2 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4040 -200 0 0 {name=NC9
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -572,8 +572,8 @@ N 4060 -200 4090 -200 {lab=VSS}
 C {lab_pin.sym} 4090 -200 2 0 {name=l136 sig_type=std_logic lab=VSS}
 T {CCE 10} 4240 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -380 0 0 {name=PC10
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -588,8 +588,8 @@ C {lab_pin.sym} 4300 -330 1 0 {name=l139 sig_type=std_logic lab=N1}
 N 4300 -380 4330 -380 {lab=VDD}
 C {lab_pin.sym} 4330 -380 2 0 {name=l140 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -200 0 0 {name=NC10
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -605,8 +605,8 @@ N 4300 -200 4330 -200 {lab=VSS}
 C {lab_pin.sym} 4330 -200 2 0 {name=l144 sig_type=std_logic lab=VSS}
 T {CCE 19} 4480 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -380 0 0 {name=PC19
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -621,8 +621,8 @@ C {lab_pin.sym} 4540 -330 1 0 {name=l147 sig_type=std_logic lab=N9}
 N 4540 -380 4570 -380 {lab=VDD}
 C {lab_pin.sym} 4570 -380 2 0 {name=l148 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 -200 0 0 {name=NC19
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -638,8 +638,8 @@ N 4540 -200 4570 -200 {lab=VSS}
 C {lab_pin.sym} 4570 -200 2 0 {name=l152 sig_type=std_logic lab=VSS}
 T {CCE 20} 4720 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4760 -380 0 0 {name=PC20
-l=0.13u
-w=0.41u
+l=0.20u
+w=1.135u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -654,8 +654,8 @@ C {lab_pin.sym} 4780 -330 1 0 {name=l155 sig_type=std_logic lab=N15}
 N 4780 -380 4810 -380 {lab=VDD}
 C {lab_pin.sym} 4810 -380 2 0 {name=l156 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4760 -200 0 0 {name=NC20
-l=0.13u
-w=0.15u
+l=0.20u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -865,8 +865,8 @@ C {lab_pin.sym} 1290 280 2 0 {name=l208 sig_type=std_logic lab=VSS}
 T {Transmission gates (open while CK is high)} 1560 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=PT1
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -881,8 +881,8 @@ N 1620 100 1650 100 {lab=VDD}
 C {lab_pin.sym} 1650 100 2 0 {name=l212 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=NT1
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -897,8 +897,8 @@ N 1620 280 1650 280 {lab=VSS}
 C {lab_pin.sym} 1650 280 2 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 100 0 0 {name=PT2
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -913,8 +913,8 @@ N 1860 100 1890 100 {lab=VDD}
 C {lab_pin.sym} 1890 100 2 0 {name=l220 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 280 0 0 {name=NT2
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -929,8 +929,8 @@ N 1860 280 1890 280 {lab=VSS}
 C {lab_pin.sym} 1890 280 2 0 {name=l224 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 100 0 0 {name=PT3
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -945,8 +945,8 @@ N 2100 100 2130 100 {lab=VDD}
 C {lab_pin.sym} 2130 100 2 0 {name=l228 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 280 0 0 {name=NT3
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -961,8 +961,8 @@ N 2100 280 2130 280 {lab=VSS}
 C {lab_pin.sym} 2130 280 2 0 {name=l232 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=PT4
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -977,8 +977,8 @@ N 2340 100 2370 100 {lab=VDD}
 C {lab_pin.sym} 2370 100 2 0 {name=l236 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 280 0 0 {name=NT4
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -993,8 +993,8 @@ N 2340 280 2370 280 {lab=VSS}
 C {lab_pin.sym} 2370 280 2 0 {name=l240 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 100 0 0 {name=PT5
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1009,8 +1009,8 @@ N 2580 100 2610 100 {lab=VDD}
 C {lab_pin.sym} 2610 100 2 0 {name=l244 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 280 0 0 {name=NT5
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1025,8 +1025,8 @@ N 2580 280 2610 280 {lab=VSS}
 C {lab_pin.sym} 2610 280 2 0 {name=l248 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=PT6
 l=0.13u
-w=2.0u
-ng=2
+w=3.6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1041,8 +1041,8 @@ N 2820 100 2850 100 {lab=VDD}
 C {lab_pin.sym} 2850 100 2 0 {name=l252 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 280 0 0 {name=NT6
 l=0.13u
-w=1.0u
-ng=1
+w=1.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1155,8 +1155,8 @@ N 620 720 650 720 {lab=VSS}
 C {lab_pin.sym} 650 720 2 0 {name=l280 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 540 0 0 {name=PD2
 l=0.13u
-w=3.33u
-ng=3
+w=6.0u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1171,8 +1171,8 @@ N 860 540 890 540 {lab=VDD}
 C {lab_pin.sym} 890 540 2 0 {name=l284 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 720 0 0 {name=ND2
 l=0.13u
-w=1.67u
-ng=2
+w=3.0u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1187,8 +1187,8 @@ N 860 720 890 720 {lab=VSS}
 C {lab_pin.sym} 890 720 2 0 {name=l288 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 540 0 0 {name=PD3
 l=0.13u
-w=10.0u
-ng=8
+w=18.0u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1203,8 +1203,8 @@ N 1100 540 1130 540 {lab=VDD}
 C {lab_pin.sym} 1130 540 2 0 {name=l292 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 720 0 0 {name=ND3
 l=0.13u
-w=5.0u
-ng=5
+w=9.04u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

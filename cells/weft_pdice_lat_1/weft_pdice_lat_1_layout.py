@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
+from weft.layout.stack import GATE_LENGTH  # noqa: E402
 from weft.layout.route import CONT_METAL_PAD, CONT_POLY_PAD, Router  # noqa: E402
 
 NAME = "weft_pdice_lat_1"
@@ -25,7 +26,7 @@ PAD_PITCH_STRETCH = 0.30
 
 # The supply node of a CCE strip has the four gate contacts of the strip
 # around it
-CCE_STRETCH = 0.15
+CCE_STRETCH = 0.35
 
 # The clock combs of the transmission gates take their contacts beyond the
 # last DN wall
@@ -38,13 +39,15 @@ SPLIT_STRETCH = 0.45
 # contacts and the pins, which sit over them in the channel
 SUPPLY_STRETCH = 0.3
 
-# Device widths (um) per finger; the totals are the schematic's
-CCE_P, CCE_N = 0.41, 0.15
-TG_P, TG_N = 1.0, 0.5
+# Device widths (um) per finger, whose totals are the schematic's, and the
+# CCE gate lengths (um)
+CCE_P, CCE_N = 1.135, 0.45
+CCE_P_LENGTH, CCE_N_LENGTH = 0.20, 0.20
+TG_P, TG_N = 0.9, 0.45
 CLOCK_P, CLOCK_N = 1.0, 0.5
 DRIVE1_P, DRIVE1_N = 0.84, 0.55
-DRIVE2_P, DRIVE2_N = 1.11, 0.555
-DRIVE3_P, DRIVE3_N = 1.0, 0.5
+DRIVE2_P, DRIVE2_N = 1.2, 0.6
+DRIVE3_P, DRIVE3_N = 1.125, 0.565
 CEL_P, CEL_N = 1.2, 0.5
 KEEP = 0.15
 OUT_P, OUT_N = 1.12, 0.74
@@ -80,31 +83,38 @@ def stage_strips(stage, mirror):
     if mirror:
         strips = [(name, nodes[::-1], p_gates[::-1], n_gates[::-1]) for name, nodes, p_gates, n_gates in strips[::-1]]
     return [(name, nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2,
-             {"clearance": 0.14, "stretch": {1: CCE_STRETCH}})
+             {"clearance": 0.14, "stretch": {1: CCE_STRETCH},
+              "p_lengths": [CCE_P_LENGTH] * 2, "n_lengths": [CCE_N_LENGTH] * 2})
             for name, nodes, p_gates, n_gates in strips]
 
 
 def blocks():
-    """Diffusion strips from left to right: (name, nodes, p gates, n gates, p widths, n widths, options)."""
+    """Diffusion strips from left to right: (name, nodes, p gates, n gates, p widths, n widths, options).
+
+    Besides the Stack options, options may hold poly bars and the p and n
+    gate lengths, 0.13 um unless given.
+    """
     strips = []
 
     # D input stage, clock buffer and middle driver stage share one strip
     strips.append(("input",
-                   ["DB", "VDD", "NCK", "VDD", "CKI", "VDD", "DM", "VDD", "DM"],
-                   ["D", "CK", "CK", "NCK", "NCK", "DB", "DB", "DB"], None,
-                   [DRIVE1_P] + [CLOCK_P] * 4 + [DRIVE2_P] * 3,
-                   [DRIVE1_N] + [CLOCK_N] * 4 + [DRIVE2_N] * 3,
-                   {"stretch": {1: SUPPLY_STRETCH, 3: SUPPLY_STRETCH, 5: SUPPLY_STRETCH, 7: SUPPLY_STRETCH}}))
+                   ["DB", "VDD", "NCK", "VDD", "CKI"] + ["VDD", "DM"] * 3,
+                   ["D", "CK", "CK", "NCK", "NCK"] + ["DB"] * 5, None,
+                   [DRIVE1_P] + [CLOCK_P] * 4 + [DRIVE2_P] * 5,
+                   [DRIVE1_N] + [CLOCK_N] * 4 + [DRIVE2_N] * 5,
+                   {"stretch": {index: SUPPLY_STRETCH for index in (1, 3, 5, 7, 9)}}))
 
-    # Last driver stage runs into the six transmission gates on DN
+    # Last driver stage runs into the six transmission gates on DN. The NCK
+    # bar must overlap the p gate stubs, which end STUB below the Activ of
+    # the transmission gates, so it moves with TG_P.
     tg_nodes = []
     for node in ["N7", "N5", "N9", "N3", "N1", "X"]:
-        tg_nodes += [node, "DN"]
-    strips.append(("driver",
-                   ["DN", "VDD"] * 5 + ["DN"] + tg_nodes,
-                   ["DM"] * 10 + ["NCK"] * 12, ["DM"] * 10 + ["CKI"] * 12,
-                   [DRIVE3_P] * 10 + [TG_P] * 12, [DRIVE3_N] * 10 + [TG_N] * 12,
-                   {"bars": {"DM": 1.65, "NCK": 2.0, "CKI": 1.2}, "stretch": {22: COMB_STRETCH}}))
+        tg_nodes += [node, "DN"] * 2
+    nodes = ["DN", "VDD"] * 8 + ["DN"] + tg_nodes
+    strips.append(("driver", nodes,
+                   ["DM"] * 16 + ["NCK"] * 24, ["DM"] * 16 + ["CKI"] * 24,
+                   [DRIVE3_P] * 16 + [TG_P] * 24, [DRIVE3_N] * 16 + [TG_N] * 24,
+                   {"bars": {"DM": 1.65, "NCK": 2.1, "CKI": 1.2}, "stretch": {len(nodes) - 1: COMB_STRETCH}}))
 
     # C-element, keeper and output inverter, drawn from the right so that
     # the C-element inputs face the DICE stages
@@ -146,6 +156,19 @@ def n_nodes(nodes):
     return ["VSS" if node == "VDD" else node for node in nodes]
 
 
+def place(cell, x, nodes, p_gates, n_gates, p_widths, n_widths, options):
+    """The p and n stacks of a strip; each gate pair shares the slot of its longer half."""
+    options = {key: value for key, value in options.items() if key != "bars"}
+    p_lengths = options.pop("p_lengths", [GATE_LENGTH] * len(p_gates))
+    n_lengths = options.pop("n_lengths", [GATE_LENGTH] * len(p_gates))
+    slots = [max(pair) for pair in zip(p_lengths, n_lengths)]
+    p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True,
+              lengths=p_lengths, slots=slots, **options)
+    n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates or p_gates, widths=n_widths,
+              lengths=n_lengths, slots=slots, **options)
+    return p, n
+
+
 def main(out):
     strips = blocks()
 
@@ -153,8 +176,7 @@ def main(out):
     probe = Cell(NAME, 1)
     x = MARGIN
     for name, nodes, p_gates, n_gates, p_widths, n_widths, options in strips:
-        options = {key: value for key, value in options.items() if key != "bars"}
-        stack = Stack(probe, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
+        stack, _ = place(probe, x, nodes, p_gates, n_gates, p_widths, n_widths, options)
         x = stack.right + STRIP_SPACE
     used = x - STRIP_SPACE + MARGIN
     sites = math.ceil(used / probe.row["site"]["width"] - 1e-9)
@@ -179,10 +201,10 @@ def main(out):
     placed = []
     for name, nodes, p_gates, n_gates, p_widths, n_widths, options in strips:
         n_gates = n_gates or p_gates
-        bars = options.pop("bars", {})
-        p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
-        n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates, widths=n_widths, **options)
-        if p.gate_x != n.gate_x:
+        bars = options.get("bars", {})
+        p, n = place(cell, x, nodes, p_gates, n_gates, p_widths, n_widths, options)
+        centres = [(p.gate_centre(index), n.gate_centre(index)) for index in range(len(p.gates))]
+        if any(p_centre != n_centre for p_centre, n_centre in centres) or p.right != n.right:
             raise LayoutError(f"{NAME}: p and n gates of {name} are not in line")
         p.draw(poly=False)
         n.draw(poly=False)
@@ -201,29 +223,48 @@ def main(out):
         # that reach past the Activ of the devices on either side
         p_bottom = min(P_TOP - width for width in p_widths)
         n_top = max(N_BASE + max(width, 0.30) for width in n_widths)
-        for index, ((left, right), p_net, n_net) in enumerate(zip(p.gate_x, p_gates, n_gates)):
+        joint = snap((n_top + p_bottom) / 2)
+        for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)):
+            (left, right), (n_left, n_right) = p.gate_x[index], n.gate_x[index]
             around = range(max(index - 1, 0), min(index + 2, len(p_widths)))
             p_edge = min(P_TOP - p_widths[near] for near in around)
             n_edge = max(N_BASE + max(n_widths[near], 0.30) for near in around)
-            if p_net == n_net:
+            if p_net == n_net and (left, right) == (n_left, n_right):
                 cell.rect("GatPoly", left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
                 router.shape("GatPoly", p_net, left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
                 router.terminal(p_net, "GatPoly", left, n_top + 0.13, right, p_bottom - 0.13)
                 continue
+
+            # A column whose halves differ in length steps at the middle of
+            # the channel, clear of the Activ of both halves
+            if p_net == n_net:
+                cell.rect("GatPoly", left, joint, right, P_TOP + ENDCAP)
+                cell.rect("GatPoly", n_left, N_BASE - ENDCAP, n_right, joint)
+                router.shape("GatPoly", p_net, left, joint, right, P_TOP + ENDCAP)
+                router.shape("GatPoly", p_net, n_left, N_BASE - ENDCAP, n_right, joint)
+                router.terminal(p_net, "GatPoly", max(left, n_left), n_top + 0.13, min(right, n_right), p_bottom - 0.13)
+                continue
+
             p_end = p_edge - STUB
             n_end = n_edge + STUB
             cell.rect("GatPoly", left, p_end, right, P_TOP + ENDCAP)
-            cell.rect("GatPoly", left, N_BASE - ENDCAP, right, n_end)
+            cell.rect("GatPoly", n_left, N_BASE - ENDCAP, n_right, n_end)
             router.shape("GatPoly", p_net, left, p_end, right, P_TOP + ENDCAP)
-            router.shape("GatPoly", n_net, left, N_BASE - ENDCAP, right, n_end)
+            router.shape("GatPoly", n_net, n_left, N_BASE - ENDCAP, n_right, n_end)
             router.terminal(p_net, "GatPoly", left, p_end, right, p_edge)
-            router.terminal(n_net, "GatPoly", left, n_edge, right, n_end)
+            router.terminal(n_net, "GatPoly", n_left, n_edge, n_right, n_end)
 
-        # Poly bars that join the gates of one net across a strip
+        # Poly bars that join the gates of one net across a strip, each
+        # column taken from the half that the bar crosses
         for net, y in bars.items():
-            columns = [p.gate_x[index] for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)) if net in (p_net, n_net)]
-            left, right = columns[0][0], columns[-1][1]
-            if columns[-1] == p.gate_x[-1]:
+            columns = []
+            for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)):
+                if net == p_net and (net != n_net or y >= joint):
+                    columns.append((index, p.gate_x[index]))
+                elif net == n_net:
+                    columns.append((index, n.gate_x[index]))
+            left, right = columns[0][1][0], columns[-1][1][1]
+            if columns[-1][0] == len(p.gates) - 1:
                 right = p.right - HALF_CONT
             cell.rect("GatPoly", left, y - 0.065, right, y + 0.065)
             router.terminal(net, "GatPoly", left, y - 0.065, right, y + 0.065)

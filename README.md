@@ -1,13 +1,13 @@
 # WEFT
 
-WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the IHP SG13G2 process. Every cell sits in sg13g2_stdcell rows: it is 3.78 um high on the 0.48 um CoreSite, carries VDD and VSS on Metal1 rails, has its signal pins on Metal1 and ties its own wells, so kit cells and WEFT cells abut in any order and flip. All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, for a 1.2 V supply. The lead cell is a P-DICE latch that tolerates quadruple-node upsets.
+WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the IHP SG13G2 process. Every cell sits in sg13g2_stdcell rows: it is 3.78 um high on the 0.48 um CoreSite, carries VDD and VSS on Metal1 rails, has its signal pins on Metal1 and ties its own wells, so kit cells and WEFT cells abut in any order and flip. All devices are sg13_lv_nmos and sg13_lv_pmos for a 1.2 V supply, at L = 0.13 um except the P-DICE latch's cross-coupled elements, whose 0.20 um gates are set by its stability bench. The lead cell is a P-DICE latch that tolerates quadruple-node upsets.
 
 ## Cells
 
 | cell | function | pins | area | state |
 |---|---|---|---|---|
 | weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access; not characterised |
-| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | no layout yet | schematic, sized on the schematic at tt, ss, sf and fs; not drawn |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 120 sites (217.73 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access; sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 
@@ -44,10 +44,11 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
 | `make signoff` | `signoff run signoff/weft.toml` |
 | `make views` | copies the rebuilt template and LEF over the committed ones |
-| `make sizing-contention` | double-node upsets of the P-DICE latch at tt, ss, sf and fs; `RATIOS=2.5,3` sweeps the CCE width ratio |
+| `make sizing-stability` | every one-stage-wrong state of the P-DICE latch in hold at tt, ss, sf, fs and tt at -40 C, with its recovery time; the bench's `--sweep` and `--mismatch` find the CCE width window and its margin in mismatch sigma |
+| `make sizing-contention` | double-node upsets of the P-DICE latch at tt, ss, sf and fs with their recovery times; `RATIOS=2.5,3` sweeps the CCE width ratio |
 | `make sizing-write` | writes of both values into the P-DICE latch at four corners, with the strength margin of the transmission gates and D driver |
 | `make sizing-function` | transparent and hold behaviour at four corners, the keeper over 1 ms at 125 C, and a strike on X |
-| `make sizing` | the three sizing benches |
+| `make sizing` | the four sizing benches; on the schematic they put 10 fF on each shared node and 3 fF on every other storage node, and the stability, contention and write benches run on the extracted netlist, which carries its own wiring, with `LOADS=none` |
 | `make test` | the unit tests |
 | `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, extraction and sign-off, timed step by step |
 

@@ -14,21 +14,23 @@ Around the core, CK is buffered into NCK and CKI, D is inverted into DN by a tap
 
 ## Devices
 
-All devices are sg13_lv_pmos and sg13_lv_nmos at L = 0.13 um, with every pmos bulk on VDD and every nmos bulk on VSS. Widths are totals over the fingers.
+All devices are sg13_lv_pmos and sg13_lv_nmos, with every pmos bulk on VDD and every nmos bulk on VSS. The CCEs have 0.20 um gates, set by the stability bench below, and every other device has 0.13 um gates. Widths are totals over the fingers.
 
-| group | devices | pmos W (um) | nmos W (um) | fingers (p, n) | connection |
-|---|---|---|---|---|---|
-| CCEs | XPC1 to XPC20, XNC1 to XNC20 | 0.41 | 0.15 | 1, 1 | as in the CCE table below |
-| C-element | XPE1 to XPE6, XNE1 to XNE6 | 1.2 | 0.5 | 1, 1 | series stacks on N2, N4, N6, N8, N10 from the rails, XPE6 (CKI) and XNE6 (NCK) next to X |
-| transmission gates | XPT1 to XPT6, XNT1 to XNT6 | 2.0 | 1.0 | 2, 1 | DN to N1, N3, N5, N7, N9 and X, pmos gated by NCK, nmos by CKI |
-| clock buffer | XPB1, XNB1 and XPB2, XNB2 | 2.0 | 1.0 | 2, 1 | CK to NCK, NCK to CKI |
-| D driver, input | XPD1, XND1 | 0.84 | 0.55 | 1, 1 | D to DB |
-| D driver, middle | XPD2, XND2 | 3.33 | 1.67 | 3, 2 | DB to DM |
-| D driver, last | XPD3, XND3 | 10.0 | 5.0 | 8, 5 | DM to DN |
-| keeper | XPK1 to XPK4, XNK1 to XNK4 | 0.15 | 0.15 | 1, 1 | stacks from the rails to X, XPK4 (CKI) and XNK4 (NCK) at the rails, three devices gated by Q on each side |
-| output | XPQ, XNQ | 1.12 | 0.74 | 1, 1 | X to Q |
+| group | devices | pmos W (um) | nmos W (um) | L (um) | fingers (p, n) | connection |
+|---|---|---|---|---|---|---|
+| CCEs | XPC1 to XPC20, XNC1 to XNC20 | 1.135 | 0.45 | 0.20 | 1, 1 | as in the CCE table below |
+| C-element | XPE1 to XPE6, XNE1 to XNE6 | 1.2 | 0.5 | 0.13 | 1, 1 | series stacks on N2, N4, N6, N8, N10 from the rails, XPE6 (CKI) and XNE6 (NCK) next to X |
+| transmission gates | XPT1 to XPT6, XNT1 to XNT6 | 3.6 | 1.8 | 0.13 | 4, 4 | DN to N1, N3, N5, N7, N9 and X, pmos gated by NCK, nmos by CKI |
+| clock buffer | XPB1, XNB1 and XPB2, XNB2 | 2.0 | 1.0 | 0.13 | 2, 1 | CK to NCK, NCK to CKI |
+| D driver, input | XPD1, XND1 | 0.84 | 0.55 | 0.13 | 1, 1 | D to DB |
+| D driver, middle | XPD2, XND2 | 6.0 | 3.0 | 0.13 | 5, 5 | DB to DM |
+| D driver, last | XPD3, XND3 | 18.0 | 9.04 | 0.13 | 16, 16 | DM to DN |
+| keeper | XPK1 to XPK4, XNK1 to XNK4 | 0.15 | 0.15 | 0.13 | 1, 1 | stacks from the rails to X, XPK4 (CKI) and XNK4 (NCK) at the rails, three devices gated by Q on each side |
+| output | XPQ, XNQ | 1.12 | 0.74 | 0.13 | 1, 1 | X to Q |
 
-The driver has three stages because the transmission gates must write the inverse of D and the D pin must stay at 3 fF or less. The input stage is the kit's sg13g2_dlhq_1 input inverter. The keeper is a stack of four minimum devices on each side because it must lose to the C-element, whose stacks are six devices long. In a scratch DC run outside the repository (1.08 V, 125 C, all four process corners), a keeper of two minimum devices held X below 0.2 V against a C-element stack of 3 um per device, so a two-device keeper would turn a strike on X into a lasting flip of Q. The strike on X in the function bench below shows that the chosen keeper loses.
+The driver has three stages because the transmission gates must write the inverse of D and the D pin must stay at 3 fF or less. The input stage is the kit's sg13g2_dlhq_1 input inverter. The keeper is a stack of four minimum devices on each side because it must lose to the C-element, whose stacks are six devices long. The strike on X in the function bench below shows that the chosen keeper loses.
+
+The devices hold 120.8 um of width and 17.9 um2 of gate area, against 69.9 um and 9.1 um2 with the first sizes (CCEs 0.41/0.13 and 0.15/0.13 um, transmission gates 2.0/1.0 um, last driver stage 10.0/5.0 um). The CCEs take 31.7 um and 6.3 um2 of that, and the transmission gates and the last driver stage 59.4 um.
 
 ## CCEs
 
@@ -63,135 +65,196 @@ The text of the paper has lost its figures, so the table below is derived from i
 
 ## Layout
 
-The cell is 91 sites wide (43.68 by 3.78 um, 165.11 um2), which misses the goal of 72 sites (130.64 um2) by 19 sites and is listed in `signoff/pending`. The layout script places one row of diffusion strips from left to right:
+The cell is 120 sites wide (57.60 by 3.78 um, 217.73 um2), which misses the goal of 72 sites (130.64 um2) by 48 sites and is listed in `signoff/pending`. It was 91 sites with the first sizes. The layout script places one row of diffusion strips from left to right:
 
 | strips | devices |
 |---|---|
-| input | D input stage, clock buffer CK to NCK to CKI, middle driver stage, one strip with D and CK gates at its supply nodes |
-| driver | last driver stage of ten fingers and the six transmission gates, on one strip that shares DN |
+| input | D input stage, clock buffer CK to NCK to CKI, middle driver stage of five fingers, one strip with D and CK gates at its supply nodes |
+| driver | last driver stage of sixteen fingers and the six transmission gates of four fingers each, on one strip that shares DN |
 | C-element | C-element stack, keeper and output inverter on one strip, drawn from the right so that the N2 to N10 gates face the stages |
 | stages | two CCE strips per DICE stage, in the order 1, 5, 2, 4, 3 so that every shared node spans at most one other stage |
 
-Some devices are drawn with other fingers than the schematic's: the last driver stage has ten fingers of 1.0 and 0.5 um (10.0 and 5.0 um, as in the schematic), the middle stage's nmos three fingers of 0.555 um (1.665 um, 0.3 % under the schematic's 1.67 um, within the 1 % that LVS allows), and each nmos of the transmission gates and clock buffer two fingers of 0.5 um. Every signal node has one Metal1 wall over its p and n contacts. The transmission gates take NCK and CKI through two poly combs, and the last driver stage takes DM through a third. The n devices stand on 0.48 um and the p devices hang from 3.30 um, which keeps the gates 0.30 um from the pSD edges. The 0.15 um CCE and keeper devices get an Activ pad at each contact, 0.07 um clear of the gate.
+The last driver stage is drawn as sixteen fingers of 1.125 and 0.565 um, and each transmission gate as four fingers of 0.9 and 0.45 um, so every transmission gate has DN on both ends and shares it with its neighbours. Every signal node has one Metal1 wall over its p and n contacts. The transmission gates take NCK and CKI through two poly combs, and the last driver stage takes DM through a third; the NCK comb must overlap the p gate stubs, so it moves with the width of the transmission gates. The n devices stand on 0.48 um and the p devices hang from 3.30 um, which keeps the gates 0.30 um from the pSD edges. The widest p finger (1.2 um) ends at 2.10 um, 0.35 um above the NWell edge.
 
-The wiring is too dense for Metal1 alone. Nets whose terminals lie more than 3.5 um apart get a Metal3 trunk on one of nine rows, 0.41 um apart, packed from the left. A maze router in `weft/layout/route.py` then connects every terminal over poly, Metal1, Metal2 and Metal3, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. Metal2 keeps 0.25 um clear of the D, CK and Q pins. All Metal2 and Metal3 is written to the LEF as obstruction, so the block router cannot cross the cell on those layers.
+`weft/layout/stack.py` takes a gate length for each gate and a slot, the room the gate takes along the strip, so that a p and an n stack whose gates differ in length keep their gate centres and contacts in line. The CCE strips have 0.20 um gates on both halves. The 1.135 um p and 0.45 um n CCE devices leave a channel of 1.24 um between the n and p Activ, against 2.1 um with the first sizes, so the supply node of each CCE strip is stretched by 0.35 um to make room for the four gate contacts and the routes around them. With 0.15 and 0.25 um of stretch the router did not converge.
 
-Routing takes several minutes, so its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back. The file records a digest of the placement, and the layout script refuses it when the placement has changed. `tests/test_route.py` routes a small case across a wall of another net and checks the spaces and areas, and checks the routes file against a moved terminal and garbled lines.
+The wiring is too dense for Metal1 alone. Nets whose terminals lie more than 3.5 um apart get a Metal3 trunk on one of nine rows, 0.41 um apart, packed from the left. A maze router in `weft/layout/route.py` then connects every terminal over poly, Metal1, Metal2 and Metal3, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. A grown island must also keep the space from the other shapes of its own net, which it may join. Metal2 keeps 0.25 um clear of the D, CK and Q pins. All Metal2 and Metal3 is written to the LEF as obstruction.
 
-`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell. `make pinaccess` finds at least 4 access points for every pin, between kit cells and in both flips.
+Routing takes several minutes (3 min 19 s and two passes for this layout), so its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back. The file records a digest of the placement, and the layout script refuses it when the placement has changed. `tests/test_route.py` routes a small case across a wall of another net and checks the spaces and areas, grows two short pieces of one net that must keep their space, and checks the routes file against a moved terminal and garbled lines.
+
+`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment,rebuilt` passes every item for this cell, the kit DRC without density finds no error, and `make pinaccess` finds at least 4 access points for every pin, between kit cells and in both flips.
+
+The extracted netlist puts this wiring capacitance on the storage nodes (every capacitor with the net on either side, from `make extract`):
+
+| net | fF | net | fF | net | fF |
+|---|---|---|---|---|---|
+| N1 | 10.60 | N7 | 22.66 | N13 | 2.98 |
+| N2 | 2.71 | N8 | 11.02 | N14 | 3.64 |
+| N3 | 16.36 | N9 | 18.22 | N15 | 2.41 |
+| N4 | 6.25 | N10 | 7.70 | X | 4.22 |
+| N5 | 20.65 | N11 | 2.40 | | |
+| N6 | 11.74 | N12 | 3.49 | | |
+
+Four of the five shared nodes carry more than the 10 fF that the sizing assumes, because the transmission gates still sit at the left end and reach the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages.
 
 ## Sizing
 
-Three benches in `benches/sizing/` set the sizes on the exported schematic at tt (1.20 V, 25 C), ss, sf and fs (1.08 V, 125 C). Each run starts from the held state set with `.ic`, runs ngspice on one thread in its own worker folder, and is judged from node voltages. A node is right when it is within 10 % of VDD of its held rail. Q is flipped when it is on the wrong side of VDD/2. A run is recovered when every storage node, X and Q are right, blocked when Q is right and some node is not, and flipped otherwise.
+Four benches in `benches/sizing/` set the sizes on the exported schematic at tt (1.20 V, 25 C), ss, sf and fs (1.08 V, 125 C), and the stability bench also at tt and -40 C (1.20 V). Each run starts from a state set with `.ic`, runs ngspice on one thread in its own worker folder, and is judged from node voltages. A node is right when it is within 10 % of VDD of its held rail. Q is flipped when it is on the wrong side of VDD/2. A run is recovered when every storage node, X and Q are right, blocked when Q is right and some node is not, and flipped otherwise. The recovery time of a run is when the last of those nodes entered its band for good, read from the waveforms.
+
+On the schematic the benches put 10 fF of wiring on each shared node (N1, N3, N5, N7, N9) and 3 fF on every other storage node, the most that the layout may put there. On the extracted netlist they add nothing, and they refuse to add loads to a netlist that holds wiring capacitance.
 
 Charge is injected as the double exponential of the paper's Eq. (1) with tau1 = 200 ps and tau2 = 50 ps, written by `weft/upset/inject.py` as an ngspice EXP current with equal delays, which integrates to exactly Q. The current pulls a node at 1 down and a node at 0 up. `tests/test_inject.py` integrates the simulated current of one source to 1 % of Q and checks the sense for a node at 1 and a node at 0.
 
-### CCE ratio
+### Stability
 
-The contention bench strikes two nodes at once with 150 fC each, 2 ns into hold, and reads the latch 5 ns later. 150 fC takes every storage node across VDD/2 at every ratio of the sweep (a run in which a struck node stays on its side is reported as not upset and fails the bench). It runs one pair of each of the 21 DNU classes, which are the orbits of the 105 pairs under the five rotations of the ring (the only automorphisms of the CCE and C-element graph), together with the paper's pairs of Section 3.2. Every pair runs at both data values. The ratio is Wp:Wn of the CCEs with Wn at the minimum 0.15 um.
+A double upset can leave one whole DICE stage at the wrong value. The latch comes back on its own only if that state is unstable, so that the four right stages pull the wrong one back, and it must come back soon, because the strike still delivers charge for about 0.5 ns and the outcome is read 5 ns after it. The stability bench starts in hold (CK low) from every state with one stage wrong, all five stages because the layout is not symmetric, at both data values, and requires every node to be back by 3 ns. It also runs the five states with two neighbouring stages wrong, which are stable at every size tried and so must never be reached by a double upset.
 
-Made with `python benches/sizing/contention.py --ratios 2.2,2.3,2.4,2.5,2.6,2.7,2.8,2.9,3.0,3.1,3.2 -j 5 --out build/sizing/contention-final` on the schematic as committed (22 pairs, 2112 runs):
+At L = 0.13 um no CCE width made the one-stage-wrong state unstable at all four corners (the CCE ratio section below shows the same limit in the contention bench). Longer gates open a window, and the 3 ns limit with the stated loads narrows it. The bench's sweep mode finds the edges of the window in one device group's width by bisection on the 5 nm grid, with every other size held. Made with `python benches/sizing/stability.py --lengths cce_p=L,cce_n=L --widths cce_n=Wn,cce_p=Wp --sweep cce_p --range 0.3,3.0 --until 10` on the exported schematic with the first transmission gate and driver sizes:
 
-| corner | ratios that recover every pair | first failing ratios | drawn ratio 2.73 (Wp = 0.41 um) |
+| CCE L (um) | Wn (um) | lowest passing Wp (um) | highest passing Wp (um) | middle (um) | margin each side | tt at -40 C, passing Wp (um) |
+|---|---|---|---|---|---|---|
+| 0.30 | 0.15 | | | | none: ss, sf and fs take 3.2 to 3.7 ns at Wp = 0.47 | 0.465 to 0.55 |
+| 0.30 | 0.5 | 1.465 (tt) | 1.58 (sf) | 1.522 | 3.8 % | fails at 1.48 |
+| 0.30 | 0.6 | 1.795 (tt) | 1.945 (sf) | 1.870 | 4.0 % | fails at 1.8 |
+| 0.25 | 0.42 | 1.11 (tt) | 1.215 (sf) | 1.163 | 4.5 % | 1.18 to 1.48 |
+| 0.25 | 0.5 | 1.345 (tt) | 1.485 (sf) | 1.415 | 4.9 % | fails at 1.43 |
+| 0.20 | 0.3 | 0.71 (fs) | 0.76 (sf) | 0.735 | 3.4 % | 0.735 to 0.91 |
+| 0.20 | 0.35 | 0.825 (tt, fs) | 0.9 (sf) | 0.863 | 4.3 % | 0.865 to 1.07 |
+| 0.20 | 0.4 | 0.95 (tt) | 1.04 (sf) | 0.995 | 4.5 % | 1.0 to 1.24 |
+| 0.20 | 0.45 | 1.08 (tt) | 1.19 (sf) | 1.135 | 4.8 % | fails at 1.12 |
+
+The lower edge is set at tt, where a stage with D = 0 stays wrong for good when the p-channel devices are too weak, and the upper edge at sf, where a stage with D = 1 comes back later than 3 ns. At -40 C the lower edge moves up, so the cold corner always has the least room below. Narrow devices are too slow with 10 fF on the shared nodes, and wider ones make the window a little wider. Probes with split widths (the bench's `--widths` also takes cce_p_shared, cce_p_inner, cce_n_shared and cce_n_inner, the CCE devices that drive a shared node or any other node) did not widen it: the shared-node devices move both edges together, and weaker devices on the other nodes close the window.
+
+The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of the widest window found with single-finger devices (a p finger may be at most 1.2 um in the row). Made with `make sizing-stability` on the schematic as committed:
+
+| corner | one-stage-wrong states back by 3 ns | slowest recovery | two-stage-wrong states back by 20 ns |
 |---|---|---|---|
-| tt | 2.4 to 3.1 | 2.3 and 3.2 | recovers, 0.43 below and 0.47 above |
-| ss | 2.3 to 3.0 | 2.2 and 3.1 | recovers, 0.53 below and 0.37 above |
-| sf | 2.2 to 2.5 (2.2 is the lowest run) | 2.6 | 9 of 44 runs blocked, all with D = 1 |
-| fs | 2.7 to 3.2 (3.2 is the highest run) | 2.6 | recovers, 0.13 below |
+| tt | 10 of 10 | 1.61 ns | 0 of 10 |
+| ss | 10 of 10 | 1.56 ns | 0 of 10 |
+| sf | 10 of 10 | 1.90 ns | 0 of 10 |
+| fs | 10 of 10 | 1.69 ns | 0 of 10 |
+| tt, -40 C | 5 of 10 | 3.04 ns | 0 of 10 |
 
-Below the window, runs with D = 0 stay blocked, and above it runs with D = 1, eight or nine of the 22 pairs at each failing point, and no run flips Q. At sf with the drawn ratio, the blocked state is one whole stage left at the wrong value, for example N1, N2, N3 and N11 after {N1, N2}. No ratio holds at all four corners, because sf recovers only up to 2.5 and fs only from 2.7. The drawn ratio is near the middle of the window that tt and ss share (2.4 to 3.0), so the sizes hold at typ and slow, and the failures at sf are listed in `signoff/pending`. The window is narrow, 13 to 16 % of the drawn ratio on each side.
+At -40 C the five states with D = 0 come back after 3.04 ns, just past the limit. The window around the drawn width, made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` on the schematic as committed (3630 runs):
 
-All 105 pairs at both data values were then run at the drawn ratio with `python benches/sizing/contention.py --pairs all -j 8 --out build/sizing/all105-final`:
+| corner | lowest passing Wp (um) | highest passing Wp (um) | margin below | margin above |
+|---|---|---|---|---|
+| tt | 1.08 | 1.485 | 4.8 % | 30.8 % |
+| ss | 0.985 | 1.265 | 13.2 % | 11.5 % |
+| sf | 0.79 | 1.185 | 30.4 % | 4.4 % |
+| fs | 1.07 | 1.65 | 5.7 % | 45.4 % |
+| tt, -40 C | fails at 1.135 | | | |
 
-| corner | recovered | blocked | flipped |
-|---|---|---|---|
-| tt | 210 | 0 | 0 |
-| ss | 210 | 0 | 0 |
-| sf | 165 | 45 | 0 |
-| fs | 210 | 0 | 0 |
+The margin is 4.8 % below and 4.4 % above, short of the 5 % on each side that the sizing asks for, and the cold corner fails at the drawn width. Both are listed in `signoff/pending`.
 
-The 45 blocked runs at sf all have D = 1, and each is a row of `signoff/pending` with the nodes that stay wrong.
+The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and `mos_sf_mismatch`, seeds 1001 to 1016, every device of the latch drawn afresh in each sample) and searched the lower edge at tt and the upper edge at sf in each. The lower edge has a mean of 1.105 um and a sigma of 0.019 um over the 14 samples in which the drawn width passed, so the drawn width is 1.6 sigma inside it. The upper edge has a mean of 1.152 um and a sigma of 0.015 um over 15 samples, 1.1 sigma inside. In 2 samples at tt and 1 at sf the drawn width itself failed, so these figures leave out the worst samples and overstate the margin. Mismatch between the stages narrows the window to about half its width on average (1.105 to 1.152 um against 1.08 to 1.185 um), because the weakest stage sets each edge. The window does not hold against the kit's mismatch, which is listed.
+
+### Double upsets
+
+The contention bench strikes two nodes at once with 150 fC each, 2 ns into hold, reads the latch 5 ns later and follows it for 20 ns more to give the recovery time. A run that recovers after the 5 ns read counts as blocked. 150 fC takes every storage node across VDD/2 (a run in which a struck node stays on its side is reported as not upset and fails the bench). The bench runs all 105 pairs, or one pair of each of the 21 DNU classes, which are the orbits of the 105 pairs under the five rotations of the ring (the only automorphisms of the CCE and C-element graph), together with the paper's pairs of Section 3.2. Every pair runs at both data values.
+
+Made with `python benches/sizing/contention.py --pairs all --loads shared=10,inner=3` on the schematic as committed (840 runs):
+
+| corner | recovered | blocked | flipped | slowest recovery |
+|---|---|---|---|---|
+| tt | 210 | 0 | 0 | 1.95 ns ({N2, N11}, D = 0) |
+| ss | 210 | 0 | 0 | 2.09 ns ({N2, N11}, D = 1) |
+| sf | 210 | 0 | 0 | 2.52 ns ({N2, N11}, D = 1) |
+| fs | 210 | 0 | 0 | 2.30 ns ({N2, N11}, D = 0) |
+
+With the first sizes (CCEs at L = 0.13 um, Wp:Wn = 0.41:0.15) the bench's ratio sweep found no Wp:Wn that recovered every pair at all four corners: sf recovered only up to 2.5 and fs only from 2.7, and 45 runs with D = 1 stayed blocked at sf with one whole stage wrong. That is the limit that the stability bench above explains, and the reason the CCEs now have longer gates.
 
 ### Write
 
 A write is hard for this core because the shared nodes are held by two CCE devices each and the other nodes of the ring flip only when all five shared nodes have passed the threshold of the devices they gate. Writing a 1 into the shared nodes (D = 0) is the harder case, because the transmission gates' pmos and the last driver's pmos must beat two nmos on each of five nodes at once. The write bench holds the other value, raises CK at 1 ns, changes D at 1.5 ns, lowers CK at 3 ns and reads every node at 5 ns. A write passes when every storage node, X and Q hold the new value 2 ns after CK falls. The write time runs from D at VDD/2 to the last node crossing VDD/2. The strength margin is found by scaling the transmission gates and the last driver stage down together, by bisection in seven steps between 20 % and 100 %, to the least scale that still writes both values. The D pin capacitance is the charge drawn by D over its rising edge divided by VDD.
 
-The sizes were chosen with `python benches/sizing/write.py --sweep -j 8 --out build/sizing/write2`, which tried 64 sets of transmission gate and driver widths at full size and at 80 %. That run was made before the clock buffer was widened to its drawn size, with the CCE ratio as drawn. 19 sets wrote both values at all four corners and 4 of them also at 80 %, the smallest of which is drawn. No set whose last driver stage had less than 6 um of pmos wrote both values at every corner (the sets tried had 3 to 10 um).
-
-Made with `make sizing-write JOBS=8` on the schematic as committed:
+The CCEs of the stability bench hold the shared nodes about twice as hard as the first ones, and with the first transmission gates (2.0/1.0 um) and last driver stage (10/5 um) the latch wrote neither value at tt and ss. The transmission gates were therefore widened to 3.6/1.8 um and the last driver stage to 18.0/9.04 um, with the middle stage at a third of it, which keeps the strength margin of the first sizes (about 30 %). Made with `make sizing-write` on the schematic as committed:
 
 | corner | D = 1 written | D = 1 write time (ps) | D = 0 written | D = 0 write time (ps) | D pin (fF) | strength margin |
 |---|---|---|---|---|---|---|
-| tt | yes | 262 | yes | 301 | 2.80 | writes down to 69 % |
-| ss | yes | 427 | yes | 473 | 2.65 | writes down to 69 % |
-| sf | yes | 362 | yes | 329 | 2.78 | writes down to 72 % |
-| fs | yes | 319 | yes | 391 | 2.76 | writes down to 72 % |
+| tt | yes | 407 | yes | 482 | 2.80 | writes down to 72 % |
+| ss | yes | 695 | yes | 716 | 2.65 | writes down to 74 % |
+| sf | yes | 576 | yes | 497 | 2.78 | writes down to 72 % |
+| fs | yes | 493 | yes | 586 | 2.76 | writes down to 69 % |
 
-The D pin stays below the 3 fF limit at every corner. It is 0.35 to 0.5 fF above the 2.3 fF that the plan gives for sg13g2_dlhq_1, which was not measured with this bench. The transmission gates and the last driver stage hold 33 um of the cell's 70 um of device width.
+The D pin stays below the 3 fF limit at every corner, because the input stage did not change. It is 0.35 to 0.5 fF above the 2.3 fF that the plan gives for sg13g2_dlhq_1, which was not measured with this bench. The transmission gates and the last driver stage now hold 59.4 um of the cell's 120.8 um of device width, against 33 of 70 um.
 
 ### Function
 
 The function bench runs the latch transparent and in hold at all four corners. With CK high, D rises, falls and rises again and Q follows each edge. With CK low, D falls and Q holds 1, CK opens once more with D low and Q falls, and with CK low again D rises and Q holds 0. Every storage node is read at both hold points. The keeper is checked at the three corners at 125 C for 1 ms with the C-element held blocked: a copy of the netlist moves the gates of the C-element's N10 devices to a net that holds the value N10 does not, so X is driven by nothing but the keeper, while D toggles at 100, 500 and 700 ns. The same runs with the keeper's clock devices turned off show why it is there. A strike of 50 fC on X in hold checks that the C-element restores X against the keeper.
 
-Made with `python benches/sizing/function.py -j 3 --out build/sizing/function1` on the schematic as committed:
+Made with `make sizing-function` on the schematic as committed:
 
 | corner | D to Q rise (ps) | D to Q fall (ps) | CK to Q fall (ps) | CK pin (fF) | D pin (fF) | checks |
 |---|---|---|---|---|---|---|
-| tt | 210 | 229 | 150 | 5.66 | 2.80 | 9 of 9 |
-| ss | 330 | 352 | 233 | 5.35 | 2.65 | 9 of 9 |
-| sf | 270 | 271 | 191 | 5.64 | 2.78 | 9 of 9 |
-| fs | 263 | 291 | 182 | 5.56 | 2.76 | 9 of 9 |
+| tt | 239 | 266 | 154 | 5.66 | 2.80 | 9 of 9 |
+| ss | 379 | 404 | 240 | 5.35 | 2.65 | 9 of 9 |
+| sf | 311 | 309 | 198 | 5.64 | 2.78 | 9 of 9 |
+| fs | 297 | 333 | 184 | 5.56 | 2.76 | 9 of 9 |
 
 | corner | X held 1 ms with the keeper (D = 0, D = 1) | without the keeper, X crosses VDD/2 after |
 |---|---|---|
-| ss | yes, yes | never (D = 0), 6.8 us (D = 1) |
-| sf | yes, yes | never (D = 0), 0.9 us (D = 1) |
-| fs | yes, yes | 3.8 us (D = 0), 10.1 us (D = 1) |
+| ss | yes, yes | never (D = 0), 5.1 us (D = 1) |
+| sf | yes, yes | never (D = 0), 0.5 us (D = 1) |
+| fs | yes, yes | 2.5 us (D = 0), 4.3 us (D = 1) |
 
-X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
+At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it ends at 0.95 and 0.99 V), so the keeper check cannot fail there. X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
 
 ### Sizing on the extracted netlist
 
-The contention and write benches were run again on the netlist that `signoff extract signoff/weft.toml weft_pdice_lat_1` writes, which holds the wiring capacitance of the layout. The shared nodes carry 9 to 20 fF of wiring (N5 19.6 fF, N7 18.8 fF, N9 15.0 fF, N3 13.6 fF, N1 9.1 fF), because the transmission gates at the left end reach them over Metal3 trunks across the stages, while the inner nodes N11 to N15 carry 2 to 3 fF. This difference between neighbouring stages moves the contention results across their limit.
+The stability, contention and write benches were run again on the netlist that `signoff extract signoff/weft.toml weft_pdice_lat_1` writes from the layout of this page, with no loads added (`LOADS=none`). Its shared nodes carry 10.6 to 22.7 fF of wiring (Layout above), more than the 10 fF of the sizing on four of the five, and unequally, so the stages are no longer alike. The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them. `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
 
-Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --pairs all -j 5 --out build/sizing/all105-extracted`:
+Made with `python benches/sizing/stability.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`:
 
-| corner | recovered | blocked | flipped | schematic, blocked |
-|---|---|---|---|---|
-| tt | 200 | 10 | 0 | 0 |
-| ss | 197 | 13 | 0 | 0 |
-| sf | 169 | 41 | 0 | 45 |
-| fs | 203 | 7 | 0 | 0 |
+| corner | one-stage-wrong states back by 3 ns | back later | still wrong at 20 ns |
+|---|---|---|---|
+| tt | 8 of 10 | stage 3, D = 0 (3.91 ns) | stage 4, D = 0 |
+| ss | 6 of 10 | stage 1, D = 1 (3.25 ns), stage 3, D = 1 (10.03 ns), stage 4, D = 1 (3.91 ns) | stage 4, D = 0 |
+| sf | 7 of 10 | stage 1, D = 1 (3.04 ns), stage 3, D = 1 (5.17 ns), stage 4, D = 1 (3.40 ns) | none |
+| fs | 9 of 10 | stage 4, D = 0 (10.36 ns) | none |
+| tt, -40 C | 4 of 10 | five states, 5.05 to 19.44 ns | stage 4, D = 0 |
 
-Q never flips, but 71 runs stay blocked, most of them in stages 3, 4 and 5, whose shared nodes carry the most wiring. Each is a `weft-plan:case:pdice-dnu-extracted-*` row of `signoff/pending`. Moving the transmission gates next to the stages that share their nodes would shorten those trunks. The one-pair-per-class run (`--pairs classes`, 176 runs) shows 9 blocked runs at sf and 2 at fs, and none at tt and ss, because its pairs miss the weakest members.
+The states that fail sit around N7 (22.7 fF) and N5 (20.7 fF), the heaviest shared nodes. With stage 4 wrong and D = 0, the wrong value spreads into N6 and N13 of stage 3 and stays. Each failing state is a `weft-plan:case:pdice-stability-extracted-*` row of `signoff/pending`.
 
-Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_lat_1.spice -j 3 --out build/sizing/write-extracted`:
+Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none --pairs all` (840 runs):
+
+| corner | recovered | blocked | flipped | slowest recovery | first sizes, blocked |
+|---|---|---|---|---|---|
+| tt | 207 | 3 | 0 | 17.35 ns ({N2, N9}, D = 0), and {N1, N9} with D = 0 still wrong at 20 ns | 10 |
+| ss | 209 | 1 | 0 | 5.61 ns ({N5, N6}, D = 1) | 13 |
+| sf | 209 | 1 | 0 | 6.35 ns ({N7, N15}, D = 1) | 41 |
+| fs | 210 | 0 | 0 | 4.89 ns ({N1, N9}, D = 0) | 7 |
+
+Q never flips. The blocked runs are {N1, N9}, {N2, N9} and {N9, N15} with D = 0 at tt (still wrong at 20 ns, 17.35 ns and 14.20 ns), {N5, N6} with D = 1 at ss and {N7, N15} with D = 1 at sf. Each is a `weft-plan:case:pdice-dnu-extracted-*` row of `signoff/pending`. They are expected on this floorplan, which puts the transmission gates at the left end and reaches the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages.
+
+Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`:
 
 | corner | D = 1 written | D = 1 write time (ps) | D = 0 written | D = 0 write time (ps) | D pin (fF) | strength margin |
 |---|---|---|---|---|---|---|
-| tt | yes | 498 | yes | 541 | 2.54 | writes down to 71 % |
-| ss | yes | 892 | yes | 900 | 2.46 | writes down to 76 % |
-| sf | yes | 732 | yes | 584 | 2.53 | writes down to 79 % |
-| fs | yes | 607 | yes | 715 | 2.52 | writes down to 75 % |
+| tt | yes | 538 | yes | 634 | 2.54 | writes down to 73 % |
+| ss | yes | 930 | yes | 979 | 2.45 | writes down to 75 % |
+| sf | yes | 748 | yes | 681 | 2.53 | writes down to 73 % |
+| fs | yes | 665 | yes | 781 | 2.52 | writes down to 69 % |
 
-Both values are written at every corner. The write takes about twice as long as on the schematic, because the driver charges the trunks of all five shared nodes, and the margin shrinks from 69 to 72 % to 71 to 79 %. The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them; `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
+Both values are written at every corner, about 30 % more slowly than on the schematic with its stated loads, with the same strength margin.
 
 ## Checks of the bench figures
 
-`tests/test_pdice_benches.py` compares each kind of figure on this page with a second simulation at tt unless named otherwise, and runs in CI. The write time from `.meas` at a 10 ps step agrees to 5 % with the last crossing read from the waveforms of a 2 ps run. The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is blocked at sf and recovered at tt at both steps. At 2 ps the latch writes both values at 72 % of the transmission gate and last driver widths and fails at 66 %, around the 69 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.922 us at a 10 ns step and 0.928 us at 2 ns.
+`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
 
 ## Running the benches
 
-Export the schematic first with `make netlists`; to run on the extracted netlist, run `make extract` and add `SIZING_NETLIST=build/extracted/weft_pdice_lat_1.spice`. Each target then writes its report to `build/sizing/<bench>/report.md` and prints it, and fails if the bench cannot run or, for the write and function benches, if a check fails.
+Export the schematic first with `make netlists`. To run on the extracted netlist, run `make extract` and add `SIZING_NETLIST=build/extracted/weft_pdice_lat_1.spice LOADS=none`. Each target then writes its report to `build/sizing/<bench>/report.md` and prints it, and fails if the bench cannot run or if a check fails.
 
 | target | runs |
 |---|---|
-| `make sizing-contention` | the DNU classes at the drawn ratio, 176 runs; add `RATIOS=2.2,2.3` to sweep, and the drawn ratio is always included |
+| `make sizing-stability` | the five one-stage-wrong and five two-stage-wrong states at both data values and five corners, 100 runs |
+| `make sizing-contention` | the DNU classes, 176 runs; add `RATIOS=2.2,2.3` to sweep the CCE ratio, and the drawn ratio is always included |
 | `make sizing-write` | both writes at four corners and the strength margin search, about 70 runs |
 | `make sizing-function` | transparent and hold at four corners, the keeper for 1 ms at three corners with and without it, and the strike on X, 24 runs |
 
-`JOBS` sets the number of workers, one ngspice run at a time each. The 1 ms keeper runs take a few minutes each, so the function bench is the slowest. The write sweep over candidate sizes runs with `python benches/sizing/write.py --sweep`.
+`JOBS` sets the number of workers, one ngspice run at a time each. The 1 ms keeper runs take a few minutes each, so the function bench is the slowest. The stability bench's window search (`--sweep`, `--range`) and mismatch samples (`--mismatch`), the contention bench's `--pairs all` and the write sweep over candidate sizes (`--sweep`) run with `python benches/sizing/<bench>.py`.
 
 ## Not done here
 
-The CCE ratio sweep and the function bench were run on the schematic only; the function bench blocks the C-element through instance names, which the extracted netlist does not keep. The sizing benches are not part of CI. The area goal is missed and the extracted contention runs leave 71 pairs blocked, both listed in `signoff/pending`. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The function bench was run on the schematic only, because it blocks the C-element through instance names, which the extracted netlist does not keep. The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. The floorplan that keeps the shared nodes at 10 fF or less is not drawn yet. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
