@@ -312,6 +312,19 @@ def recovery_time(time, waves, held, vdd):
     return last, node_last
 
 
+def node_waves(columns, nodes, prefix="xdut."):
+    """The waveform of each node from wrdata columns: Q at the top level, the rest inside the cell."""
+    if columns is None or "time" not in columns:
+        raise SizingError("the run wrote no waveforms")
+    waves = {}
+    for node in nodes:
+        name = "v(Q)" if node == "Q" else f"v({prefix}{node})"
+        if name not in columns:
+            raise SizingError(f"no waveform {name}")
+        waves[node] = columns[name]
+    return waves
+
+
 def classify(final, held, vdd, output="Q"):
     """recovered, blocked or flipped, with the nodes that are not right.
 

@@ -75,17 +75,11 @@ def recovery(held, held_q, vdd):
     reference = dict(held) | {"Q": held_q}
 
     def read(values, columns):
-        if columns is None or "time" not in columns:
-            raise sizing.SizingError("the run wrote no waveforms")
+        waves = sizing.node_waves(columns, reference)
         first = next((index for index, moment in enumerate(columns["time"]) if moment >= STRIKE_S), None)
         if first is None:
             raise sizing.SizingError("the waveforms end before the strike")
-        waves = {}
-        for node in reference:
-            name = "v(Q)" if node == "Q" else f"v(xdut.{node})"
-            if name not in columns:
-                raise sizing.SizingError(f"no waveform {name}")
-            waves[node] = columns[name][first:]
+        waves = {node: wave[first:] for node, wave in waves.items()}
         seconds, nodes = sizing.recovery_time(columns["time"][first:], waves, reference, vdd)
         return values, (None if seconds is None else seconds - STRIKE_S), nodes
     return read

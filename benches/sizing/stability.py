@@ -70,14 +70,7 @@ def outcome(seconds, limit_ns):
 def judge(held, vdd):
     """Digest of one run: recovery time and the nodes that set it or stay wrong."""
     def read(values, columns):
-        if columns is None or "time" not in columns:
-            raise sizing.SizingError("the run wrote no waveforms")
-        waves = {}
-        for node in held:
-            name = "v(Q)" if node == "Q" else f"v(xdut.{node})"
-            if name not in columns:
-                raise sizing.SizingError(f"no waveform {name}")
-            waves[node] = columns[name]
+        waves = sizing.node_waves(columns, held)
         return sizing.recovery_time(columns["time"], waves, held, vdd)
     return read
 
