@@ -63,3 +63,18 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the com
 | total | 60 min | 3 min 57 s |
 
 Pin access grew from 5 s to 44 s, because OpenROAD now places the 91-site P-DICE cell with its Metal2 and Metal3 obstructions between the kit cells. The sign-off step adds DRC, LVS, extraction, the LEF check and the abutment array of the second cell, and the fault `swap_d_ck`.
+
+## P-DICE resized by the stability bench
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the commit that resized and redrew weft_pdice_lat_1 (a4672db), total 6 min 29 s. No cell was added. The cell grew from 91 to 120 sites, and the unit tests gained the stability bench's tests, two of which run ngspice.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 4 min | 72 s install, 135 s unit tests (255 tests) |
+| netlists, layouts, LEF, pin access, extraction | 6 min | 107 s (template 1 s, netlists 0 s, layouts 12 s, LEF 1 s, pin access 90 s, extraction 3 s) |
+| Liberty, ten cells at two corners | 20 min | not built yet |
+| register bank | 5 min | not built yet |
+| `signoff run` | 23 min | 75 s |
+| total | 60 min | 6 min 29 s |
+
+Pin access grew from 44 s to 90 s with the wider cell and its larger Metal2 and Metal3 obstructions, and the install and unit test step is at 3 min 27 s of its 4 minutes.

@@ -109,7 +109,7 @@ Charge is injected as the double exponential of the paper's Eq. (1) with tau1 = 
 
 A double upset can leave one whole DICE stage at the wrong value. The latch comes back on its own only if that state is unstable, so that the four right stages pull the wrong one back, and it must come back soon, because the strike still delivers charge for about 0.5 ns and the outcome is read 5 ns after it. The stability bench starts in hold (CK low) from every state with one stage wrong, all five stages because the layout is not symmetric, at both data values, and requires every node to be back by 3 ns. It also runs the five states with two neighbouring stages wrong, which are stable at every size tried and so must never be reached by a double upset.
 
-At L = 0.13 um no CCE width made the one-stage-wrong state unstable at all four corners (the CCE ratio section below shows the same limit in the contention bench). Longer gates open a window, and the 3 ns limit with the stated loads narrows it. The bench's sweep mode finds the edges of the window in one device group's width by bisection on the 5 nm grid, with every other size held. Made with `python benches/sizing/stability.py --lengths cce_p=L,cce_n=L --widths cce_n=Wn,cce_p=Wp --sweep cce_p --range 0.3,3.0 --until 10` on the exported schematic with the first transmission gate and driver sizes:
+With the first sizes (L = 0.13 um, Wp = 0.41 um, Wn = 0.15 um) the five states with D = 1 stay wrong at sf for the whole 20 ns run (`python benches/sizing/stability.py --corners tt,sf` on the schematic of that time), and the contention bench found no Wp:Wn at that length that held at all four corners (Double upsets below). Longer gates open a window, and the 3 ns limit with the stated loads narrows it. The bench's sweep mode finds the edges of the window in one device group's width by bisection on the 5 nm grid, with every other size held. Made with `python benches/sizing/stability.py --lengths cce_p=L,cce_n=L --widths cce_n=Wn,cce_p=Wp --sweep cce_p --range 0.3,3.0 --until 10` on the exported schematic with the first transmission gate and driver sizes:
 
 | CCE L (um) | Wn (um) | lowest passing Wp (um) | highest passing Wp (um) | middle (um) | margin each side | tt at -40 C, passing Wp (um) |
 |---|---|---|---|---|---|---|
