@@ -138,7 +138,7 @@ def resize(text, sizes, cell=CELL, lengths=None):
     membership = members(text, cell)
     held = set().union(*membership.values())
     lengths = lengths or {}
-    for group, value in list(sizes.items()) + list(lengths.items()):
+    for group in list(sizes) + list(lengths):
         if group not in GROUPS and group not in SUBGROUPS:
             raise SizingError(f"unknown device group {group}")
         if group not in held:
