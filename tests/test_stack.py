@@ -34,17 +34,10 @@ def compare(devices, offset=0.0):
     return [json.loads(line) for line in lines]
 
 
-def test_stack_device_equals_pcell():
-    rows = compare(DEVICES)
-    assert len(rows) == 4
-    for row in rows:
-        print("compared", row["device"])
-        assert row["stack"] == row["kit"], row
-
-
-def test_long_gate_device_equals_pcell():
-    rows = compare(LONG_DEVICES)
-    assert len(rows) == 3
+@pytest.mark.parametrize("devices, count", [(DEVICES, 4), (LONG_DEVICES, 3)])
+def test_stack_device_equals_pcell(devices, count):
+    rows = compare(devices)
+    assert len(rows) == count
     for row in rows:
         print("compared", row["device"])
         assert row["stack"] == row["kit"], row

@@ -188,6 +188,20 @@ def group_length(text, group, cell=CELL):
     return found.pop()
 
 
+# Testbench around the cell
+
+def bench_lines(clock, data, q_load="2f"):
+    """Supplies, CK and D sources, the cell as Xdut and the load on Q."""
+    return [
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+        f"Vck CK 0 {clock}",
+        f"Vd D 0 {data}",
+        f"Xdut Q D CK VDD VSS {CELL}",
+        f"Cq Q 0 {q_load}",
+    ]
+
+
 # Wiring loads of the schematic benches
 
 def parse_loads(text):

@@ -47,12 +47,7 @@ def deck(pair, shared, charge_fc, loads_text=(), until_s=UNTIL_S):
     data = "{vdd}" if held_q else "0"
     lines = [
         f"* P-DICE contention, {' '.join(pair)} struck, shared nodes at {shared}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        "Vck CK 0 0",
-        f"Vd D 0 {data}",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 2f",
+        *sizing.bench_lines("0", data),
     ]
     lines += loads_text
     levels = [f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES] + [f"v(Q)={{{held_q}*vdd}}"]

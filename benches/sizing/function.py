@@ -41,12 +41,7 @@ def transparent_deck(loads_text=()):
     start = topology.held_values(1)
     lines = [
         "* P-DICE transparent and hold",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        f"Vck CK 0 {pwl(clock)}",
-        f"Vd D 0 {pwl(data)}",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 5f",
+        *sizing.bench_lines(pwl(clock), pwl(data), "5f"),
         *loads_text,
         ".ic " + " ".join(f"v(xdut.{node})={{{start[node]}*vdd}}" for node in NODES) + " v(Q)=0",
         ".tran 1p 15n 0 10p",
@@ -100,12 +95,7 @@ def keeper_deck(shared, loads_text=()):
     data = [("0", level), ("100n", level), ("100.05n", other), ("500n", other), ("500.05n", level), ("700n", level), ("700.05n", other)]
     lines = [
         f"* P-DICE keeper, shared nodes at {shared}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        "Vck CK 0 0",
-        f"Vd D 0 {pwl(data)}",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 5f",
+        *sizing.bench_lines("0", pwl(data), "5f"),
         *loads_text,
         # N10's devices in the C-element see the value that N10 does not hold
         f"Vblk xdut.BLK 0 {{{1 - held['N10']}*vdd}}",
@@ -127,12 +117,7 @@ def x_strike_deck(shared, loads_text=()):
     q = 1 - shared
     lines = [
         f"* P-DICE strike on X, shared nodes at {shared}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        "Vck CK 0 0",
-        f"Vd D 0 {'{vdd}' if q else '0'}",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 5f",
+        *sizing.bench_lines("0", "{vdd}" if q else "0", "5f"),
         *loads_text,
         ".ic " + " ".join(f"v(xdut.{node})={{{held[node]}*vdd}}" for node in NODES) + f" v(Q)={{{q}*vdd}}",
         inject.source("strike_x", "xdut.X", held["X"], X_CHARGE_FC, 2e-9),

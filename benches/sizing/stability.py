@@ -46,12 +46,7 @@ def deck(stages, shared, loads_text, until_ns):
     data = "{vdd}" if held["Q"] else "0"
     lines = [
         f"* P-DICE stability, stages {' '.join(map(str, stages))} wrong, shared nodes at {shared}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        "Vck CK 0 0",
-        f"Vd D 0 {data}",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 2f",
+        *sizing.bench_lines("0", data),
     ]
     lines += loads_text
     levels = [f"v(xdut.{node})={{{start[node]}*vdd}}" for node in NODES] + [f"v(Q)={{{start['Q']}*vdd}}"]

@@ -28,14 +28,11 @@ def deck(new_d, loads_text=()):
     start = topology.held_values(new_d)
     ramp = RAMP_PS * 1e-3
     data_from, data_to = ("{vdd}", "0") if old_d else ("0", "{vdd}")
+    clock = f"PWL(0 0 {OPEN_NS}n 0 {OPEN_NS + ramp:g}n {{vdd}} {CLOSE_NS}n {{vdd}} {CLOSE_NS + ramp:g}n 0)"
+    data = f"PWL(0 {data_from} {CHANGE_NS}n {data_from} {CHANGE_NS + ramp:g}n {data_to})"
     lines = [
         f"* P-DICE write of D={new_d}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        f"Vck CK 0 PWL(0 0 {OPEN_NS}n 0 {OPEN_NS + ramp:g}n {{vdd}} {CLOSE_NS}n {{vdd}} {CLOSE_NS + ramp:g}n 0)",
-        f"Vd D 0 PWL(0 {data_from} {CHANGE_NS}n {data_from} {CHANGE_NS + ramp:g}n {data_to})",
-        "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-        "Cq Q 0 2f",
+        *sizing.bench_lines(clock, data),
     ]
     lines += loads_text
     # Start from the other value held, D already at it

@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
-from weft.layout.stack import GATE_LENGTH  # noqa: E402
 from weft.layout.route import CONT_METAL_PAD, CONT_POLY_PAD, Router  # noqa: E402
 
 NAME = "weft_pdice_lat_1"
@@ -42,7 +41,7 @@ SUPPLY_STRETCH = 0.3
 # Device widths (um) per finger, whose totals are the schematic's, and the
 # CCE gate lengths (um)
 CCE_P, CCE_N = 1.135, 0.45
-CCE_P_LENGTH, CCE_N_LENGTH = 0.20, 0.20
+CCE_LENGTH = 0.20
 TG_P, TG_N = 0.9, 0.45
 CLOCK_P, CLOCK_N = 1.0, 0.5
 DRIVE1_P, DRIVE1_N = 0.84, 0.55
@@ -84,15 +83,14 @@ def stage_strips(stage, mirror):
         strips = [(name, nodes[::-1], p_gates[::-1], n_gates[::-1]) for name, nodes, p_gates, n_gates in strips[::-1]]
     return [(name, nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2,
              {"clearance": 0.14, "stretch": {1: CCE_STRETCH},
-              "p_lengths": [CCE_P_LENGTH] * 2, "n_lengths": [CCE_N_LENGTH] * 2})
+              "lengths": [CCE_LENGTH] * 2})
             for name, nodes, p_gates, n_gates in strips]
 
 
 def blocks():
     """Diffusion strips from left to right: (name, nodes, p gates, n gates, p widths, n widths, options).
 
-    Besides the Stack options, options may hold poly bars and the p and n
-    gate lengths, 0.13 um unless given.
+    Besides the Stack options, options may hold poly bars.
     """
     strips = []
 
@@ -157,15 +155,10 @@ def n_nodes(nodes):
 
 
 def place(cell, x, nodes, p_gates, n_gates, p_widths, n_widths, options):
-    """The p and n stacks of a strip; each gate pair shares the slot of its longer half."""
+    """The p and n stacks of a strip, whose gates share their columns."""
     options = {key: value for key, value in options.items() if key != "bars"}
-    p_lengths = options.pop("p_lengths", [GATE_LENGTH] * len(p_gates))
-    n_lengths = options.pop("n_lengths", [GATE_LENGTH] * len(p_gates))
-    slots = [max(pair) for pair in zip(p_lengths, n_lengths)]
-    p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True,
-              lengths=p_lengths, slots=slots, **options)
-    n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates or p_gates, widths=n_widths,
-              lengths=n_lengths, slots=slots, **options)
+    p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
+    n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates or p_gates, widths=n_widths, **options)
     return p, n
 
 
@@ -203,8 +196,7 @@ def main(out):
         n_gates = n_gates or p_gates
         bars = options.get("bars", {})
         p, n = place(cell, x, nodes, p_gates, n_gates, p_widths, n_widths, options)
-        centres = [(p.gate_centre(index), n.gate_centre(index)) for index in range(len(p.gates))]
-        if any(p_centre != n_centre for p_centre, n_centre in centres) or p.right != n.right:
+        if p.gate_x != n.gate_x:
             raise LayoutError(f"{NAME}: p and n gates of {name} are not in line")
         p.draw(poly=False)
         n.draw(poly=False)
@@ -223,48 +215,30 @@ def main(out):
         # that reach past the Activ of the devices on either side
         p_bottom = min(P_TOP - width for width in p_widths)
         n_top = max(N_BASE + max(width, 0.30) for width in n_widths)
-        joint = snap((n_top + p_bottom) / 2)
-        for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)):
-            (left, right), (n_left, n_right) = p.gate_x[index], n.gate_x[index]
+        for index, ((left, right), p_net, n_net) in enumerate(zip(p.gate_x, p_gates, n_gates)):
             around = range(max(index - 1, 0), min(index + 2, len(p_widths)))
             p_edge = min(P_TOP - p_widths[near] for near in around)
             n_edge = max(N_BASE + max(n_widths[near], 0.30) for near in around)
-            if p_net == n_net and (left, right) == (n_left, n_right):
+            if p_net == n_net:
                 cell.rect("GatPoly", left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
                 router.shape("GatPoly", p_net, left, N_BASE - ENDCAP, right, P_TOP + ENDCAP)
                 router.terminal(p_net, "GatPoly", left, n_top + 0.13, right, p_bottom - 0.13)
                 continue
 
-            # A column whose halves differ in length steps at the middle of
-            # the channel, clear of the Activ of both halves
-            if p_net == n_net:
-                cell.rect("GatPoly", left, joint, right, P_TOP + ENDCAP)
-                cell.rect("GatPoly", n_left, N_BASE - ENDCAP, n_right, joint)
-                router.shape("GatPoly", p_net, left, joint, right, P_TOP + ENDCAP)
-                router.shape("GatPoly", p_net, n_left, N_BASE - ENDCAP, n_right, joint)
-                router.terminal(p_net, "GatPoly", max(left, n_left), n_top + 0.13, min(right, n_right), p_bottom - 0.13)
-                continue
-
             p_end = p_edge - STUB
             n_end = n_edge + STUB
             cell.rect("GatPoly", left, p_end, right, P_TOP + ENDCAP)
-            cell.rect("GatPoly", n_left, N_BASE - ENDCAP, n_right, n_end)
+            cell.rect("GatPoly", left, N_BASE - ENDCAP, right, n_end)
             router.shape("GatPoly", p_net, left, p_end, right, P_TOP + ENDCAP)
-            router.shape("GatPoly", n_net, n_left, N_BASE - ENDCAP, n_right, n_end)
+            router.shape("GatPoly", n_net, left, N_BASE - ENDCAP, right, n_end)
             router.terminal(p_net, "GatPoly", left, p_end, right, p_edge)
-            router.terminal(n_net, "GatPoly", n_left, n_edge, n_right, n_end)
+            router.terminal(n_net, "GatPoly", left, n_edge, right, n_end)
 
-        # Poly bars that join the gates of one net across a strip, each
-        # column taken from the half that the bar crosses
+        # Poly bars that join the gates of one net across a strip
         for net, y in bars.items():
-            columns = []
-            for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)):
-                if net == p_net and (net != n_net or y >= joint):
-                    columns.append((index, p.gate_x[index]))
-                elif net == n_net:
-                    columns.append((index, n.gate_x[index]))
-            left, right = columns[0][1][0], columns[-1][1][1]
-            if columns[-1][0] == len(p.gates) - 1:
+            columns = [p.gate_x[index] for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)) if net in (p_net, n_net)]
+            left, right = columns[0][0], columns[-1][1]
+            if columns[-1] == p.gate_x[-1]:
                 right = p.right - HALF_CONT
             cell.rect("GatPoly", left, y - 0.065, right, y + 0.065)
             router.terminal(net, "GatPoly", left, y - 0.065, right, y + 0.065)
