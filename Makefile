@@ -7,6 +7,9 @@ SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set; point it at the flow folder of OpenROAD-flow-scripts)
+endif
 
 KIT := ihp-sg13g2
 export PDK := $(KIT)
@@ -35,7 +38,7 @@ LOADS ?= shared=10,inner=3
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts routes lef pinaccess extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
+.PHONY: all template netlists layouts routes lef pinaccess pdngrid extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
 
 all: signoff
 
@@ -43,7 +46,10 @@ all: signoff
 template: build/template/sg13g2_row.json
 	cmp template/sg13g2_row.json $< || { echo "template/sg13g2_row.json differs from a fresh read; run make views"; exit 1; }
 
-build/template/sg13g2_row.json: weft/template.py
+build/template/sg13g2_row.json: weft/template.py weft/pdngrid.py weft/pdngrid.tcl \
+    $(addprefix $(FLOW_HOME)/platforms/$(KIT)/,pdn.tcl config.mk lef/sg13g2_tech.lef) \
+    $(addprefix $(PDK_ROOT)/$(KIT)/,libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+      libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds libs.tech/klayout/tech/sg13g2.lyp)
 	@mkdir -p $(@D)
 	$(PYTHON) -m weft.template --out $@
 
@@ -82,6 +88,12 @@ pinaccess: $(DRAWN:%=lef/%.lef) weft/pinaccess.py weft/pinaccess.tcl
 	rm -rf build/pinaccess
 	$(PYTHON) -m weft.pinaccess $(DRAWN:%=lef/%.lef) --out build/pinaccess
 
+# Kit DRC of every cell in both orientations under the platform's power grid
+pdngrid: $(DRAWN:%=lef/%.lef) $(LAYOUTS) template/sg13g2_row.json weft/pdngrid.py weft/pdngrid.tcl weft/band.py \
+    weft/pinaccess.py
+	rm -rf build/pdngrid
+	$(PYTHON) -m weft.pdngrid --cells $(DRAWN) --gds-dir build/gds --mp $(JOBS) --out build/pdngrid
+
 # Extraction by the sign-off tool
 extract: netlists layouts
 	$(SIGNOFF) extract signoff/weft.toml $(DRAWN)
@@ -118,7 +130,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs; each step is timed and the first failure stops it
-CHECK_STEPS := test template netlists layouts lef pinaccess extract signoff-run
+CHECK_STEPS := test template netlists layouts lef pinaccess pdngrid extract signoff-run
 
 check:
 	@for step in $(CHECK_STEPS); do \

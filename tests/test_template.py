@@ -2,6 +2,7 @@
 
 import os
 import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from weft import template
+from weft import pdngrid, template
 
 REPO = Path(__file__).resolve().parent.parent
 COMMITTED = REPO / "template" / "sg13g2_row.json"
@@ -29,7 +30,7 @@ def run(*args, env=None):
     print("running python -m weft.template", *args)
     return subprocess.run(
         [sys.executable, "-m", "weft.template", *map(str, args)],
-        cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
+        cwd=REPO, env=env, capture_output=True, text=True)
 
 
 def run_here(capsys, *args):
@@ -46,6 +47,33 @@ def assert_failed(status, stderr, *words):
     assert message.startswith("weft.template: error:")
     for word in words:
         assert word in message
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    assert home, "FLOW_HOME must point at OpenROAD-flow-scripts' flow folder for these tests"
+    return Path(home)
+
+
+def flow_tree(tmp_path, skip=(), replace=None):
+    # Link the platform files that the grid reads into a private flow folder.
+    replace = replace or {}
+    root = tmp_path / "flow"
+    for key in template.GRID_FILES:
+        relative = pdngrid.PLATFORM_FILES[key]
+        target = root / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if key in skip:
+            continue
+        if key in replace:
+            target.write_text(replace[key])
+        else:
+            target.symlink_to(flow_home() / relative)
+    return root
+
+
+def platform_text(key):
+    return (flow_home() / pdngrid.PLATFORM_FILES[key]).read_text()
 
 
 def kit_tree(tmp_path, skip=(), replace=None):
@@ -165,6 +193,20 @@ def test_row_values():
     assert row["taps"]["substrate"]["bottom"] == -0.15
     assert row["taps"]["nwell"]["top"] == 3.93
     assert row["nwell"]["bottom_range"] == [1.595, 1.75]
+
+
+def test_power_grid_values():
+    grid = template.load(COMMITTED)["power_grid"]
+    print("power_grid", grid)
+    assert grid["band"] == 0.355
+    assert grid["pad"] == {"layer": "Metal2", "width": 1.84, "height": 0.29, "reach": 0.145}
+    assert grid["space"] == 0.21
+    assert grid["band"] == round(grid["pad"]["reach"] + grid["space"], 3)
+    stripes = grid["stripes"]
+    assert (stripes["layer"], stripes["width"], stripes["pitch"], stripes["offset"]) == ("TopMetal1", 2.2, 75.6, 13.6)
+    assert stripes["vdd_to_vss"] == 37.8
+    assert grid["files"]["pdn"] == "$FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl"
+    assert grid["stacks_measured"] > 0
 
 
 # Missing and garbled inputs
@@ -313,6 +355,106 @@ def test_psd_range(tmp_path, layers, p_bottom, bottom_range):
     row = read_planted(tmp_path, layers, edit)
     assert row["psd"]["p_band"]["bottom"] == p_bottom
     assert row["psd"]["p_band"]["bottom_range"] == bottom_range
+
+
+# Power grid inputs
+
+def test_missing_openroad_fails(tmp_path, capsys):
+    out = tmp_path / "row.json"
+    status, _, stderr = run_here(capsys, "--openroad", tmp_path / "no-openroad", "--out", out)
+    assert_failed(status, stderr, "no-openroad", "not on PATH")
+    assert not out.exists()
+
+
+def test_unset_flow_home(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    result = run("--out", tmp_path / "row.json", env=env)
+    assert_failed(result.returncode, result.stderr, "FLOW_HOME")
+
+
+@pytest.mark.parametrize("key", template.GRID_FILES)
+def test_missing_platform_file(tmp_path, capsys, key):
+    status, _, stderr = run_here(capsys, "--flow-home", flow_tree(tmp_path, skip=[key]))
+    assert_failed(status, stderr, "missing platform file", Path(pdngrid.PLATFORM_FILES[key]).name)
+
+
+def test_grid_without_rail_stacks_fails(tmp_path, capsys):
+    text = platform_text("pdn")
+    assert text.count("add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}") == 1
+    text = text.replace("add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}", "")
+    out = tmp_path / "row.json"
+    status, _, stderr = run_here(capsys, "--flow-home", flow_tree(tmp_path, replace={"pdn": text}), "--out", out)
+    assert_failed(status, stderr, "crossings hold no Metal2 via pad")
+    assert not out.exists()
+
+
+def test_pdn_without_topmetal1_stripe_fails(tmp_path, capsys):
+    text, count = re.subn(r"add_pdn_stripe [^\n]*-layer \{TopMetal1\}[^\n]*\\\n[^\n]*\n", "", platform_text("pdn"))
+    assert count == 1
+    status, _, stderr = run_here(capsys, "--flow-home", flow_tree(tmp_path, replace={"pdn": text}))
+    assert_failed(status, stderr, "0 add_pdn_stripe lines on TopMetal1")
+
+
+def test_tech_lef_without_metal2_space_fails(tmp_path, capsys):
+    text = platform_text("tech")
+    start = text.index("LAYER Metal2\n")
+    end = text.index("END Metal2\n", start)
+    layer = text[start:end]
+    cut = layer[:layer.index("  SPACINGTABLE")] + layer[layer.index("  MINIMUMCUT"):]
+    root = flow_tree(tmp_path, replace={"tech": text[:start] + cut + text[end:]})
+    status, _, stderr = run_here(capsys, "--flow-home", root)
+    assert_failed(status, stderr, "Metal2 no spacing")
+
+
+# Band measurement on made-up grids
+
+def grid_with(stacks, nets=("VDD", "VSS")):
+    # One stripe per net crossing one rail of its own net, each with the given Metal2 pads.
+    grid = {"units": 1000, "core": (0, 0, 100000, 10000), "wires": [], "vias": [], "insts": []}
+    for index, net in enumerate(nets):
+        rail = 3780 * index
+        grid["wires"].append({"net": net, "layer": "TopMetal1", "shape": "STRIPE",
+                              "box": (10000 + 40000 * index, 0, 12200 + 40000 * index, 10000)})
+        grid["wires"].append({"net": net, "layer": "Metal1", "shape": "FOLLOWPIN",
+                              "box": (0, rail - 220, 100000, rail + 220)})
+        for below, above in stacks.get(net, []):
+            grid["vias"].append({"net": net, "via": "via1_2", "layer": "Metal2",
+                                 "box": (10180 + 40000 * index, rail - below, 12020 + 40000 * index, rail + above)})
+    return grid
+
+
+@pytest.mark.parametrize("order", ["vdd-wider", "vss-wider"])
+def test_widest_reach_in_either_order(order):
+    wide, narrow = (145, 145), (100, 100)
+    stacks = {"VDD": [wide], "VSS": [narrow]} if order == "vdd-wider" else {"VDD": [narrow], "VSS": [wide]}
+    found = pdngrid.rail_stacks(grid_with(stacks))
+    for listing in (found, found[::-1]):
+        stack, reach = pdngrid.widest_reach(listing)
+        print(order, [entry["net"] for entry in listing], "->", stack["net"], reach)
+        assert reach == 145
+        assert stack["net"] == ("VDD" if order == "vdd-wider" else "VSS")
+
+
+@pytest.mark.parametrize("below, above", [(100, 200), (200, 100)])
+def test_reach_takes_the_far_side_of_an_offset_pad(below, above):
+    stacks = pdngrid.rail_stacks(grid_with({"VDD": [(below, above)], "VSS": [(145, 145)]}))
+    stack, reach = pdngrid.widest_reach(stacks)
+    assert reach == 200 and stack["net"] == "VDD"
+
+
+def test_crossing_without_a_pad_fails():
+    with pytest.raises(pdngrid.PdnGridError, match="1 stripe and rail crossings hold no Metal2 via pad"):
+        pdngrid.rail_stacks(grid_with({"VDD": [(145, 145)]}))
+
+
+def test_grid_with_no_stack_on_one_net_fails():
+    with pytest.raises(pdngrid.PdnGridError, match="no via stack on a VSS rail"):
+        pdngrid.rail_stacks(grid_with({"VDD": [(145, 145)]}, nets=("VDD",)))
+
+
+def test_no_stack_measures_nothing():
+    with pytest.raises(pdngrid.PdnGridError, match="no via stack"):
+        pdngrid.widest_reach([])
 
 
 # Check mode and output safety

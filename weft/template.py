@@ -3,6 +3,7 @@
 import argparse
 import difflib
 import json
+import math
 import os
 import re
 import sys
@@ -11,6 +12,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
+
+from weft import pdngrid
 
 GENERATED_BY = "make template (python -m weft.template)"
 KIT = "ihp-sg13g2"
@@ -42,6 +45,8 @@ TAP_POLICY = (
     "and the rows have no tap cells."
 )
 DEFAULT_OUT = Path(__file__).resolve().parent.parent / "template" / "sg13g2_row.json"
+GRID_FILES = ("tech", "pdn", "config")
+BAND_RULE = "A cell's Metal2 and Via1 lie at |y - rail_y| >= band over both rails, at any x."
 
 
 class TemplateError(Exception):
@@ -483,6 +488,77 @@ def read_row(pdk_root, kit=KIT, cells=CELLS):
     }
 
 
+# Power-grid band over the rails
+
+def read_power_grid(pdk_root, kit, row, flow_home=None, openroad="openroad"):
+    """Band over each rail that the platform's via stacks keep free of a cell's Metal2."""
+    try:
+        paths = pdngrid.platform_files(GRID_FILES, flow_home)
+        kit_lef = Path(pdk_root) / kit / FILES["lef"]
+        require_file(kit_lef, "LEF")
+        settings = pdngrid.stripe_settings(paths["pdn"])
+        space = pdngrid.least_space(paths["tech"], pdngrid.PAD_LAYER)
+
+        # Build the grid on a floorplan one stripe pitch wide and high
+        site = (row["site"]["width"], row["site"]["height"])
+        sites = math.ceil(round(settings["pitch"] / site[0], 6))
+        rows = math.ceil(round(settings["pitch"] / site[1], 6))
+        floorplan = pdngrid.floorplan_def(site, sites, rows, pdngrid.core_margin(paths["config"]))
+        progress(f"building the platform's power grid on {rows} rows of {sites} sites ...")
+        with tempfile.TemporaryDirectory(prefix="weft-template-") as folder:
+            grid = pdngrid.run_grid(folder, paths["tech"], [kit_lef], paths["pdn"], floorplan, openroad=openroad)
+        stacks = pdngrid.rail_stacks(grid)
+        stack, reach = pdngrid.widest_reach(stacks)
+    except pdngrid.PdnGridError as error:
+        raise TemplateError(str(error)) from None
+
+    units = grid["units"]
+    places = round(math.log10(units))
+
+    def microns(value):
+        return round(value / units, places) + 0.0
+
+    # Check the stripes against what pdn.tcl asks for
+    core_left = grid["core"][0]
+    stripes = pdngrid.stripes(grid)
+    widths = {right - left for left, _, right, _ in (stripe["box"] for stripe in stripes)}
+    if widths != {round(settings["width"] * units)}:
+        raise TemplateError(f"{pdngrid.STRIPE_LAYER} stripes are {sorted(microns(w) for w in widths)} um wide, "
+                            f"but pdn.tcl asks for {settings['width']}")
+    centres = {}
+    for stripe in stripes:
+        centre = (stripe["box"][0] + stripe["box"][2]) / 2 - core_left
+        centres[stripe["net"]] = min(centres.get(stripe["net"], centre), centre)
+    if set(centres) != set(pdngrid.NETS):
+        raise TemplateError(f"the grid has {pdngrid.STRIPE_LAYER} stripes on {sorted(centres)} only")
+
+    left, bottom, right, top = stack["pad"]
+    files = {key: f"$FLOW_HOME/{pdngrid.PLATFORM_FILES[key]}" for key in GRID_FILES}
+    files["cell_lef"] = f"$PDK_ROOT/{kit}/{FILES['lef']}"
+    progress(f"measured {len(stacks)} via stacks on the rails")
+    return {
+        "band": microns(reach + round(space * units)),
+        "band_rule": BAND_RULE,
+        "pad": {
+            "layer": pdngrid.PAD_LAYER,
+            "width": microns(right - left),
+            "height": microns(top - bottom),
+            "reach": microns(reach),
+        },
+        "space": space,
+        "stacks_measured": len(stacks),
+        "stripes": {
+            "layer": pdngrid.STRIPE_LAYER,
+            "width": settings["width"],
+            "pitch": settings["pitch"],
+            "offset": settings["offset"],
+            "centres": {net: microns(centres[net]) for net in pdngrid.NETS},
+            "vdd_to_vss": microns(abs(centres["VDD"] - centres["VSS"])),
+        },
+        "files": files,
+    }
+
+
 # Output
 
 def render(row):
@@ -542,10 +618,14 @@ def check(path, fresh):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m weft.template",
-        description="Read the row template from the kit's standard cells.")
+        description="Read the row template from the kit's standard cells and the platform's power grid.")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"),
                         help="PDK root directory (default: $PDK_ROOT)")
     parser.add_argument("--kit", default=KIT, help=f"kit name (default: {KIT})")
+    parser.add_argument("--flow-home", default=os.environ.get("FLOW_HOME"),
+                        help="OpenROAD-flow-scripts flow folder (default: $FLOW_HOME)")
+    parser.add_argument("--openroad", default=os.environ.get("OPENROAD_EXE", "openroad"),
+                        help="OpenROAD binary (default: $OPENROAD_EXE or openroad)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
                         help="output file (default: template/sg13g2_row.json)")
     parser.add_argument("--check", metavar="FILE", type=Path,
@@ -553,7 +633,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        fresh = render(read_row(args.pdk_root, args.kit))
+        row = read_row(args.pdk_root, args.kit)
+        row["power_grid"] = read_power_grid(args.pdk_root, args.kit, row, args.flow_home, args.openroad)
+        fresh = render(row)
         if args.check is not None:
             return check(args.check, fresh)
         write_atomic(args.out, fresh)
