@@ -117,7 +117,8 @@ def test_swapped_nets_fail(netlist, tmp_path):
 
 
 def test_celement_input_on_another_node_fails(netlist, tmp_path):
-    broken = edit(netlist, tmp_path, "celement_n11.spice", lambda text: re.sub(r"(?m)^(XNE3 \S+ )N6 ", r"\1N11 ", text))
+    broken = edit(netlist, tmp_path, "celement_n11.spice", lambda text: re.sub(r"(?m)^(XNE3 \S+ )N\d+ ", r"\1N11 ", text))
+    assert broken.read_text() != netlist.read_text()
     found = check(broken)
     print("\n".join(found))
     assert found

@@ -276,9 +276,34 @@ def test_blocked_copy_moves_the_n10_gates():
 def test_blocked_copy_needs_its_devices():
     function = load_bench("function")
     with pytest.raises(sizing.SizingError, match="not found"):
-        function.hold_open(FUNCTION_NETLIST.replace("XNE5", "XNE9"))
-    with pytest.raises(sizing.SizingError, match="not gated by N10"):
+        function.hold_open(FUNCTION_NETLIST.replace("XNE5 en5 N10", "XNE5 en5 N8"))
+    with pytest.raises(sizing.SizingError, match="not found"):
         function.hold_open(FUNCTION_NETLIST.replace("XPE5 ep5 N10", "XPE5 ep5 N8"))
+    with pytest.raises(sizing.SizingError, match="not found"):
+        function.hold_open(FUNCTION_NETLIST.replace("XPK4 kp3 CKI VDD", "XPK4 kp3 CKI kp2"), keeper=False)
+
+
+EXTRACTED_NETLIST = """.subckt weft_pdice_lat_1 Q D CK VDD VSS
+X3 ep1 n10 ep2 VDD sg13_lv_pmos ad=0.288p pd=1.68u as=0.288p ps=1.68u w=1.2u l=0.13u pre_layout=0
+X6 en2 n10 en1 VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.12p ps=0.98u w=0.5u l=0.13u pre_layout=0
+X8 VDD n10 n1 VDD sg13_lv_pmos ad=0.44832p pd=1.925u as=0.41995p ps=3.01u w=1.135u l=0.2u pre_layout=0
+X9 a_1 cki VDD VDD sg13_lv_pmos ad=13.5f pd=0.33u as=47.25f ps=0.78u w=0.15u l=0.13u pre_layout=0
+X12 VSS nck a_2 VSS sg13_lv_nmos ad=13.5f pd=0.33u as=47.25f ps=0.78u w=0.15u l=0.13u pre_layout=0
+X14 cki nck VSS VSS sg13_lv_nmos ad=95f pd=0.88u as=0.17575p ps=1.23u w=0.5u l=0.13u pre_layout=0
+X15 ckia nck VSS VSS sg13_lv_nmos ad=95f pd=0.88u as=0.17575p ps=1.23u w=0.45u l=0.13u pre_layout=0
+.ends
+"""
+
+
+def test_blocked_copy_of_an_extracted_netlist():
+    # Extracted devices carry no schematic names; the CCE device on N10 and
+    # the clock buffer's n device are left alone
+    function = load_bench("function")
+    text = function.hold_open(EXTRACTED_NETLIST, keeper=False)
+    print(text)
+    assert "X3 ep1 BLK ep2" in text and "X6 en2 BLK en1" in text
+    assert "X8 VDD n10 n1" in text and "X14 cki nck VSS" in text and "X15 ckia nck VSS" in text
+    assert "X9 a_1 VDD VDD" in text and "X12 VSS VSS a_2" in text
 
 
 @pytest.mark.parametrize("limit", [0.31, 0.55, 0.97])

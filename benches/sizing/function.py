@@ -60,30 +60,57 @@ def transparent_deck(loads_text=()):
     return "\n".join(lines) + "\n.end\n"
 
 
+SUPPLIES = {"VDD", "VSS"}
+CLOCKS = {"CK", "NCK", "CKI"}
+
+
+def devices(text):
+    """Every MOS device line as (line start, name, drain, gate, source, kind), nets in upper case."""
+    found = []
+    for match in re.finditer(r"(?m)^X\S+ .*$", text):
+        words = match[0].split()
+        kinds = [word for word in words if word in ("sg13_lv_pmos", "sg13_lv_nmos")]
+        if len(words) < 6 or not kinds:
+            continue
+        found.append((match.start(), words[0], words[1].upper(), words[2].upper(), words[3].upper(), kinds[0][-4]))
+    return found
+
+
 def hold_open(text, keeper=True):
     """A copy of the netlist whose C-element is blocked: the gates of its N10 devices move to the net BLK.
 
-    Without the keeper, its clock devices are also turned off.
+    Without the keeper, its clock devices are also turned off. Devices are
+    found by what they connect, so the schematic and the extracted netlist
+    both serve: a C-element device on N10 joins two nets that are neither a
+    supply nor a storage node, and a keeper clock device joins a supply to
+    a net that is not a clock.
     """
-    count = 0
-
-    def gate(match):
-        nonlocal count
-        words = match[0].split()
-        if words[0] in ("XPE5", "XNE5"):
-            if words[2] != "N10":
-                raise sizing.SizingError(f"{words[0]} is not gated by N10")
-            words[2] = "BLK"
-            count += 1
-        if not keeper and words[0] in ("XPK4", "XNK4"):
-            words[2] = "VDD" if words[0] == "XPK4" else "VSS"
-            count += 1
-        return " ".join(words)
-
-    changed = re.sub(r"(?m)^X[PN][EK]\d .*$", gate, text)
-    if count != (2 if keeper else 4):
-        raise sizing.SizingError("the C-element or keeper devices to change were not found")
-    return changed
+    storage = {node.upper() for node in NODES}
+    edits = []
+    for start, name, drain, gate, source, kind in devices(text):
+        ends = {drain, source}
+        if gate == "N10" and not ends & (SUPPLIES | storage):
+            edits.append((start, name, "BLK"))
+        clock = "CKI" if kind == "p" else "NCK"
+        supply = "VDD" if kind == "p" else "VSS"
+        others = ends - {supply}
+        if not keeper and gate == clock and supply in ends and not any(net in CLOCKS or net.startswith("CKI") for net in others):
+            edits.append((start, name, supply))
+    blocked = [edit for edit in edits if edit[2] == "BLK"]
+    if len(blocked) != 2 or len(edits) != (2 if keeper else 4):
+        names = ", ".join(name for _, name, _ in edits) or "none"
+        raise sizing.SizingError(f"the C-element or keeper devices to change were not found (found {names})")
+    lines = text.split("\n")
+    starts = {}
+    position = 0
+    for index, line in enumerate(lines):
+        starts[position] = index
+        position += len(line) + 1
+    for start, name, net in edits:
+        words = lines[starts[start]].split()
+        words[2] = net
+        lines[starts[start]] = " ".join(words)
+    return "\n".join(lines)
 
 
 def keeper_deck(shared, loads_text=()):
