@@ -6,8 +6,8 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 
 | cell | function | pins | area | state |
 |---|---|---|---|---|
-| weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access; not characterised |
-| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 120 sites (217.73 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access; sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
+| weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; not characterised |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 120 sites (217.73 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access on its own; its Metal2 enters the power-grid band and it uses Metal3, so the band test, `make pdngrid` and the routed word fail on it (listed); sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 
@@ -35,12 +35,13 @@ The Makefile is the only entry point, and each target writes into its own folder
 
 | target | does |
 |---|---|
-| `make template` | reads the kit's cells into `build/template/` and compares the result with `template/sg13g2_row.json` |
+| `make template` | reads the kit's cells and the platform's power grid into `build/template/` and compares the result with `template/sg13g2_row.json` |
 | `make netlists` | exports every schematic with xschem into `build/netlist/` |
 | `make layouts` | runs every layout script under KLayout into `build/gds/` |
 | `make routes` | routes the cells whose layout script uses the maze router and writes their committed `.routes` files; run it after a placement change |
 | `make lef` | writes LEF from the GDS into `build/lef/` |
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
+| `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
 | `make signoff` | `signoff run signoff/weft.toml` |
 | `make views` | copies the rebuilt template and LEF over the committed ones |
@@ -50,7 +51,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make sizing-function` | transparent and hold behaviour at four corners, the keeper over 1 ms at 125 C, and a strike on X |
 | `make sizing` | the four sizing benches; on the schematic they put 10 fF on each shared node and 3 fF on every other storage node, and the stability, contention and write benches run on the extracted netlist, which carries its own wiring, with `LOADS=none` |
 | `make test` | the unit tests |
-| `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, extraction and sign-off, timed step by step |
+| `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, power grid, extraction and sign-off, timed step by step |
 
 ## Layout
 
@@ -59,6 +60,16 @@ Row geometry comes only from `template/sg13g2_row.json`, which `weft/template.py
 ## Pin access
 
 A cell is only useful if the router can reach every pin. Each signal pin must hold a Via1 landing, whose Metal1 pad is 0.29 by 0.21 um, clear of the other Metal1 of the cell. `make pinaccess` places every cell of `lef/` in a one-row block between sg13g2_dlhq_1 and sg13g2_mux2_2, once in N and once in FS, with the platform's tech LEF, kit LEF and tracks from `$FLOW_HOME`. Every signal pin of the three cells is on a net of its own, because OpenROAD's `pin_access` skips a pin with no net. It then counts the access points of each pin in the database and prints them beside those of the two kit cells. A pin that stops `pin_access` with DRT-0073 is counted as zero, and the block is run again without it so that the other pins are still counted. The target fails if any signal pin of a WEFT cell has no access point, and `build/pinaccess/summary.txt` holds the tables.
+
+## Power grid
+
+The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script on the branch `floorplan` reads the band from the template and limits its router's Metal2 to the rows between the two bands.
+
+The drawn weft_pdice_lat_1 does not keep to the band yet. It still puts Metal2 inside the band over both rails and uses Metal3, so the band test and `make pdngrid` report it as a listed miss (rows `weft-plan:case:band-weft_pdice_lat_1` and `weft-plan:case:pdngrid-weft_pdice_lat_1` in `signoff/pending`), and every other cell must pass. Its LEF still writes the cell's Metal2 and Metal3 as exact shapes. A LEF writer that writes Metal2 as one solid obstruction with a window at each pin, refuses Metal3 and checks the obstruction for gaps is kept on the branch `lef-solid-obstruction` until the cell is redrawn, because it refuses the present layout.
+
+## Routed block
+
+`block/word16/` holds a 16-bit latch word for a routed trial of the cells among kit cells: 16 weft_pdice_lat_1 clocked by a weft_ckmux2_2, with kit buffers on the inputs and kit AND gates on the outputs, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 for comparison. `make -C block/word16` places and routes both with OpenROAD on the ihp-sg13g2 platform's own files and `pdn.tcl`, at about 75 % utilisation for the WEFT block and on the same die for the kit block, streams the merged GDS as the flow does, runs the kit DRC without density and writes `block/word16/report.md`. It reads `lef/` and `build/gds/`, so run `make layouts` first. OpenROAD links the cells from their LEF alone because WEFT has no Liberty yet, so no timing is run. The block is not part of CI.
 
 ## Sign-off
 

@@ -97,6 +97,29 @@ The extracted netlist puts this wiring capacitance on the storage nodes (every c
 
 Four of the five shared nodes carry more than the 10 fF that the sizing assumes, because the transmission gates still sit at the left end and reach the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages.
 
+### Power grid and routed block
+
+The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both rails wherever a TopMetal1 stripe crosses them, and a cell of this width always lies under one. `make template` measures the stack's Metal2 pad (1.84 by 0.29 um on the rail centre line) from a grid that OpenROAD builds with that file, and writes a band of 0.355 um on either side of each rail centre line into the row template, in which no cell may put Metal2 or Via1. This layout does not keep to it. The band test finds 108 Metal2 shapes inside the band, over VSS from x = 20.0 to 56.2 um and up to 0.245 um deep, and over VDD from x = 26.1 to 47.3 um and up to 0.200 um deep, and the cell also uses Metal3 and Via2, which its own router was allowed. `make pdngrid` places every drawn cell in N and FS under both stripes, shifted by three sites at a time so that the stack pads cover the whole cell, and the kit DRC without density then finds 1018 errors, all in this cell: M2.a 12, M2.b 104, M3.b 690 and V2.b 212. weft_ckmux2_2 has none. Both results are listed misses in `signoff/pending`, so CI prints them and fails only if another cell has an error or if this one passes while still listed.
+
+`block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.6 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die:
+
+| | 16 × weft_pdice_lat_1 | 16 × sg13g2_dlhq_1 |
+|---|---|---|
+| utilisation | 74.6 % | 15.6 % |
+| DRT violations at the end | 0 after 7 iterations | 0 after 20 iterations |
+| kit DRC errors without density | 16, all M3.b at the VDD stripe's via stacks | 0 |
+| wirelength | 1883 um | 1536 um |
+| Metal4 wirelength | 660 um | 0 um |
+| detailed route time | 221 s | 88 s |
+
+The LEF of this cell still writes its Metal2 and Metal3 as exact shapes, so the router can still cross the cell through the gaps between them. A LEF writer that writes Metal2 as one solid obstruction between the two bands, with a window for a Via1 and a Via2 at each pin, is kept on the branch `lef-solid-obstruction`. It refuses a cell with Metal3, so it waits for the floorplan below.
+
+### Floorplan with the transmission gates beside their stages
+
+The floorplan that the upset results need puts each transmission gate beside the stages whose shared node it writes, wires the cell in poly, Metal1 and Metal2 only, and keeps Metal2 out of the band. It is not finished. The trials are on the branch `floorplan`. They fold the stages in the order 1, 5, 2, 4, 3, give every transmission gate diffusion shared with a CCE pair of one of its stages, and draw each stage as one tile. The C-element moves into the tiles, one series device per stage, which needs the stack order N2, N10, N4, N8, N6 in the schematic and leaves two chain nets (ep and en) along the cell. Each group of transmission gates gets an inverter of its own from NCK to CKI beside it, so that only NCK and DN run the length of the cell. With these the best trial routes 35 of 36 nets and leaves NCK open, and the others leave one to five nets open in each pass.
+
+The limit is the number of Metal2 rows. Between the two bands there is room for 8 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, but a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so only 6 rows can be tapped from a wall below, and the outer two suit nets with few taps (the C-element chain and NCK). Metal1 cannot run along the cell, because every signal node has a wall from its n to its p contacts, and poly can cross a strip only in the channel between the gate stubs, where one line at most fits. Across a middle stage, DN, the C-element chain, the shared node that passes over the stage and two or three of the stage's own nodes between its two CCE pairs need about seven rows. A horizontal NCK line in poly was tried as well and made routing worse, because it cuts the channel that the diagonal gate connections of every CCE pair use.
+
 ## Sizing
 
 Four benches in `benches/sizing/` set the sizes on the exported schematic at tt (1.20 V, 25 C), ss, sf and fs (1.08 V, 125 C), and the stability bench also at tt and -40 C (1.20 V). Each run starts from a state set with `.ic`, runs ngspice on one thread in its own worker folder, and is judged from node voltages. A node is right when it is within 10 % of VDD of its held rail. Q is flipped when it is on the wrong side of VDD/2. A run is recovered when every storage node, X and Q are right, blocked when Q is right and some node is not, and flipped otherwise. The recovery time of a run is when the last of those nodes entered its band for good, read from the waveforms.
@@ -257,4 +280,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The function bench was run on the schematic only, because it blocks the C-element through instance names, which the extracted netlist does not keep. The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. The floorplan that keeps the shared nodes at 10 fF or less is not drawn yet. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. The floorplan that keeps the shared nodes at 10 fF or less, wires in Metal1 and Metal2 only and keeps Metal2 out of the power-grid band is not drawn yet, so the band test, `make pdngrid` and the routed block fail on this cell and are listed, and its LEF keeps exact shapes. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
