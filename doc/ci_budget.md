@@ -78,3 +78,18 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the com
 | total | 60 min | 6 min 29 s |
 
 Pin access grew from 44 s to 90 s with the wider cell and its larger Metal2 and Metal3 obstructions, and the install and unit test step is at 3 min 27 s of its 4 minutes.
+
+## Power-grid band and make pdngrid
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the commit that described the power-grid band and the routed word (974b37d), total 10 min 8 s. No cell was added. `make check` gained the `pdngrid` step, and the unit tests gained the band, grid and word tests, of which the band test draws every cell and the template test builds the grid with OpenROAD.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 5 min | 66 s install, 192 s unit tests (336 tests) |
+| netlists, layouts, LEF, pin access, power grid, extraction | 9 min | 287 s (template 1 s, netlists 1 s, layouts 12 s, LEF 1 s, pin access 73 s, power grid 197 s, extraction 2 s) |
+| Liberty, ten cells at two corners | 20 min | not built yet |
+| register bank | 5 min | not built yet |
+| `signoff run` | 21 min | 63 s |
+| total | 60 min | 10 min 8 s |
+
+The install and unit test step passed its 4 minutes, so it now has 5, and the step with the power grid has 9, both taken from the sign-off step, which has used at most 75 s so far. `make pdngrid` places 184 instances, each cell in N and FS under both stripes and shifted by three sites at a time, and most of its time is the one run of the kit DRC on that block.
