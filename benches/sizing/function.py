@@ -64,16 +64,13 @@ SUPPLIES = {"VDD", "VSS"}
 CLOCKS = {"CK", "NCK", "CKI"}
 
 
-def devices(text):
-    """Every MOS device line as (line start, name, drain, gate, source, kind), nets in upper case."""
-    found = []
-    for match in re.finditer(r"(?m)^X\S+ .*$", text):
-        words = match[0].split()
-        kinds = [word for word in words if word in ("sg13_lv_pmos", "sg13_lv_nmos")]
-        if len(words) < 6 or not kinds:
-            continue
-        found.append((match.start(), words[0], words[1].upper(), words[2].upper(), words[3].upper(), kinds[0][-4]))
-    return found
+def device(line):
+    """A MOS device line as (name, drain, gate, source, kind) with nets in upper case, else None."""
+    words = line.split()
+    kinds = [word for word in words if word in ("sg13_lv_pmos", "sg13_lv_nmos")]
+    if not line.startswith("X") or len(words) < 6 or not kinds:
+        return None
+    return words[0], words[1].upper(), words[2].upper(), words[3].upper(), kinds[0][-4]
 
 
 def hold_open(text, keeper=True):
@@ -86,30 +83,31 @@ def hold_open(text, keeper=True):
     a net that is not a clock.
     """
     storage = {node.upper() for node in NODES}
+    lines = text.split("\n")
     edits = []
-    for start, name, drain, gate, source, kind in devices(text):
+    for index, line in enumerate(lines):
+        found = device(line)
+        if found is None:
+            continue
+        name, drain, gate, source, kind = found
         ends = {drain, source}
-        if gate == "N10" and not ends & (SUPPLIES | storage):
-            edits.append((start, name, "BLK"))
         clock = "CKI" if kind == "p" else "NCK"
         supply = "VDD" if kind == "p" else "VSS"
-        others = ends - {supply}
-        if not keeper and gate == clock and supply in ends and not any(net in CLOCKS or net.startswith("CKI") for net in others):
-            edits.append((start, name, supply))
-    blocked = [edit for edit in edits if edit[2] == "BLK"]
+        net = None
+        if gate == "N10" and not ends & (SUPPLIES | storage):
+            net = "BLK"
+        elif not keeper and gate == clock and supply in ends and not any(
+                other in CLOCKS or other.startswith("CKI") for other in ends - {supply}):
+            net = supply
+        if net:
+            words = line.split()
+            words[2] = net
+            lines[index] = " ".join(words)
+            edits.append((name, net))
+    blocked = [name for name, net in edits if net == "BLK"]
     if len(blocked) != 2 or len(edits) != (2 if keeper else 4):
-        names = ", ".join(name for _, name, _ in edits) or "none"
+        names = ", ".join(name for name, _ in edits) or "none"
         raise sizing.SizingError(f"the C-element or keeper devices to change were not found (found {names})")
-    lines = text.split("\n")
-    starts = {}
-    position = 0
-    for index, line in enumerate(lines):
-        starts[position] = index
-        position += len(line) + 1
-    for start, name, net in edits:
-        words = lines[starts[start]].split()
-        words[2] = net
-        lines[starts[start]] = " ".join(words)
     return "\n".join(lines)
 
 
