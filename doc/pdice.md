@@ -270,7 +270,7 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 | sf | 357 | 354 | 252 | 4.94 | 2.53 | 9 of 9 | yes, yes | never (D = 0), 0.5 us (D = 1) |
 | fs | 341 | 385 | 234 | 4.91 | 2.52 | 9 of 9 | yes, yes | 2.4 us (D = 0), 4.3 us (D = 1) |
 
-Every check passes on the extracted netlist as on the schematic, and X recovers from the 50 fC strike at every corner and both data values. The delays grow by 12 to 20 % with the wiring, and Q carries 5 fF as on the schematic.
+Every check passes on the extracted netlist as on the schematic, and X recovers from the 50 fC strike at every corner and both data values. D to Q grows by 14 to 18 % and CK to Q by 26 to 30 % with the wiring, and Q carries 5 fF as on the schematic.
 
 ## Checks of the bench figures
 
