@@ -710,8 +710,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 260 100 240 100 {lab=N4}
-C {lab_pin.sym} 240 100 0 0 {name=l169 sig_type=std_logic lab=N4}
+N 260 100 240 100 {lab=N10}
+C {lab_pin.sym} 240 100 0 0 {name=l169 sig_type=std_logic lab=N10}
 N 300 70 300 50 {lab=ep1}
 C {lab_pin.sym} 300 50 3 0 {name=l170 sig_type=std_logic lab=ep1}
 N 300 130 300 150 {lab=ep2}
@@ -726,8 +726,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 260 280 240 280 {lab=N4}
-C {lab_pin.sym} 240 280 0 0 {name=l173 sig_type=std_logic lab=N4}
+N 260 280 240 280 {lab=N10}
+C {lab_pin.sym} 240 280 0 0 {name=l173 sig_type=std_logic lab=N10}
 N 300 250 300 230 {lab=en2}
 C {lab_pin.sym} 300 230 3 0 {name=l174 sig_type=std_logic lab=en2}
 N 300 310 300 330 {lab=en1}
@@ -742,8 +742,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 500 100 480 100 {lab=N6}
-C {lab_pin.sym} 480 100 0 0 {name=l177 sig_type=std_logic lab=N6}
+N 500 100 480 100 {lab=N4}
+C {lab_pin.sym} 480 100 0 0 {name=l177 sig_type=std_logic lab=N4}
 N 540 70 540 50 {lab=ep2}
 C {lab_pin.sym} 540 50 3 0 {name=l178 sig_type=std_logic lab=ep2}
 N 540 130 540 150 {lab=ep3}
@@ -758,8 +758,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 500 280 480 280 {lab=N6}
-C {lab_pin.sym} 480 280 0 0 {name=l181 sig_type=std_logic lab=N6}
+N 500 280 480 280 {lab=N4}
+C {lab_pin.sym} 480 280 0 0 {name=l181 sig_type=std_logic lab=N4}
 N 540 250 540 230 {lab=en3}
 C {lab_pin.sym} 540 230 3 0 {name=l182 sig_type=std_logic lab=en3}
 N 540 310 540 330 {lab=en2}
@@ -806,8 +806,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 980 100 960 100 {lab=N10}
-C {lab_pin.sym} 960 100 0 0 {name=l193 sig_type=std_logic lab=N10}
+N 980 100 960 100 {lab=N6}
+C {lab_pin.sym} 960 100 0 0 {name=l193 sig_type=std_logic lab=N6}
 N 1020 70 1020 50 {lab=ep4}
 C {lab_pin.sym} 1020 50 3 0 {name=l194 sig_type=std_logic lab=ep4}
 N 1020 130 1020 150 {lab=ep5}
@@ -822,8 +822,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 980 280 960 280 {lab=N10}
-C {lab_pin.sym} 960 280 0 0 {name=l197 sig_type=std_logic lab=N10}
+N 980 280 960 280 {lab=N6}
+C {lab_pin.sym} 960 280 0 0 {name=l197 sig_type=std_logic lab=N6}
 N 1020 250 1020 230 {lab=en5}
 C {lab_pin.sym} 1020 230 3 0 {name=l198 sig_type=std_logic lab=en5}
 N 1020 310 1020 330 {lab=en4}

@@ -56,16 +56,23 @@ PASSES = int(globals().get("passes", 12))
 ROUTE = bool(int(globals().get("route", 0)))
 ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
 
-# Metal2 keeps this far (um) from the pins, so that the router above can
-# drop a Via1 on them
+# Metal2 keeps this far (um) from the pin landings, so that the router
+# above can drop a Via1 on them; the keep-out drawn for the cell router is
+# smaller by the Metal2 space that the router adds to it
 PIN_CLEARANCE = 0.25
+METAL2_SPACE = 0.21
+LANDING = 0.29
 
-# Nets whose terminals lie further apart than this (um) get a Metal3 trunk
+# Nets whose terminals lie further apart than this (um) get a Metal2 trunk;
 TRUNK_SPAN = 3.5
+TRUNKS = {"DN", "NCK", "CKI", "DM", "DB"} | {f"e{side}{index}" for side in "pn" for index in range(1, 6)}
+TRUNK_PITCH = 0.41
+TRUNK_HALF = 0.1
 
-# C-element inputs drive only gates and may also run in poly, so they take
-# the rows that are left
-GATE_ONLY = {"N2", "N4", "N6", "N8", "N10"}
+# A transmission gate's middle DN node is stretched so that its clock
+# contacts and their vias fit beside the DN wall
+TG_STRETCH = 0.45
+
 
 
 def stage_nets(stage):
@@ -74,23 +81,71 @@ def stage_nets(stage):
     return outer(2 * stage - 1), outer(2 * stage), outer(2 * stage + 1), f"N{10 + stage}"
 
 
-def stage_strips(stage, mirror):
-    """The two CCE strips of a DICE stage; mirror reverses them."""
+class Segment:
+    """Part of a diffusion strip: nodes, p and n gates, widths and gate lengths."""
+
+    def __init__(self, nodes, p_gates, n_gates, p_widths, n_widths, lengths, stretch=None):
+        self.nodes = list(nodes)
+        self.p_gates = list(p_gates)
+        self.n_gates = list(n_gates)
+        self.p_widths = list(p_widths)
+        self.n_widths = list(n_widths)
+        self.lengths = list(lengths)
+        self.stretch = dict(stretch or {})
+
+    def __add__(self, other):
+        if self.nodes[-1] != other.nodes[0]:
+            raise LayoutError(f"{NAME}: segments meet at {self.nodes[-1]} and {other.nodes[0]}")
+        offset = len(self.nodes) - 1
+        stretch = dict(self.stretch)
+        stretch.update({index + offset: value for index, value in other.stretch.items()})
+        return Segment(self.nodes + other.nodes[1:], self.p_gates + other.p_gates, self.n_gates + other.n_gates,
+                       self.p_widths + other.p_widths, self.n_widths + other.n_widths,
+                       self.lengths + other.lengths, stretch)
+
+
+def cce_a(stage, mirror=False):
+    """The CCE pair of a stage between its two shared nodes."""
     a, b, c, inner = stage_nets(stage)
-    strips = [(f"stage{stage}a", [a, "VDD", c], [inner, b], [b, inner]),
-              (f"stage{stage}b", [b, "VDD", inner], [a, c], [c, a])]
+    nodes, p_gates, n_gates = [a, "VDD", c], [inner, b], [b, inner]
     if mirror:
-        strips = [(name, nodes[::-1], p_gates[::-1], n_gates[::-1]) for name, nodes, p_gates, n_gates in strips[::-1]]
-    return [(name, nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2,
-             {"clearance": 0.14, "stretch": {1: CCE_STRETCH},
-              "lengths": [CCE_LENGTH] * 2})
-            for name, nodes, p_gates, n_gates in strips]
+        nodes, p_gates, n_gates = nodes[::-1], p_gates[::-1], n_gates[::-1]
+    return Segment(nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2, [CCE_LENGTH] * 2, {1: CCE_STRETCH})
+
+
+def cce_b(stage, mirror=False):
+    """The CCE pair of a stage between its C-element input and inner node."""
+    a, b, c, inner = stage_nets(stage)
+    nodes, p_gates, n_gates = [b, "VDD", inner], [a, c], [c, a]
+    if mirror:
+        nodes, p_gates, n_gates = nodes[::-1], p_gates[::-1], n_gates[::-1]
+    return Segment(nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2, [CCE_LENGTH] * 2, {1: CCE_STRETCH})
+
+
+def gate(node):
+    """Transmission gate from DN onto a node, four fingers."""
+    return Segment([node, "DN", node, "DN", node], ["NCK"] * 4, ["CKI"] * 4, [TG_P] * 4, [TG_N] * 4,
+                   [0.13] * 4, {1: TG_STRETCH})
+
+
+def piece(position, net):
+    """One series device of the C-element on each side, gated by a stage's C-element input."""
+    p_nodes = ["VDD" if position == 1 else f"ep{position - 1}", f"ep{position}"]
+    n_nodes = ["VSS" if position == 1 else f"en{position - 1}", f"en{position}"]
+    return (f"celement{position}", p_nodes, [net], None, [CEL_P], [CEL_N], {"n_nodes": n_nodes})
+
+
+def strip(name, segment, stretch=None):
+    return (name, segment.nodes, segment.p_gates, segment.n_gates, segment.p_widths, segment.n_widths,
+            {"clearance": 0.14, "stretch": stretch or segment.stretch, "lengths": segment.lengths,
+             "bars": {"NCK": 2.1, "CKI": 1.2}})
 
 
 def blocks():
     """Diffusion strips from left to right: (name, nodes, p gates, n gates, p widths, n widths, options).
 
-    Besides the Stack options, options may hold poly bars.
+    Besides the Stack options, options may hold poly bars, one per run of
+    gate columns of the net.
     """
     strips = []
 
@@ -102,38 +157,37 @@ def blocks():
                    [DRIVE1_N] + [CLOCK_N] * 4 + [DRIVE2_N] * 5,
                    {"stretch": {index: SUPPLY_STRETCH for index in (1, 3, 5, 7, 9)}}))
 
-    # Last driver stage runs into the six transmission gates on DN. The NCK
-    # bar must overlap the p gate stubs, which end STUB below the Activ of
-    # the transmission gates, so it moves with TG_P.
-    tg_nodes = []
-    for node in ["N7", "N5", "N9", "N3", "N1", "X"]:
-        tg_nodes += [node, "DN"] * 2
-    nodes = ["DN", "VDD"] * 8 + ["DN"] + tg_nodes
-    strips.append(("driver", nodes,
-                   ["DM"] * 16 + ["NCK"] * 24, ["DM"] * 16 + ["CKI"] * 24,
-                   [DRIVE3_P] * 16 + [TG_P] * 24, [DRIVE3_N] * 16 + [TG_N] * 24,
-                   {"bars": {"DM": 1.65, "NCK": 2.1, "CKI": 1.2}, "stretch": {len(nodes) - 1: COMB_STRETCH}}))
+    # Last driver stage
+    nodes = ["DN", "VDD"] * 8 + ["DN"]
+    strips.append(("driver", nodes, ["DM"] * 16, None, [DRIVE3_P] * 16, [DRIVE3_N] * 16, {"bars": {"DM": 1.65}}))
 
-    # C-element, keeper and output inverter, drawn from the right so that
-    # the C-element inputs face the DICE stages
-    inner = [f"_e{index}" for index in range(1, 6)]
-    nodes = ["VDD"] + inner + ["X", "_k1", "_k2", "_k3", "VDD", "Q"]
-    p_gates = ["N2", "N4", "N6", "N8", "N10", "CKI", "Q", "Q", "Q", "CKI", "X"]
-    n_gates = ["N2", "N4", "N6", "N8", "N10", "NCK", "Q", "Q", "Q", "NCK", "X"]
-    p_widths = [CEL_P] * 6 + [KEEP] * 4 + [OUT_P]
-    n_widths = [CEL_N] * 6 + [KEEP] * 4 + [OUT_N]
-    stretch = {1: PAD_PITCH_STRETCH, 2: PAD_PITCH_STRETCH, 3: PAD_PITCH_STRETCH, 4: PAD_PITCH_STRETCH,
-               5: SPLIT_STRETCH, 6: SPLIT_STRETCH, 9: SPLIT_STRETCH, 10: SUPPLY_STRETCH}
-    last = len(nodes) - 1
-    strips.append(("celement", nodes[::-1], p_gates[::-1], n_gates[::-1], p_widths[::-1], n_widths[::-1],
-                   {"stretch": {last - index: value for index, value in stretch.items()}}))
+    # DICE stages folded in the order 1, 5, 2, 4, 3, so that every shared
+    # node spans at most one other stage. Each transmission gate shares
+    # diffusion with a CCE pair that drives its node, and each stage carries
+    # the C-element device on its own C-element input, in series from stage
+    # to stage along the cell.
+    strips.append(piece(1, "N2"))
+    strips.append(strip("stage1b", cce_b(1)))
+    strips.append(strip("stage1a5a", gate("N3") + cce_a(1, mirror=True) + gate("N1") + cce_a(5, mirror=True) + gate("N9")))
+    strips.append(strip("stage5b", cce_b(5, mirror=True)))
+    strips.append(piece(2, "N10"))
+    strips.append(piece(3, "N4"))
+    strips.append(strip("stage2b", cce_b(2)))
+    strips.append(strip("stage2a", cce_a(2) + gate("N5")))
+    strips.append(piece(4, "N8"))
+    strips.append(strip("stage4b", cce_b(4)))
+    strips.append(strip("stage4a3a", cce_a(4, mirror=True) + gate("N7") + cce_a(3, mirror=True)))
+    strips.append(strip("stage3b", cce_b(3, mirror=True)))
+    strips.append(piece(5, "N6"))
 
-    # DICE stages folded, so that every shared node spans at most one other stage
-    strips += stage_strips(1, False)
-    strips += stage_strips(5, True)
-    strips += stage_strips(2, False)
-    strips += stage_strips(4, True)
-    strips += stage_strips(3, True)
+    # Transmission gate of X, then the clocked end of the C-element, the
+    # keeper and the output inverter
+    strips.append(strip("gatex", gate("X"), stretch={1: TG_STRETCH, 4: COMB_STRETCH}))
+    nodes = ["ep5", "X", "_k1", "_k2", "_k3", "VDD", "Q"]
+    strips.append(("celement", nodes, ["CKI", "Q", "Q", "Q", "CKI", "X"], ["NCK", "Q", "Q", "Q", "NCK", "X"],
+                   [CEL_P] + [KEEP] * 4 + [OUT_P], [CEL_N] + [KEEP] * 4 + [OUT_N],
+                   {"stretch": {1: SPLIT_STRETCH, 4: SPLIT_STRETCH, 5: SUPPLY_STRETCH},
+                    "n_nodes": ["en5", "X", "_k1", "_k2", "_k3", "VSS", "Q"]}))
     return strips
 
 
@@ -156,9 +210,10 @@ def n_nodes(nodes):
 
 def place(cell, x, nodes, p_gates, n_gates, p_widths, n_widths, options):
     """The p and n stacks of a strip, whose gates share their columns."""
-    options = {key: value for key, value in options.items() if key != "bars"}
+    lower = options.get("n_nodes") or n_nodes(nodes)
+    options = {key: value for key, value in options.items() if key not in ("bars", "n_nodes")}
     p = Stack(cell, x, P_TOP, p_widths[0], nodes, p_gates, widths=p_widths, hang=True, **options)
-    n = Stack(cell, x, N_BASE, n_widths[0], n_nodes(nodes), n_gates or p_gates, widths=n_widths, **options)
+    n = Stack(cell, x, N_BASE, n_widths[0], lower, n_gates or p_gates, widths=n_widths, **options)
     return p, n
 
 
@@ -177,8 +232,14 @@ def main(out):
     cell = Cell(NAME, sites)
     cell.frame()
     row = cell.row
-    rows = [round(0.21 + 0.41 * index, 3) for index in range(9)]
-    router = Router(cell, (0.0, cell.width), (0.0, cell.height), rows=rows)
+    # Cell Metal2 stays out of the band over each rail where the power grid
+    # drops its via stacks
+    band = row["power_grid"]["band"]
+    low, high = row["rails"]["vss_y"] + band, row["rails"]["vdd_y"] - band
+    rows = []
+    while low + TRUNK_HALF + len(rows) * TRUNK_PITCH <= high - TRUNK_HALF + 1e-9:
+        rows.append(round(low + TRUNK_HALF + len(rows) * TRUNK_PITCH, 3))
+    router = Router(cell, (0.0, cell.width), (0.0, cell.height), rows=rows, layers=("GatPoly", "Metal1", "Metal2"))
 
     # Rails, taps and wells as seen by the router
     half_rail = row["rails"]["width"] / 2
@@ -187,8 +248,7 @@ def main(out):
     taps = row["taps"]
     for strip in (taps["substrate"], taps["nwell"]):
         router.shape("Activ", None, 0, strip["bottom"], cell.width, strip["top"])
-    for layer in ("Metal2", "Metal3"):
-        router.allow(layer, MARGIN + 0.2, 0.105, cell.width - MARGIN - 0.2, 3.675)
+    router.allow("Metal2", MARGIN + 0.2, low, cell.width - MARGIN - 0.2, high)
 
     x = MARGIN
     placed = []
@@ -236,12 +296,19 @@ def main(out):
 
         # Poly bars that join the gates of one net across a strip
         for net, y in bars.items():
-            columns = [p.gate_x[index] for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)) if net in (p_net, n_net)]
-            left, right = columns[0][0], columns[-1][1]
-            if columns[-1] == p.gate_x[-1]:
-                right = p.right - HALF_CONT
-            cell.rect("GatPoly", left, y - 0.065, right, y + 0.065)
-            router.terminal(net, "GatPoly", left, y - 0.065, right, y + 0.065)
+            indices = [index for index, (p_net, n_net) in enumerate(zip(p_gates, n_gates)) if net in (p_net, n_net)]
+            runs = []
+            for index in indices:
+                if runs and runs[-1][-1] == index - 1:
+                    runs[-1].append(index)
+                else:
+                    runs.append([index])
+            for run in runs:
+                left, right = p.gate_x[run[0]][0], p.gate_x[run[-1]][1]
+                if run[-1] == len(p.gate_x) - 1:
+                    right = p.right - HALF_CONT
+                cell.rect("GatPoly", left, y - 0.065, right, y + 0.065)
+                router.terminal(net, "GatPoly", left, y - 0.065, right, y + 0.065)
 
         # Contacts: supply nodes strap to their rail, a signal node gets one
         # Metal1 wall over its p and n contacts
@@ -258,6 +325,12 @@ def main(out):
                     cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
                     router.shape("Metal1", None, centre - HALF_CONT, low, centre + HALF_CONT, high)
                 continue
+            if n.nodes[index] != node:
+                for net, ys in ((node, p_ys), (n.nodes[index], n_ys)):
+                    low, high = ys[0] - HALF_CONT - 0.05, ys[-1] + HALF_CONT + 0.05
+                    cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
+                    router.terminal(net, "Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
+                continue
             low, high = n_ys[0] - HALF_CONT - 0.05, p_ys[-1] + HALF_CONT + 0.05
             cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
             router.terminal(node, "Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
@@ -265,59 +338,65 @@ def main(out):
     # Clock gates of the C-element and keeper take fixed contacts, clear of
     # the X wall and of each other
     celement = [stack for name, stack, _ in placed if name == "celement"][0]
-    gates = len(celement.gates) - 1
-    for index, p_y, n_y in ((gates - 5, P_TOP - CEL_P - 0.25, N_BASE + CEL_N + 0.32), (gates - 9, 2.5, 1.1)):
+    for index, p_y, n_y in ((0, P_TOP - CEL_P - 0.25, N_BASE + CEL_N + 0.32), (4, 2.5, 1.1)):
         centre = celement.gate_centre(index)
         for net, y in ((celement.gates[index], p_y), ("NCK", n_y)):
             gate_contact(cell, router, net, centre, y)
 
-    # Pins
+    # Pins, each with a Via1 landing that cell Metal2 keeps clear of
     input_p = [stack for name, stack, _ in placed if name == "input"][0]
     channel = (1.35, 1.85)
-    pins = {}
+    keepouts = []
     for name, index in (("D", 1), ("CK", 3)):
         centre = input_p.contact_x(index)
-        pins[name] = (centre - 0.105, channel[0], centre + 0.105, channel[1])
-    out_p = [stack for name, stack, _ in placed if name == "celement"][0]
-    q_x = out_p.contact_x(0)
-    for name, (x1, y1, x2, y2) in pins.items():
+        x1, y1, x2, y2 = centre - 0.105, channel[0], centre + 0.105, channel[1]
         router.terminal(name, "Metal1", x1, y1, x2, y2)
-        router.shape("Metal2", None, x1 - PIN_CLEARANCE, y1 - PIN_CLEARANCE, x2 + PIN_CLEARANCE, y2 + PIN_CLEARANCE)
         cell.pin(name, x1, y1, x2, y2)
+        keepouts.append((x1, y1, x2, y2))
 
-    # Q wall over both contacts, one Via1 landing wide
+    # Q wall over both contacts, one Via1 landing wide, landing at its top
+    out_p = [stack for name, stack, _ in placed if name == "celement"][0]
+    q_x = out_p.contact_x(len(out_p.nodes) - 1)
     q_bottom = N_BASE + 0.07 - HALF_CONT - 0.05
     q_top = P_TOP - 0.07 + HALF_CONT + 0.05
-    cell.pin("Q", q_x - HALF_CONT - 0.05, q_bottom, q_x + HALF_CONT, q_top)
-    router.terminal("Q", "Metal1", q_x - HALF_CONT - 0.05, q_bottom, q_x + HALF_CONT, q_top)
-    router.shape("Metal2", None, q_x - HALF_CONT - 0.05 - PIN_CLEARANCE, q_bottom, q_x + HALF_CONT + PIN_CLEARANCE, q_top)
+    q_left, q_right = q_x - HALF_CONT - 0.05, q_x + HALF_CONT
+    cell.pin("Q", q_left, q_bottom, q_right, q_top)
+    router.terminal("Q", "Metal1", q_left, q_bottom, q_right, q_top)
+    landing_top = min(q_top, high)
+    keepouts.append((q_left, landing_top - LANDING, q_right, landing_top))
+    grow = PIN_CLEARANCE - METAL2_SPACE
+    keepouts = [(x1 - grow, y1 - grow, x2 + grow, y2 + grow) for x1, y1, x2, y2 in keepouts]
+    for box in keepouts:
+        router.shape("Metal2", None, *box)
 
-    # Metal3 trunks: every net that spans more than a strip gets a row of its
-    # own over its span, packed from the left; the C-element inputs, which
-    # drive only gates, take a row only where one is left
+    # Metal2 trunks: the longest nets each get a row of their own over their
+    # span, clear of the pin landings; a net with no row left is routed by
+    # the maze router alone
     trunks = {}
     rows_used = {row_y: [] for row_y in rows}
+    for x1, y1, x2, y2 in keepouts:
+        for row_y in rows:
+            if row_y + TRUNK_HALF + METAL2_SPACE > y1 and row_y - TRUNK_HALF - METAL2_SPACE < y2:
+                rows_used[row_y].append((x1 - METAL2_SPACE, x2 + METAL2_SPACE))
     spans = {}
     for net, terminals in router.terminals.items():
         centres = [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for _, box in terminals]
         left, right = min(x for x, _ in centres), max(x for x, _ in centres)
-        if right - left > TRUNK_SPAN:
+        if right - left > TRUNK_SPAN and net in TRUNKS:
             spans[net] = (snap(left - 0.15), snap(right + 0.15), sum(y for _, y in centres) / len(centres))
-    for net, (left, right, prefer) in sorted(spans.items(), key=lambda item: (item[0] in GATE_ONLY, item[1][0], item[0])):
+    for net, (left, right, prefer) in sorted(spans.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
         free_rows = [row_y for row_y in rows
                      if all(right + 0.31 <= other_left or other_right + 0.31 <= left for other_left, other_right in rows_used[row_y])]
-        if not free_rows and net in GATE_ONLY:
-            continue
         if not free_rows:
-            density = sum(1 for other in spans.values() if other[0] <= left <= other[1])
-            raise LayoutError(f"{NAME}: no Metal3 row left for {net} at x = {left:.2f} um ({density} nets span it)")
+            print(f"{NAME}: no trunk row for {net}, left to the router")
+            continue
         row_y = min(free_rows, key=lambda value: (abs(value - prefer), value))
         rows_used[row_y].append((left, right))
-        trunks[net] = (left, row_y - 0.1, right, row_y + 0.1)
+        trunks[net] = (left, row_y - TRUNK_HALF, right, row_y + TRUNK_HALF)
     for net, box in sorted(trunks.items()):
-        router.terminal(net, "Metal3", *box)
-        cell.rect("Metal3", *box)
-        print(f"{NAME}: trunk {net} at y = {box[1] + 0.1:.2f} um from {box[0]:.2f} to {box[2]:.2f} um")
+        router.terminal(net, "Metal2", *box)
+        cell.rect("Metal2", *box)
+        print(f"{NAME}: trunk {net} at y = {box[1] + TRUNK_HALF:.2f} um from {box[0]:.2f} to {box[2]:.2f} um")
 
     # Routes are made by make routes and read back from the committed file
     if ROUTE:

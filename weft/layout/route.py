@@ -27,7 +27,7 @@ POLY_TO_ACTIV = 0.07
 VIA_HALF = 0.095
 VIA_SPACE = 0.22
 VIA_PADS = {
-    "Via1": {"Metal1": (0.105, 0.145), "Metal2": (0.10, 0.145)},
+    "Via1": {"Metal1": (0.105, 0.145), "Metal2": (0.145, 0.10)},
     "Via2": {"Metal2": (0.145, 0.10), "Metal3": (0.145, 0.10)},
 }
 VIA_LAYERS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
@@ -68,8 +68,9 @@ class Router:
     cautious than the DRC deck, which measures Euclidean distance.
     """
 
-    def __init__(self, cell, x_range, y_range, pitch=0.05, rows=None, x_pitch=0.025):
+    def __init__(self, cell, x_range, y_range, pitch=0.05, rows=None, x_pitch=0.025, layers=None):
         self.cell = cell
+        self.layers = list(layers) if layers is not None else list(LAYERS)
         self.pitch = pitch
         self.x0, self.x1 = x_range
         self.y0, self.y1 = y_range
@@ -222,6 +223,9 @@ class Router:
             partial[layer] = ~hits(tables[layer], half, half) & allowed[layer]
         on_row = np.isin(np.round(self.ys, 3), self.rows or [])
         partial["Metal3"] &= on_row[None, :]
+        for layer in LAYERS:
+            if layer not in self.layers:
+                partial[layer][:] = False
         poly_half = RULES["GatPoly"]["width"] / 2 + POLY_TO_ACTIV
         partial["GatPoly"] &= ~hits(activ, poly_half, poly_half)
 
@@ -476,6 +480,7 @@ class Router:
         for layer in LAYERS:
             digest.update(np.packbits(self.labels[layer] == HARD).tobytes())
         digest.update(f"rows {self.rows}\n".encode())
+        digest.update(f"layers {self.layers}\n".encode())
         return digest.hexdigest()
 
     def save(self, path, generator):
