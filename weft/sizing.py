@@ -97,8 +97,9 @@ def topology_group(kind, drain, gate, source):
         if (kind, gate, ends) in (("p", a, {rail, b}), ("n", b, {rail, a})):
             return f"cce_{kind}"
     written = {node.upper() for node in topology.SHARED} | {topology.OUTPUT}
-    clock = "NCK" if kind == "p" else "CKI"
-    if gate == clock and "DN" in ends and len(ends - {"DN"}) == 1 and ends - {"DN"} <= written:
+    # Each group of n-channel transmission gates has its own CKI inverter
+    clock = gate == "NCK" if kind == "p" else gate.startswith("CKI")
+    if clock and "DN" in ends and len(ends - {"DN"}) == 1 and ends - {"DN"} <= written:
         return f"tg_{kind}"
     for stage, (data, out) in {"d1": ("D", "DB"), "d2": ("DB", "DM"), "d3": ("DM", "DN")}.items():
         if gate == data and ends == {rail, out}:

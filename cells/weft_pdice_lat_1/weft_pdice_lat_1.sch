@@ -887,8 +887,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1580 280 1560 280 {lab=CKI}
-C {lab_pin.sym} 1560 280 0 0 {name=l213 sig_type=std_logic lab=CKI}
+N 1580 280 1560 280 {lab=CKIA}
+C {lab_pin.sym} 1560 280 0 0 {name=l213 sig_type=std_logic lab=CKIA}
 N 1620 250 1620 230 {lab=N1}
 C {lab_pin.sym} 1620 230 3 0 {name=l214 sig_type=std_logic lab=N1}
 N 1620 310 1620 330 {lab=DN}
@@ -919,8 +919,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1820 280 1800 280 {lab=CKI}
-C {lab_pin.sym} 1800 280 0 0 {name=l221 sig_type=std_logic lab=CKI}
+N 1820 280 1800 280 {lab=CKIA}
+C {lab_pin.sym} 1800 280 0 0 {name=l221 sig_type=std_logic lab=CKIA}
 N 1860 250 1860 230 {lab=N3}
 C {lab_pin.sym} 1860 230 3 0 {name=l222 sig_type=std_logic lab=N3}
 N 1860 310 1860 330 {lab=DN}
@@ -951,8 +951,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2060 280 2040 280 {lab=CKI}
-C {lab_pin.sym} 2040 280 0 0 {name=l229 sig_type=std_logic lab=CKI}
+N 2060 280 2040 280 {lab=CKIB}
+C {lab_pin.sym} 2040 280 0 0 {name=l229 sig_type=std_logic lab=CKIB}
 N 2100 250 2100 230 {lab=N5}
 C {lab_pin.sym} 2100 230 3 0 {name=l230 sig_type=std_logic lab=N5}
 N 2100 310 2100 330 {lab=DN}
@@ -983,8 +983,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2300 280 2280 280 {lab=CKI}
-C {lab_pin.sym} 2280 280 0 0 {name=l237 sig_type=std_logic lab=CKI}
+N 2300 280 2280 280 {lab=CKIB}
+C {lab_pin.sym} 2280 280 0 0 {name=l237 sig_type=std_logic lab=CKIB}
 N 2340 250 2340 230 {lab=N7}
 C {lab_pin.sym} 2340 230 3 0 {name=l238 sig_type=std_logic lab=N7}
 N 2340 310 2340 330 {lab=DN}
@@ -1015,8 +1015,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2540 280 2520 280 {lab=CKI}
-C {lab_pin.sym} 2520 280 0 0 {name=l245 sig_type=std_logic lab=CKI}
+N 2540 280 2520 280 {lab=CKIB}
+C {lab_pin.sym} 2520 280 0 0 {name=l245 sig_type=std_logic lab=CKIB}
 N 2580 250 2580 230 {lab=N9}
 C {lab_pin.sym} 2580 230 3 0 {name=l246 sig_type=std_logic lab=N9}
 N 2580 310 2580 330 {lab=DN}
@@ -1090,8 +1090,8 @@ N 60 720 90 720 {lab=VSS}
 C {lab_pin.sym} 90 720 2 0 {name=l264 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 540 0 0 {name=PB2
 l=0.13u
-w=2.0u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1106,7 +1106,7 @@ N 300 540 330 540 {lab=VDD}
 C {lab_pin.sym} 330 540 2 0 {name=l268 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 720 0 0 {name=NB2
 l=0.13u
-w=1.0u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1120,6 +1120,71 @@ N 300 750 300 770 {lab=VSS}
 C {lab_pin.sym} 300 770 1 0 {name=l271 sig_type=std_logic lab=VSS}
 N 300 720 330 720 {lab=VSS}
 C {lab_pin.sym} 330 720 2 0 {name=l272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 1140 0 0 {name=PB3
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 260 1140 240 1140 {lab=NCK}
+C {lab_pin.sym} 240 1140 0 0 {name=l337 sig_type=std_logic lab=NCK}
+N 300 1110 300 1090 {lab=VDD}
+C {lab_pin.sym} 300 1090 3 0 {name=l338 sig_type=std_logic lab=VDD}
+N 300 1170 300 1190 {lab=CKIA}
+C {lab_pin.sym} 300 1190 1 0 {name=l339 sig_type=std_logic lab=CKIA}
+N 300 1140 330 1140 {lab=VDD}
+C {lab_pin.sym} 330 1140 2 0 {name=l340 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1320 0 0 {name=NB3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 260 1320 240 1320 {lab=NCK}
+C {lab_pin.sym} 240 1320 0 0 {name=l341 sig_type=std_logic lab=NCK}
+N 300 1290 300 1270 {lab=CKIA}
+C {lab_pin.sym} 300 1270 3 0 {name=l342 sig_type=std_logic lab=CKIA}
+N 300 1350 300 1370 {lab=VSS}
+C {lab_pin.sym} 300 1370 1 0 {name=l343 sig_type=std_logic lab=VSS}
+N 300 1320 330 1320 {lab=VSS}
+C {lab_pin.sym} 330 1320 2 0 {name=l344 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1140 0 0 {name=PB4
+l=0.13u
+w=0.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 500 1140 480 1140 {lab=NCK}
+C {lab_pin.sym} 480 1140 0 0 {name=l345 sig_type=std_logic lab=NCK}
+N 540 1110 540 1090 {lab=VDD}
+C {lab_pin.sym} 540 1090 3 0 {name=l346 sig_type=std_logic lab=VDD}
+N 540 1170 540 1190 {lab=CKIB}
+C {lab_pin.sym} 540 1190 1 0 {name=l347 sig_type=std_logic lab=CKIB}
+N 540 1140 570 1140 {lab=VDD}
+C {lab_pin.sym} 570 1140 2 0 {name=l348 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=NB4
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 500 1320 480 1320 {lab=NCK}
+C {lab_pin.sym} 480 1320 0 0 {name=l349 sig_type=std_logic lab=NCK}
+N 540 1290 540 1270 {lab=CKIB}
+C {lab_pin.sym} 540 1270 3 0 {name=l350 sig_type=std_logic lab=CKIB}
+N 540 1350 540 1370 {lab=VSS}
+C {lab_pin.sym} 540 1370 1 0 {name=l351 sig_type=std_logic lab=VSS}
+N 540 1320 570 1320 {lab=VSS}
+C {lab_pin.sym} 570 1320 2 0 {name=l352 sig_type=std_logic lab=VSS}
+T {Local CKI inverters of the transmission gate groups} 280 1040 0 0 0.4 0.4 {}
 T {Tapered D driver} 560 440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=PD1
 l=0.13u

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from weft.layout import Cell, LayoutError, Stack, snap  # noqa: E402
-from weft.layout.route import CONT_METAL_PAD, CONT_POLY_PAD, Router  # noqa: E402
+from weft.layout.route import CONT_METAL_PAD, CONT_POLY_PAD, RULES, VIA_PADS, WIDE_SPACE_EXTRA, Router  # noqa: E402
 
 NAME = "weft_pdice_lat_1"
 
@@ -14,7 +14,7 @@ NAME = "weft_pdice_lat_1"
 N_BASE = 0.48
 P_TOP = 3.30
 MARGIN = 0.12
-STRIP_SPACE = 0.21
+STRIP_SPACE = 0.45
 ENDCAP = 0.18
 STUB = 0.25
 HALF_CONT = 0.08
@@ -52,7 +52,18 @@ KEEP = 0.15
 OUT_P, OUT_N = 1.12, 0.74
 
 STAGES = 5
+
+# Each group of transmission gates takes CKI from an inverter of its own
+# beside it, so that only NCK runs the length of the cell
+CLOCK_OF = {"N1": "CKIA", "N3": "CKIA", "N5": "CKIB", "N7": "CKIB", "N9": "CKIB", "X": "CKI"}
+CLOCKS = ("CKIA", "CKIB", "CKI")
+CKIA_P, CKIA_N = 0.6, 0.3
+CKIB_P, CKIB_N = 0.9, 0.45
+CKI_P, CKI_N = 0.6, 0.3
 PASSES = int(globals().get("passes", 12))
+
+# Routed nets that a failed net may move out of its way, nearest first
+TRIES = 25
 ROUTE = bool(int(globals().get("route", 0)))
 ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
 
@@ -65,9 +76,15 @@ LANDING = 0.29
 
 # Nets whose terminals lie further apart than this (um) get a Metal2 trunk;
 TRUNK_SPAN = 3.5
-TRUNKS = {"DN", "NCK", "CKI", "DM", "DB"} | {f"e{side}{index}" for side in "pn" for index in range(1, 6)}
+TRUNKS = {"DN", "NCK", "CKI", "CKIA", "CKIB", "DM", "DB", "N3", "N5", "N9"} | {f"e{side}{index}" for side in "pn" for index in range(1, 6)}
 TRUNK_PITCH = 0.41
 TRUNK_HALF = 0.1
+
+# DB reaches its five gate columns between the DM walls of the input strip
+# from the row just above DN, and not from the one above that. The clock
+# trunks have few taps, so they take the outermost rows, which a via cannot
+# reach, and join their taps with a short Metal2 jog each.
+TRUNK_ROW = {"DB": 2.505, "NCK": 3.325} | {f"en{index}": 0.455 for index in range(1, 6)}
 
 # A transmission gate's middle DN node is stretched so that its clock
 # contacts and their vias fit beside the DN wall
@@ -122,10 +139,15 @@ def cce_b(stage, mirror=False):
     return Segment(nodes, p_gates, n_gates, [CCE_P] * 2, [CCE_N] * 2, [CCE_LENGTH] * 2, {1: CCE_STRETCH})
 
 
-def gate(node):
-    """Transmission gate from DN onto a node, four fingers."""
-    return Segment([node, "DN", node, "DN", node], ["NCK"] * 4, ["CKI"] * 4, [TG_P] * 4, [TG_N] * 4,
+def gate(node, clock):
+    """Transmission gate from DN onto a node, four fingers, with the n-side clock of its group."""
+    return Segment([node, "DN", node, "DN", node], ["NCK"] * 4, [clock] * 4, [TG_P] * 4, [TG_N] * 4,
                    [0.13] * 4, {1: TG_STRETCH})
+
+
+def inverter(name, output, p_width, n_width):
+    """Local NCK to CKI inverter of a group of transmission gates."""
+    return (name, ["VDD", output], ["NCK"], None, [p_width], [n_width], {})
 
 
 def piece(position, net):
@@ -135,10 +157,20 @@ def piece(position, net):
     return (f"celement{position}", p_nodes, [net], None, [CEL_P], [CEL_N], {"n_nodes": n_nodes})
 
 
+def tile(stage, position, mirror):
+    """Piece, second and first CCE pair of a stage with the gate of its right shared node, mirrored as a whole."""
+    _, b, c, _ = stage_nets(stage)
+    pair = strip(f"stage{stage}b", cce_b(stage, mirror))
+    clock = CLOCK_OF[c]
+    if mirror:
+        return [strip(f"stage{stage}a", gate(c, clock) + cce_a(stage, mirror=True)), pair, piece(position, b)]
+    return [piece(position, b), pair, strip(f"stage{stage}a", cce_a(stage) + gate(c, clock))]
+
+
 def strip(name, segment, stretch=None):
     return (name, segment.nodes, segment.p_gates, segment.n_gates, segment.p_widths, segment.n_widths,
             {"clearance": 0.14, "stretch": stretch or segment.stretch, "lengths": segment.lengths,
-             "bars": {"NCK": 2.1, "CKI": 1.2}})
+             "bars": {"NCK": 2.1, **{clock: 1.2 for clock in CLOCKS}}})
 
 
 def blocks():
@@ -151,38 +183,33 @@ def blocks():
 
     # D input stage, clock buffer and middle driver stage share one strip
     strips.append(("input",
-                   ["DB", "VDD", "NCK", "VDD", "CKI"] + ["VDD", "DM"] * 3,
-                   ["D", "CK", "CK", "NCK", "NCK"] + ["DB"] * 5, None,
-                   [DRIVE1_P] + [CLOCK_P] * 4 + [DRIVE2_P] * 5,
-                   [DRIVE1_N] + [CLOCK_N] * 4 + [DRIVE2_N] * 5,
-                   {"stretch": {index: SUPPLY_STRETCH for index in (1, 3, 5, 7, 9)}}))
+                   ["DB", "VDD", "NCK", "VDD"] + ["DM", "VDD"] * 2 + ["DM"],
+                   ["D", "CK", "CK"] + ["DB"] * 5, None,
+                   [DRIVE1_P] + [CLOCK_P] * 2 + [DRIVE2_P] * 5,
+                   [DRIVE1_N] + [CLOCK_N] * 2 + [DRIVE2_N] * 5,
+                   {"stretch": {index: SUPPLY_STRETCH for index in (1, 3, 5, 7)}}))
 
     # Last driver stage
     nodes = ["DN", "VDD"] * 8 + ["DN"]
     strips.append(("driver", nodes, ["DM"] * 16, None, [DRIVE3_P] * 16, [DRIVE3_N] * 16, {"bars": {"DM": 1.65}}))
 
     # DICE stages folded in the order 1, 5, 2, 4, 3, so that every shared
-    # node spans at most one other stage. Each transmission gate shares
-    # diffusion with a CCE pair that drives its node, and each stage carries
-    # the C-element device on its own C-element input, in series from stage
-    # to stage along the cell.
-    strips.append(piece(1, "N2"))
-    strips.append(strip("stage1b", cce_b(1)))
-    strips.append(strip("stage1a5a", gate("N3") + cce_a(1, mirror=True) + gate("N1") + cce_a(5, mirror=True) + gate("N9")))
-    strips.append(strip("stage5b", cce_b(5, mirror=True)))
-    strips.append(piece(2, "N10"))
-    strips.append(piece(3, "N4"))
-    strips.append(strip("stage2b", cce_b(2)))
-    strips.append(strip("stage2a", cce_a(2) + gate("N5")))
-    strips.append(piece(4, "N8"))
-    strips.append(strip("stage4b", cce_b(4)))
-    strips.append(strip("stage4a3a", cce_a(4, mirror=True) + gate("N7") + cce_a(3, mirror=True)))
-    strips.append(strip("stage3b", cce_b(3, mirror=True)))
-    strips.append(piece(5, "N6"))
+    # node spans at most one other stage. Each stage is one tile: its
+    # C-element piece, its second CCE pair and its first CCE pair, which
+    # shares diffusion with the transmission gate of its right shared node.
+    # The pieces sit in the series order of the C-element along the cell.
+    tiles = [tile(stage, position, mirror)
+             for position, (stage, mirror) in enumerate(((1, False), (5, True), (2, False), (4, True), (3, True)), start=1)]
+    strips += tiles[0]
+    strips.append(inverter("clocka", "CKIA", CKIA_P, CKIA_N))
+    strips += tiles[1] + tiles[2]
+    strips.append(inverter("clockb", "CKIB", CKIB_P, CKIB_N))
+    strips += tiles[3] + tiles[4]
+    strips.append(inverter("clockx", "CKI", CKI_P, CKI_N))
 
     # Transmission gate of X, then the clocked end of the C-element, the
     # keeper and the output inverter
-    strips.append(strip("gatex", gate("X"), stretch={1: TG_STRETCH, 4: COMB_STRETCH}))
+    strips.append(strip("gatex", gate("X", "CKI"), stretch={1: TG_STRETCH, 4: COMB_STRETCH}))
     nodes = ["ep5", "X", "_k1", "_k2", "_k3", "VDD", "Q"]
     strips.append(("celement", nodes, ["CKI", "Q", "Q", "Q", "CKI", "X"], ["NCK", "Q", "Q", "Q", "NCK", "X"],
                    [CEL_P] + [KEEP] * 4 + [OUT_P], [CEL_N] + [KEEP] * 4 + [OUT_N],
@@ -374,6 +401,13 @@ def main(out):
     # the maze router alone
     trunks = {}
     rows_used = {row_y: [] for row_y in rows}
+
+    # A trunk is tapped through Via1, whose Metal1 pad on the outermost rows
+    # would come too close to the rails, so only the nets placed there on
+    # purpose use them
+    reach = half_rail + WIDE_SPACE_EXTRA + RULES["Metal1"]["space"] + VIA_PADS["Via1"]["Metal1"][1]
+    tap_rows = [row_y for row_y in rows
+                if row_y - reach >= row["rails"]["vss_y"] - 1e-9 and row_y + reach <= row["rails"]["vdd_y"] + 1e-9]
     for x1, y1, x2, y2 in keepouts:
         for row_y in rows:
             if row_y + TRUNK_HALF + METAL2_SPACE > y1 and row_y - TRUNK_HALF - METAL2_SPACE < y2:
@@ -383,10 +417,13 @@ def main(out):
         centres = [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for _, box in terminals]
         left, right = min(x for x, _ in centres), max(x for x, _ in centres)
         if right - left > TRUNK_SPAN and net in TRUNKS:
-            spans[net] = (snap(left - 0.15), snap(right + 0.15), sum(y for _, y in centres) / len(centres))
-    for net, (left, right, prefer) in sorted(spans.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
-        free_rows = [row_y for row_y in rows
-                     if all(right + 0.31 <= other_left or other_right + 0.31 <= left for other_left, other_right in rows_used[row_y])]
+            spans[net] = (snap(left - 0.15), snap(right + 0.15),
+                          TRUNK_ROW.get(net, sum(y for _, y in centres) / len(centres)))
+    for net, (left, right, prefer) in sorted(spans.items(),
+                                             key=lambda item: (item[0] not in TRUNK_ROW, item[1][0] - item[1][1], item[0])):
+        gap = METAL2_SPACE - 1e-6 if net in TRUNK_ROW else 0.31
+        free_rows = [row_y for row_y in (rows if net in TRUNK_ROW else tap_rows)
+                     if all(right + gap <= other_left or other_right + gap <= left for other_left, other_right in rows_used[row_y])]
         if not free_rows:
             print(f"{NAME}: no trunk row for {net}, left to the router")
             continue
@@ -406,7 +443,7 @@ def main(out):
 
         order = sorted((net for net in router.terminals if len(router.terminals[net]) > 1),
                        key=lambda net: (span(net), net))
-        failed = router.route_all(order, passes=PASSES)
+        failed = router.route_all(order, passes=PASSES, tries=TRIES)
         if failed:
             router.draw()
             cell.write(out)
