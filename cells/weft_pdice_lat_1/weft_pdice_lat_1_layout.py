@@ -62,6 +62,9 @@ CKIB_P, CKIB_N = 0.9, 0.45
 CKI_P, CKI_N = 0.6, 0.3
 PASSES = int(globals().get("passes", 12))
 
+# Seed of the order in which nets that failed equally often are routed
+SEED = int(globals().get("seed", 1))
+
 # Routed nets that a failed net may move out of its way, nearest first
 TRIES = 25
 ROUTE = bool(int(globals().get("route", 0)))
@@ -443,7 +446,7 @@ def main(out):
 
         order = sorted((net for net in router.terminals if len(router.terminals[net]) > 1),
                        key=lambda net: (span(net), net))
-        failed = router.route_all(order, passes=PASSES, tries=TRIES)
+        failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED)
         if failed:
             router.draw()
             cell.write(out)

@@ -2,6 +2,7 @@
 
 import hashlib
 import heapq
+import random
 
 import klayout.db as db
 import numpy as np
@@ -461,11 +462,14 @@ class Router:
                 self.rebuild(base)
         return None
 
-    def route_all(self, nets, passes=12, report=print, tries=0):
+    def route_all(self, nets, passes=12, report=print, tries=0, seed=None):
         """Route the nets in order.  A net that fails is given up to tries
         chances to move one routed net out of its way.  When some still
         fail, every route is removed and the nets that failed most often go
-        first in the next pass, up to passes times."""
+        first in the next pass, up to passes times.  With a seed, nets that
+        failed equally often are put in an order drawn from a generator
+        seeded with it, so that the passes do not repeat one cycle."""
+        shuffle = random.Random(seed) if seed is not None else None
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
@@ -500,7 +504,11 @@ class Router:
                 for net in failed:
                     failures[net] = failures.get(net, 0) + 1
                 order = failed + [net for net in order if net not in failed]
-                order.sort(key=lambda net: -failures.get(net, 0))
+                if shuffle is not None:
+                    ties = {net: shuffle.random() for net in order}
+                    order.sort(key=lambda net: (-failures.get(net, 0), ties[net]))
+                else:
+                    order.sort(key=lambda net: -failures.get(net, 0))
                 self.drawn = list(kept)
                 self.rebuild(base)
         report(f"{self.cell.name}: {', '.join(failed)} unrouted after {passes} passes; last: {last}")
