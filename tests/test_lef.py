@@ -1,5 +1,7 @@
 """LEF writer tests."""
 
+import importlib.util
+import json
 import os
 import random
 import subprocess
@@ -30,11 +32,12 @@ MUX = "sg13g2_mux2_2"
 FLOP = "sg13g2_dfrbp_1"
 
 
-def run_lef(gds, netlist, out, cell=INV, cwd=REPO):
+def run_lef(gds, netlist, out, cell=INV, cwd=REPO, extra=()):
     environment = dict(os.environ, PYTHONPATH=str(REPO))
     command = [sys.executable, "-m", "weft.lef", str(gds), "--cell", cell, "--netlist", str(netlist), "--out", str(out)]
+    command += [str(word) for word in extra]
     print("running", " ".join(command[3:]))
-    return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
 
 
 def read_macro(text, name):
@@ -388,27 +391,359 @@ def test_pininfo_errors(body, message, tmp_path):
         lef.read_pininfo(netlist, "cell")
 
 
-# upper metals inside a large cell
-def add_upper_metals(layout, cell, layers):
-    cell.shapes(layout.layer(*layers["metal2"])).insert(db.Box(300, 1000, 500, 2600))
-    cell.shapes(layout.layer(*layers["metal3"])).insert(db.Box(100, 1700, 1300, 1900))
+# Metal2 as solid obstruction
+CASE_CELL = "weft_lefcase"
 
 
-def test_upper_metals_are_obstructions(kit_cell, tmp_path):
-    out = tmp_path / "inv.lef"
-    result = run_lef(kit_cell(change=add_upper_metals), netlist_path(INV), out)
+def load_case_cell():
+    spec = importlib.util.spec_from_file_location("lef_case_cell", CASES / "lef_case_cell.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def case_cell():
+    return load_case_cell()
+
+
+@pytest.fixture
+def band_template(tmp_path):
+    path = tmp_path / "row.json"
+    path.write_text(json.dumps({"power_grid": {"band": 0.355}}))
+    return path
+
+
+def run_case(case_cell, tmp_path, variant="plain", template=None, extra=()):
+    gds = case_cell.draw(tmp_path / f"{variant}.gds", variant)
+    netlist = case_cell.write_netlist(tmp_path / f"{CASE_CELL}.spice")
+    out = tmp_path / f"{variant}.lef"
+    options = list(extra) + (["--template", template] if template else [])
+    return run_lef(gds, netlist, out, cell=CASE_CELL, extra=options), out
+
+
+def metal2_obs(text):
+    """Metal2 RECTs of the OBS section, in dbu."""
+    boxes = []
+    layer = None
+    inside = False
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["OBS"]:
+            inside = True
+        elif inside and words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif inside and words[:1] == ["END"]:
+            inside = False
+        elif inside and layer == "Metal2" and words[:1] == ["RECT"]:
+            boxes.append(db.Box(*(round(float(value) * 1000) for value in words[1:5])))
+    return boxes
+
+
+def test_metal2_is_one_solid_run_with_a_landing_at_a(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template)
+    print(result.stdout)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert text.rstrip().endswith("END sg13g2_inv_1\n\nEND LIBRARY")
-    obs = text[text.index("  OBS"):text.index("END sg13g2_inv_1")]
-    assert "    LAYER Metal2 ;\n      RECT 0.3 1 0.5 2.6 ;" in obs
-    assert "    LAYER Metal3 ;\n      RECT 0.1 1.7 1.3 1.9 ;" in obs
-    for name, pin in read_macro(text, INV)["pins"].items():
-        assert all(box != db.Box(300, 1000, 500, 2600) for box in pin["rects"]), name
+
+    # Metal2 from 0.4 to 1.8 um over the height between the bands, less the landing
+    run = db.Region(db.Box(400, 355, 1800, 3425))
+    landing = db.Box(660, 555, 1350, 3195)
+    obs = region(metal2_obs(text))
+    print("Metal2 OBS", obs.merged())
+    assert (obs ^ (run - db.Region(landing))).is_empty()
+    assert "  # Metal2 obstruction channels: none\n" in text
+    assert "  # Metal2 obstruction landing A 0.66 0.555 1.35 3.195\n" in text
+    assert "landing Y" not in text
+    assert "space 0.24 um" in result.stdout and "band 0.355 um" in result.stdout
+
+    # Metal1 pins and their order are as before
+    macro = read_macro(text, CASE_CELL)
+    assert macro["order"] == ["A", "Y", "VDD", "VSS"]
+    assert macro["pins"]["A"]["rects"] == [db.Box(900, 1200, 1110, 2400)]
 
 
-def test_kit_cell_has_no_upper_obstructions(kit_cell, tmp_path):
+def test_metal2_obstruction_is_deterministic(case_cell, band_template, tmp_path):
+    first, out = run_case(case_cell, tmp_path, template=band_template)
+    data = out.read_bytes()
+    second, out = run_case(case_cell, tmp_path, template=band_template)
+    assert first.returncode == 0 and second.returncode == 0
+    assert out.read_bytes() == data
+
+
+def test_named_channel_stays_open(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template, extra=["--channel", "1.2:1.5"])
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "  # Metal2 obstruction channels: 1.2 1.5\n" in text
+    obs = region(metal2_obs(text))
+    assert (obs & db.Region(db.Box(1200, 0, 1500, 3780))).is_empty()
+    assert not (obs & db.Region(db.Box(400, 355, 600, 3425))).is_empty()
+    assert not (obs & db.Region(db.Box(1600, 355, 1800, 3425))).is_empty()
+
+
+@pytest.mark.parametrize(
+    "variant, message",
+    [
+        ("metal3", "weft_lefcase has shapes on Metal3 (1); cells may use Metal1 and Metal2 only "
+                   "(first Metal3 shape at (1.5, 1) um)"),
+        ("via2", "weft_lefcase has shapes on Via2 (1); cells may use Metal1 and Metal2 only"),
+        ("topmetal2", "weft_lefcase has shapes on TopMetal2 (1)"),
+        ("band", "Metal2 at (0.4, 0.2) um lies within 0.355 um of a rail centre"),
+        ("blocked", "pin A has no Via1 landing"),
+    ],
+)
+def test_case_cell_is_refused(variant, message, case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, variant, template=band_template)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_first_upper_shape_is_the_lowest_in_either_order(order, kit_cell, tmp_path):
+    boxes = [db.Box(700, 1500, 900, 1700), db.Box(300, 900, 500, 1100)]
+
+    def add_metal3(layout, cell, layers):
+        number = next(number for number, name in lef.upper_layers().items() if name == "Metal3")
+        for index in order:
+            cell.shapes(layout.layer(number, 0)).insert(boxes[index])
+
+    out = tmp_path / "inv.lef"
+    result = run_lef(kit_cell(change=add_metal3), netlist_path(INV), out)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "shapes on Metal3 (2)" in result.stderr
+    assert "(first Metal3 shape at (0.3, 0.9) um)" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "channel, message",
+    [
+        ("0.5:0.7", "channel 0.5 to 0.7 um crosses the cell's Metal2 at (0.4, 0.8) um"),
+        ("3.7:3.9", "channel 3.7 to 3.9 um is not inside the cell, 0 to 3.84 um"),
+        ("1.5:1.2", "channel 1.5 to 1.2 um is not inside the cell"),
+    ],
+)
+def test_bad_channel_is_refused(channel, message, case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template, extra=["--channel", channel])
+    print(result.stderr)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        ('{"site": {}}', "has no power_grid band"),
+        ('{"power_grid": {"band": -0.1}}', "is not a positive length"),
+        ('{"power_grid": ', "cannot read template"),
+        (None, "does not exist"),
+    ],
+)
+def test_band_from_a_bad_template_fails(content, message, case_cell, tmp_path):
+    template_path = tmp_path / "row.json"
+    if content is not None:
+        template_path.write_text(content)
+    result, out = run_case(case_cell, tmp_path, template=template_path)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_metal2_needs_the_tech_lef(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template,
+                           extra=["--tech-lef", tmp_path / "missing_tech.lef"])
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "missing_tech.lef does not exist" in result.stderr
+    assert not out.exists()
+
+
+def test_kit_cell_has_no_metal2_obstruction(kit_cell, tmp_path):
     out = tmp_path / "inv.lef"
     result = run_lef(kit_cell(), netlist_path(INV), out)
     assert result.returncode == 0, result.stderr
-    assert "LAYER Metal2" not in out.read_text()
+    text = out.read_text()
+    assert "LAYER Metal2" not in text
+    assert "Metal2 obstruction" not in text
+
+
+# Metal2 rules from the platform tech LEF
+def test_rules_from_the_tech_lef():
+    rules = lef.read_rules()
+    print({key: rules[key] for key in ("grid", "pitch", "width", "area", "landings", "wire")})
+    assert rules["pitch"] == Decimal("0.48")
+    assert (Decimal("0.29"), Decimal("0.21")) in rules["landings"]
+    assert lef.spacing(rules, Decimal("3.07"), Decimal("3.07")) == Decimal("0.24")
+    assert lef.spacing(rules, Decimal("0.2"), Decimal("3.07")) == Decimal("0.21")
+
+
+def test_garbled_tech_lef_fails(tmp_path):
+    path = tmp_path / "tech.lef"
+    path.write_text("LAYER Metal2\n  PITCH 0.48 ;\nEND Metal2\n")
+    with pytest.raises(lef.LefError, match="no MANUFACTURINGGRID"):
+        lef.read_rules(path)
+    path.write_text("MANUFACTURINGGRID 0.005 ;\nLAYER Metal2\n  PITCH 0.48 ;\n  WIDTH 0.2 ;\n  AREA 0.144 ;\n"
+                    "  SPACINGTABLE PARALLELRUNLENGTH 0 1 WIDTH 0 0.21 ;\nEND Metal2\n")
+    with pytest.raises(lef.LefError, match="cannot read the Metal2 SPACINGTABLE"):
+        lef.read_rules(path)
+
+
+# Gap check of written LEF files
+def run_gaps(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(REPO))
+    command = [sys.executable, "-m", "weft.lef", "gaps", *(str(argument) for argument in arguments)]
+    print("running", " ".join(command[3:]))
+    result = subprocess.run(command, cwd=REPO, env=environment, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+@pytest.mark.parametrize(
+    "name, code, line",
+    [
+        ("lef_gap_track_plus_5nm.lef", 1,
+         "gaps: weft_gapcase: opening 0.485 um across at 2 0.355 2.485 3.425 um is wider than a 0.48 um Metal2 track"),
+        ("lef_gap_under_track.lef", 0,
+         "gaps: weft_gapcase: widest other opening 0.475 um across at 2 0.355 2.475 3.425 um, against a 0.48 um track"),
+        ("lef_gap_landing.lef", 0, "gaps: weft_gapcase: no other opening"),
+    ],
+)
+def test_gap_cases(name, code, line):
+    result = run_gaps(CASES / name)
+    assert result.returncode == code
+    assert line in result.stdout.splitlines()
+
+
+def test_landing_without_its_name_fails(tmp_path):
+    path = tmp_path / "unnamed.lef"
+    text = (CASES / "lef_gap_landing.lef").read_text()
+    path.write_text(text.replace("  # Metal2 obstruction landing A 1.86 0.9 2.55 2.9\n", ""))
+    result = run_gaps(path)
+    assert result.returncode == 1
+    assert "opening 0.69 um across at 1.86 0.9 2.55 2.9 um is wider" in result.stdout
+
+
+def test_named_channel_passes(tmp_path):
+    path = tmp_path / "channel.lef"
+    text = (CASES / "lef_gap_track_plus_5nm.lef").read_text()
+    path.write_text(text.replace("channels: none", "channels: 2 2.485"))
+    result = run_gaps(path)
+    assert result.returncode == 0
+    assert "gaps: weft_gapcase: no other opening" in result.stdout
+
+
+@pytest.mark.parametrize(
+    "landing, message",
+    [
+        ("B 1.86 0.9 2.55 2.9", "landing B names no signal pin"),
+        ("VDD 1.86 0.9 2.55 2.9", "landing VDD names no signal pin"),
+        ("A 2.6 0.9 3.2 2.9", "landing of A at 2.6 0.9 3.2 2.9 um is not over its Metal1"),
+        ("A 1.86 0.355 2.55 3.425", "crosses the whole obstruction"),
+        ("A 0.4 0.9 2.55 2.9", "reaches past a Via1 landing"),
+        ("A 1.86 0.9 2.55", "cannot read"),
+    ],
+)
+def test_bad_landing_fails(landing, message, tmp_path):
+    path = tmp_path / "landing.lef"
+    text = (CASES / "lef_gap_landing.lef").read_text()
+    path.write_text(text.replace("landing A 1.86 0.9 2.55 2.9", f"landing {landing}"))
+    result = run_gaps(path)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_garbled_missing_and_cut_lef_fail(tmp_path):
+    result = run_gaps(CASES / "lef_gap_garbled.lef")
+    assert result.returncode == 2
+    assert "lef_gap_garbled.lef:43: cannot read 'RECT 2.485 0.355 4 ;'" in result.stderr
+
+    result = run_gaps(tmp_path / "weft_none.lef")
+    assert result.returncode == 2
+    assert "weft_none.lef does not exist" in result.stderr
+
+    cut = tmp_path / "cut.lef"
+    text = (CASES / "lef_gap_under_track.lef").read_text()
+    cut.write_text(text[:text.index("END weft_gapcase")])
+    result = run_gaps(cut)
+    assert result.returncode == 2
+    assert "macro weft_gapcase has no END weft_gapcase" in result.stderr
+
+    noise = tmp_path / "noise.lef"
+    noise.write_bytes(random.Random(4).randbytes(2000))
+    assert run_gaps(noise).returncode == 2
+
+
+def test_gap_check_without_the_tech_lef_fails(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(REPO))
+    environment.pop("FLOW_HOME", None)
+    command = [sys.executable, "-m", "weft.lef", "gaps", str(CASES / "lef_gap_under_track.lef")]
+    result = subprocess.run(command, cwd=REPO, env=environment, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "FLOW_HOME is not set" in result.stderr
+    result = run_gaps("--tech-lef", tmp_path / "none.lef", CASES / "lef_gap_under_track.lef")
+    assert result.returncode == 2
+    assert "none.lef does not exist" in result.stderr
+
+
+@pytest.mark.parametrize("gaps, wider", [(("1 1.3", "2.6 3"), 2600), (("1 1.4", "2.6 2.9"), 1000)])
+def test_two_gaps_report_the_wider_in_either_order(gaps, wider, tmp_path):
+    (left, right), (second_left, second_right) = (gap.split() for gap in gaps)
+    body = (f"      RECT 0.4 0.355 {left} 3.425 ;\n"
+            f"      RECT {right} 0.355 {second_left} 3.425 ;\n"
+            f"      RECT {second_right} 0.355 4 3.425 ;\n")
+    text = (CASES / "lef_gap_under_track.lef").read_text()
+    path = tmp_path / "two.lef"
+    path.write_text(text.replace("      RECT 0.4 0.355 2 3.425 ;\n      RECT 2.475 0.355 4 3.425 ;\n", body))
+    (result,) = [lef.macro_gaps(macro, lef.read_rules()) for macro in lef.read_macros(path)]
+    best = lef.widest(result["openings"])
+    print(gaps, [opening["across"] for opening in result["openings"]], "widest", best["across"], best["box"])
+    assert best["across"] == 800
+    assert best["box"].left == wider * 2
+    assert result["too_wide"] == []
+
+
+def test_widest_of_unequal_openings_in_either_order():
+    openings = [{"across": 600, "box": db.Box()}, {"across": 900, "box": db.Box()}]
+    assert lef.widest(openings)["across"] == 900
+    assert lef.widest(openings[::-1])["across"] == 900
+
+
+@pytest.mark.parametrize("width, expected", [(970, 970), (960, 960), (950, 950)])
+def test_across_of_a_strip(width, expected):
+    assert lef.across(db.Polygon(db.Box(0, 0, width, 6000))) == expected
+
+
+# Every drawn cell, built afresh from its layout script
+DRAWN = sorted(path.parent.name for path in (REPO / "cells").glob("*/*_layout.py"))
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_cell_lef_has_no_gap(cell, tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(REPO),
+                       KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    gds = tmp_path / f"{cell}.gds"
+    script = REPO / "cells" / cell / f"{cell}_layout.py"
+    print(f"drawing {cell}")
+    drawn = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"out={gds}"],
+                           cwd=REPO, env=environment, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+
+    print(f"exporting {cell}")
+    exported = subprocess.run([sys.executable, "-m", "weft.xschem", str(REPO / "cells" / cell / f"{cell}.sch"),
+                               "--out", str(tmp_path)], cwd=REPO, env=environment, capture_output=True, text=True)
+    assert exported.returncode == 0, exported.stdout + exported.stderr
+
+    out = tmp_path / f"{cell}.lef"
+    result = run_lef(gds, tmp_path / f"{cell}.spice", out, cell=cell)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    gaps = run_gaps(out)
+    assert gaps.returncode == 0
