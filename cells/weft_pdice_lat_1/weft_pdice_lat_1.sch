@@ -983,8 +983,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2300 280 2280 280 {lab=CKIB}
-C {lab_pin.sym} 2280 280 0 0 {name=l237 sig_type=std_logic lab=CKIB}
+N 2300 280 2280 280 {lab=CKIC}
+C {lab_pin.sym} 2280 280 0 0 {name=l237 sig_type=std_logic lab=CKIC}
 N 2340 250 2340 230 {lab=N7}
 C {lab_pin.sym} 2340 230 3 0 {name=l238 sig_type=std_logic lab=N7}
 N 2340 310 2340 330 {lab=DN}
@@ -1184,6 +1184,38 @@ N 540 1350 540 1370 {lab=VSS}
 C {lab_pin.sym} 540 1370 1 0 {name=l351 sig_type=std_logic lab=VSS}
 N 540 1320 570 1320 {lab=VSS}
 C {lab_pin.sym} 570 1320 2 0 {name=l352 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1140 0 0 {name=PB5
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 740 1140 720 1140 {lab=NCK}
+C {lab_pin.sym} 720 1140 0 0 {name=l353 sig_type=std_logic lab=NCK}
+N 780 1110 780 1090 {lab=VDD}
+C {lab_pin.sym} 780 1090 3 0 {name=l354 sig_type=std_logic lab=VDD}
+N 780 1170 780 1190 {lab=CKIC}
+C {lab_pin.sym} 780 1190 1 0 {name=l355 sig_type=std_logic lab=CKIC}
+N 780 1140 810 1140 {lab=VDD}
+C {lab_pin.sym} 810 1140 2 0 {name=l356 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1320 0 0 {name=NB5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 740 1320 720 1320 {lab=NCK}
+C {lab_pin.sym} 720 1320 0 0 {name=l357 sig_type=std_logic lab=NCK}
+N 780 1290 780 1270 {lab=CKIC}
+C {lab_pin.sym} 780 1270 3 0 {name=l358 sig_type=std_logic lab=CKIC}
+N 780 1350 780 1370 {lab=VSS}
+C {lab_pin.sym} 780 1370 1 0 {name=l359 sig_type=std_logic lab=VSS}
+N 780 1320 810 1320 {lab=VSS}
+C {lab_pin.sym} 810 1320 2 0 {name=l360 sig_type=std_logic lab=VSS}
 T {Local CKI inverters of the transmission gate groups} 280 1040 0 0 0.4 0.4 {}
 T {Tapered D driver} 560 440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=PD1

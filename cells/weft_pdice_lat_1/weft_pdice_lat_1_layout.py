@@ -1,6 +1,7 @@
 # weft_pdice_lat_1 layout
 
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -55,10 +56,11 @@ STAGES = 5
 
 # Each group of transmission gates takes CKI from an inverter of its own
 # beside it, so that only NCK runs the length of the cell
-CLOCK_OF = {"N1": "CKIA", "N3": "CKIA", "N5": "CKIB", "N7": "CKIB", "N9": "CKIB", "X": "CKI"}
-CLOCKS = ("CKIA", "CKIB", "CKI")
+CLOCK_OF = {"N1": "CKIA", "N3": "CKIA", "N5": "CKIB", "N7": "CKIC", "N9": "CKIB", "X": "CKI"}
+CLOCKS = ("CKIA", "CKIB", "CKIC", "CKI")
 CKIA_P, CKIA_N = 0.6, 0.3
 CKIB_P, CKIB_N = 0.9, 0.45
+CKIC_P, CKIC_N = 0.6, 0.3
 CKI_P, CKI_N = 0.6, 0.3
 PASSES = int(globals().get("passes", 12))
 
@@ -67,6 +69,10 @@ SEED = int(globals().get("seed", 1))
 
 # Routed nets that a failed net may move out of its way, nearest first
 TRIES = 25
+
+# When one net is left, pairs of the routed nets nearest to it that may be
+# moved together
+PAIR_TRIES = 10
 ROUTE = bool(int(globals().get("route", 0)))
 ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
 
@@ -79,7 +85,7 @@ LANDING = 0.29
 
 # Nets whose terminals lie further apart than this (um) get a Metal2 trunk;
 TRUNK_SPAN = 3.5
-TRUNKS = {"DN", "NCK", "CKI", "CKIA", "CKIB", "DM", "DB", "N3", "N5", "N9"} | {f"e{side}{index}" for side in "pn" for index in range(1, 6)}
+TRUNKS = {"DN", "NCK", "CKI", "CKIA", "CKIB", "CKIC", "DM", "DB", "N3", "N5", "N9"} | {f"e{side}{index}" for side in "pn" for index in range(1, 6)}
 TRUNK_PITCH = 0.41
 TRUNK_HALF = 0.1
 
@@ -207,7 +213,9 @@ def blocks():
     strips.append(inverter("clocka", "CKIA", CKIA_P, CKIA_N))
     strips += tiles[1] + tiles[2]
     strips.append(inverter("clockb", "CKIB", CKIB_P, CKIB_N))
-    strips += tiles[3] + tiles[4]
+    strips += tiles[3]
+    strips.append(inverter("clockc", "CKIC", CKIC_P, CKIC_N))
+    strips += tiles[4]
     strips.append(inverter("clockx", "CKI", CKI_P, CKI_N))
 
     # Transmission gate of X, then the clocked end of the C-element, the
@@ -444,9 +452,12 @@ def main(out):
             boxes = [box for _, box in router.terminals[net]]
             return max(box[2] for box in boxes) - min(box[0] for box in boxes)
 
-        order = sorted((net for net in router.terminals if len(router.terminals[net]) > 1),
-                       key=lambda net: (span(net), net))
-        failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED)
+        # Short nets first, each span stretched by up to a quarter at random
+        draw = random.Random(SEED)
+        nets = sorted(net for net in router.terminals if len(router.terminals[net]) > 1)
+        stretch = {net: 1 + 0.25 * draw.random() for net in nets}
+        order = sorted(nets, key=lambda net: (span(net) * stretch[net], net))
+        failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED, pair_tries=PAIR_TRIES)
         if failed:
             router.draw()
             cell.write(out)

@@ -462,7 +462,44 @@ class Router:
                 self.rebuild(base)
         return None
 
-    def route_all(self, nets, passes=12, report=print, tries=0, seed=None):
+    def repair_pair(self, net, routed, base, tries):
+        """Route a failed net by moving two routed nets out of its way: each
+        pair of the tries routed nets nearest to it is taken up, the failed
+        net is routed and the two are routed again, in either order.
+        Returns the pair moved, or None."""
+        boxes = [box for _, box in self.terminals[net]]
+        left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
+        centre = (left + right) / 2
+        near = {}
+        for layer, other, box in self.drawn:
+            if other in routed and box[2] >= left - 0.5 and box[0] <= right + 0.5:
+                near[other] = min(near.get(other, float("inf")), abs((box[0] + box[2]) / 2 - centre))
+        nearest = sorted(near, key=lambda name: (near[name], name))[:tries]
+        for index, first in enumerate(nearest):
+            for second in nearest[index + 1:]:
+                saved = [item for item in self.drawn if item[1] in (first, second)]
+                self.drawn = [item for item in self.drawn if item[1] not in (first, second)]
+                self.rebuild(base)
+                try:
+                    self.route_net(net)
+                except RouteError:
+                    self.drawn += saved
+                    self.rebuild(base)
+                    continue
+                kept = list(self.drawn)
+                for pair in ((first, second), (second, first)):
+                    try:
+                        for other in pair:
+                            self.route_net(other)
+                        return pair
+                    except RouteError:
+                        self.drawn = list(kept)
+                        self.rebuild(base)
+                self.drawn = [item for item in self.drawn if item[1] != net] + saved
+                self.rebuild(base)
+        return None
+
+    def route_all(self, nets, passes=12, report=print, tries=0, seed=None, pair_tries=0):
         """Route the nets in order.  A net that fails is given up to tries
         chances to move one routed net out of its way.  When some still
         fail, every route is removed and the nets that failed most often go
@@ -496,6 +533,13 @@ class Router:
                         report(f"  {error}")
             report(f"{self.cell.name}: routing pass {attempt}, {len(order) - len(failed)} of {len(order)} nets routed"
                    + (f", {', '.join(failed)} failed" if failed else ""))
+
+            # One net left: move two routed nets out of its way
+            if len(failed) == 1 and pair_tries:
+                moved = self.repair_pair(failed[0], routed, base, pair_tries)
+                if moved:
+                    report(f"{self.cell.name}: {failed[0]} routed after {' and '.join(moved)} were moved")
+                    failed = []
             if not failed:
                 return []
             if attempt < passes:
