@@ -128,3 +128,43 @@ def test_grown_islands_keep_their_own_space():
     assert metal2.space_check(round(RULES["Metal2"]["space"] * 1000)).is_empty()
     for island in metal2.each():
         assert island.area() >= RULES["Metal2"]["area"] * 1e6 - 1
+
+
+def test_negotiation_routes_two_nets_and_keeps_their_spaces():
+    cell, router = small_router()
+    router.terminal("A", "Metal1", 0.5, 1.0, 0.66, 2.6)
+    router.terminal("A", "Metal1", 3.0, 1.0, 3.16, 2.6)
+    router.terminal("B", "Metal1", 1.75, 0.5, 1.91, 3.2)
+    router.terminal("B", "Metal1", 3.5, 0.5, 3.66, 3.2)
+    assert router.negotiate(["A", "B"], iterations=4, report=print, seed=1) == []
+    router.finish()
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        mine, other = merged(router, layer, "A"), merged(router, layer, "B")
+        assert (mine & other).is_empty(), layer
+        assert mine.separation_check(other, round(RULES[layer]["space"] * 1000)).is_empty(), layer
+
+
+def test_negotiation_names_a_boxed_in_terminal():
+    cell, router = small_router()
+    router.terminal("A", "Metal1", 0.5, 1.0, 0.66, 2.6)
+    router.terminal("A", "Metal1", 3.0, 1.0, 3.16, 2.6)
+    router.shape("Metal1", None, 2.7, 0.9, 2.9, 2.7)
+    router.shape("Metal1", None, 3.26, 0.9, 3.46, 2.7)
+    router.shape("Metal1", None, 2.7, 2.72, 3.46, 2.92)
+    router.shape("Metal1", None, 2.7, 0.68, 3.46, 0.88)
+    for layer in ("Metal2", "Metal3"):
+        router.shape(layer, None, 2.5, 0.5, 3.7, 3.0)
+    assert router.negotiate(["A"], iterations=2, report=print) == ["A"]
+
+
+def test_negotiation_stops_after_its_iterations_with_the_nets_that_cross():
+    # Two nets on Metal1 alone must cross each other, which no number of
+    # iterations can mend
+    cell = Cell("route_test", 8)
+    router = Router(cell, (0.0, cell.width), (0.0, cell.height), layers=("Metal1",))
+    router.terminal("A", "Metal1", 0.5, 1.8, 0.8, 1.98)
+    router.terminal("A", "Metal1", 3.2, 1.8, 3.5, 1.98)
+    router.terminal("B", "Metal1", 1.9, 0.5, 2.08, 0.8)
+    router.terminal("B", "Metal1", 1.9, 3.0, 2.08, 3.3)
+    left = router.negotiate(["A", "B"], iterations=3, report=print)
+    assert left and set(left) <= {"A", "B"}

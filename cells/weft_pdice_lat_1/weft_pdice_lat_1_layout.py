@@ -73,6 +73,9 @@ TRIES = 25
 # When one net is left, pairs of the routed nets nearest to it that may be
 # moved together
 PAIR_TRIES = 10
+
+# Iterations of negotiated routing, in place of passes, when more than 0
+NEGOTIATE = int(globals().get("negotiate", 0))
 ROUTE = bool(int(globals().get("route", 0)))
 ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
 
@@ -457,7 +460,10 @@ def main(out):
         nets = sorted(net for net in router.terminals if len(router.terminals[net]) > 1)
         stretch = {net: 1 + 0.25 * draw.random() for net in nets}
         order = sorted(nets, key=lambda net: (span(net) * stretch[net], net))
-        failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED, pair_tries=PAIR_TRIES)
+        if NEGOTIATE:
+            failed = router.negotiate(order, iterations=NEGOTIATE, seed=SEED)
+        else:
+            failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED, pair_tries=PAIR_TRIES)
         if failed:
             router.draw()
             cell.write(out)

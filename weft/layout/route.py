@@ -274,7 +274,7 @@ class Router:
                     nodes.add((li, int(i), int(j)))
         return nodes
 
-    def search(self, sources, targets, free, window):
+    def search(self, sources, targets, free, window, extra=None):
         i_lo, i_hi = window
         best = {node: 0.0 for node in sources}
         self.explored = best
@@ -301,16 +301,27 @@ class Router:
                         step = vertical * self.steps[min(j, nj)] / self.pitch
                     else:
                         step = horizontal * self.x_steps[min(i, ni)] / self.pitch
+                    if extra is not None:
+                        step += extra[layer][ni, nj]
                     steps.append(((li, ni, nj), step))
+            cut = 0.0
             if layer == "GatPoly" and free["Cont"][i, j] and free["Metal1"][i, j]:
-                steps.append(((1, i, j), CONT_COST))
+                if extra is not None:
+                    cut = extra["Cont"][i, j] + extra["Metal1"][i, j]
+                steps.append(((1, i, j), CONT_COST + cut))
             if layer == "Metal1" and free["Cont"][i, j] and free["GatPoly"][i, j]:
-                steps.append(((0, i, j), CONT_COST))
+                if extra is not None:
+                    cut = extra["Cont"][i, j] + extra["GatPoly"][i, j]
+                steps.append(((0, i, j), CONT_COST + cut))
             for name, (lower, upper) in VIA_LAYERS.items():
                 if layer == lower and free[name][i, j] and free[upper][i, j]:
-                    steps.append(((LAYERS.index(upper), i, j), VIA_COST))
+                    if extra is not None:
+                        cut = extra[name][i, j] + extra[upper][i, j]
+                    steps.append(((LAYERS.index(upper), i, j), VIA_COST + cut))
                 if layer == upper and free[name][i, j] and free[lower][i, j]:
-                    steps.append(((LAYERS.index(lower), i, j), VIA_COST))
+                    if extra is not None:
+                        cut = extra[name][i, j] + extra[lower][i, j]
+                    steps.append(((LAYERS.index(lower), i, j), VIA_COST + cut))
             for nxt, step in steps:
                 total = cost + step
                 if total < best.get(nxt, float("inf")) - 1e-12:
@@ -352,14 +363,25 @@ class Router:
             free[kind][np.ix_(near_x, near_y)] = False
             free[kind][node[1], node[2]] = keep
 
-    def route_net(self, net, margin=2.0):
+    def window_of(self, net, margin=2.0):
+        """Lattice columns within margin of the net's terminals."""
+        terminals = self.terminals.get(net, [])
+        left = min(box[0] for _, box in terminals) - margin
+        right = max(box[2] for _, box in terminals) + margin
+        return (max(int(np.searchsorted(self.xs, left)), 0), min(int(np.searchsorted(self.xs, right)) + 1, len(self.xs)))
+
+    def route_net(self, net, margin=2.0, maps=None):
+        """Route one net and draw it.  maps, if given, returns the free maps
+        and the extra cost of each node for the window, in place of the free
+        maps against every shape drawn."""
         terminals = self.terminals.get(net, [])
         if len(terminals) < 2:
             return []
-        left = min(box[0] for _, box in terminals) - margin
-        right = max(box[2] for _, box in terminals) + margin
-        window = (max(int(np.searchsorted(self.xs, left)), 0), min(int(np.searchsorted(self.xs, right)) + 1, len(self.xs)))
-        free = self.free_maps(net, window)
+        window = self.window_of(net, margin)
+        if maps is None:
+            free, extra = self.free_maps(net, window), None
+        else:
+            free, extra = maps(net, window)
 
         # Terminals that touch on one layer are already joined
         owner = list(range(len(terminals)))
@@ -393,7 +415,7 @@ class Router:
             for index in waiting:
                 for node in groups[index]:
                     targets[node] = index
-            path = self.search(tree, targets, free, window)
+            path = self.search(tree, targets, free, window, extra)
 
             # A path may not hop up and down again within a via pitch
             for _ in range(40):
@@ -402,7 +424,7 @@ class Router:
                     break
                 kind, node = crowded
                 free[kind][node[1], node[2]] = False
-                path = self.search(tree, targets, free, window)
+                path = self.search(tree, targets, free, window, extra)
             if path and self.crowded_cut(path):
                 raise RouteError(f"{self.cell.name}: {net} finds no path without two cuts too close together")
             if path is None:
@@ -498,6 +520,74 @@ class Router:
                 self.drawn = [item for item in self.drawn if item[1] != net] + saved
                 self.rebuild(base)
         return None
+
+    def negotiate(self, nets, iterations=30, report=print, seed=None, present=1.0, growth=1.5, history=0.5):
+        """Route the nets by negotiated congestion.  Each iteration takes up
+        and routes every net again.  A net may cross the space of another
+        net's route at an extra cost per node, which grows from present by
+        growth every iteration, plus history times the number of earlier
+        iterations in which a route crossed there.  The shapes drawn before
+        routing stay hard.  Stops when an iteration routes every net without
+        a crossing, and returns the nets that still cross or found no path."""
+        self.build_lattice()
+        self.placement = self.fingerprint()
+        base = ({layer: labels.copy() for layer, labels in self.labels.items()},
+                self.cuts.copy(), {name: array.copy() for name, array in self.vias.items()})
+        order = list(dict.fromkeys(nets))
+        shuffle = random.Random(seed) if seed is not None else None
+        shape = (len(self.xs), len(self.ys))
+        counts = {}
+        hard = {}
+        factor = present
+        left = list(order)
+        for iteration in range(1, iterations + 1):
+            crossing, lost = [], []
+            for net in order:
+                self.drawn = [item for item in self.drawn if item[1] != net]
+                self.rebuild(base)
+                window = self.window_of(net)
+                if net not in hard:
+                    current = (self.labels, self.cuts, self.vias)
+                    self.labels, self.cuts, self.vias = base
+                    hard[net] = self.free_maps(net, window)
+                    self.labels, self.cuts, self.vias = current
+                soft = self.free_maps(net, window)
+
+                def maps(name, columns, soft=soft):
+                    free = {key: value.copy() for key, value in hard[name].items()}
+                    extra = {}
+                    for key, value in free.items():
+                        seen = counts.setdefault(key, np.zeros(shape))
+                        extra[key] = np.where(value & ~soft[key], factor * (1 + seen), 0.0) + history * seen
+                    return free, extra
+
+                try:
+                    paths = self.route_net(net, maps=maps)
+                except RouteError as error:
+                    lost.append(net)
+                    last = error
+                    continue
+                crossed = False
+                for path in paths:
+                    marks = [(LAYERS[node[0]], node) for node in path] + self.cuts_of(path)
+                    for key, node in marks:
+                        if not soft[key][node[1], node[2]]:
+                            counts.setdefault(key, np.zeros(shape))[node[1], node[2]] += 1
+                            crossed = True
+                if crossed:
+                    crossing.append(net)
+            left = lost + crossing
+            report(f"{self.cell.name}: negotiation {iteration}, {len(order) - len(left)} of {len(order)} nets clear"
+                   + (f", {', '.join(crossing)} cross" if crossing else "")
+                   + (f", {', '.join(lost)} found no path" if lost else ""))
+            if lost:
+                report(f"  {last}")
+            if not left:
+                return []
+            factor *= growth
+            if shuffle is not None:
+                shuffle.shuffle(order)
+        return left
 
     def route_all(self, nets, passes=12, report=print, tries=0, seed=None, pair_tries=0):
         """Route the nets in order.  A net that fails is given up to tries
