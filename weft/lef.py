@@ -507,6 +507,18 @@ def metal2_obstruction(metal2, pins, size, units, rules, band, channels):
             slot for slot in clear
             if overlaps(slot, run_boxes) and slot.bottom >= bottom + keep and slot.top <= top - keep
         ]
+        # A landing that would leave a sliver of obstruction narrower than a
+        # wire next to a rail band is opened up to the band instead
+        if not free and not inside:
+            for slot in clear:
+                if not overlaps(slot, run_boxes):
+                    continue
+                opened_slot = db.Box(slot.left, bottom if slot.bottom < bottom + keep else slot.bottom,
+                                     slot.right, top if slot.top > top - keep else slot.top)
+                if opened_slot.bottom <= bottom and opened_slot.top >= top:
+                    continue
+                if not overlaps(opened_slot, nearby):
+                    inside.append(opened_slot)
         if not free and not inside:
             near = db.Region()
             for polygon in pin["polygons"]:

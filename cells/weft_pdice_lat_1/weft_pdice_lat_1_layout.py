@@ -376,6 +376,44 @@ def main(out):
             cell.rect("Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
             router.terminal(node, "Metal1", centre - HALF_CONT, low, centre + HALF_CONT, high)
 
+    # Between the two CCE pairs of a stage, each end wall reaches the gate
+    # column just beyond the other wall in poly: a contact beside the wall
+    # and a poly line under the other wall, one in the upper part of the
+    # channel to a p stub and one in the lower part to an n stub
+    strips_by_name = {name: (p, n) for name, p, n in placed}
+    for stage in range(1, STAGES + 1):
+        pair = sorted((strips_by_name[f"stage{stage}a"], strips_by_name[f"stage{stage}b"]), key=lambda item: item[0].x)
+        (left_p, left_n), (right_p, right_n) = pair
+        wall_l, wall_r = left_p.nodes[-1], right_p.nodes[0]
+        x_l, x_r = left_p.contact_x(len(left_p.nodes) - 1), right_p.contact_x(0)
+        for net, wall_x, side, stub_p, stub_n, (g_left, g_right) in (
+                (wall_l, x_l, 1, right_p.gates[0], right_n.gates[0], right_p.gate_x[0]),
+                (wall_r, x_r, -1, left_p.gates[-1], left_n.gates[-1], left_p.gate_x[-1])):
+            if stub_p == net:
+                y = P_TOP - CCE_P - 0.14 - HALF_CONT - 0.005
+            elif stub_n == net:
+                y = N_BASE + CCE_N + 0.14 + HALF_CONT + 0.005
+            else:
+                raise LayoutError(f"{NAME}: stage {stage}: no gate of {net} beyond the other wall")
+            y = snap(y)
+            x = snap(wall_x + side * 2 * HALF_CONT)
+            stub = [box for layer, box in router.terminals[net]
+                    if layer == "GatPoly" and abs(box[0] - g_left) < 1e-6 and abs(box[2] - g_right) < 1e-6
+                    and box[1] - 0.3 <= y <= box[3] + 0.3]
+            if len(stub) != 1:
+                raise LayoutError(f"{NAME}: stage {stage}: {len(stub)} stubs of {net} at x = {g_left:.3f}")
+            poly_pad = (x - CONT_POLY_PAD[0], y - CONT_POLY_PAD[1], x + CONT_POLY_PAD[0], y + CONT_POLY_PAD[1])
+            line = (min(x, g_left), y - 0.065, max(x, g_right), y + 0.065)
+            metal = (x - CONT_METAL_PAD[0], y - CONT_METAL_PAD[1], x + CONT_METAL_PAD[0], y + CONT_METAL_PAD[1])
+            cut = (x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+            for layer, box in (("GatPoly", poly_pad), ("GatPoly", line), ("Metal1", metal)):
+                cell.rect(layer, *box)
+                router.shape(layer, net, *box)
+            cell.rect("Cont", *cut)
+            router.shape("Cont", None, *cut)
+            router.terminals[net].remove(("GatPoly", stub[0]))
+            print(f"{NAME}: stage {stage}: {net} crosses in poly at y = {y:.3f} from x = {line[0]:.3f} to {line[2]:.3f}")
+
     # Clock gates of the C-element and keeper take fixed contacts, clear of
     # the X wall and of each other
     celement = [stack for name, stack, _ in placed if name == "celement"][0]

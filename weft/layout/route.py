@@ -848,6 +848,8 @@ class Router:
                         if grown is not None:
                             break
                     if grown is None:
+                        grown = self.grow_box(layer, box, least, region + added, others, space, scale)
+                    if grown is None:
                         raise RouteError(f"{self.cell.name}: a {layer} island of {net} at "
                                          f"({box.left / scale:.3f}, {box.bottom / scale:.3f}) um is below "
                                          f"{RULES[layer]['area']} um2 and has no room to grow")
@@ -860,6 +862,42 @@ class Router:
                         box = part.bbox()
                         self.drawn.append((layer, net, tuple(value / scale for value in
                                                              (box.left, box.bottom, box.right, box.top))))
+
+    def grow_box(self, layer, box, least, own, others, space, scale):
+        """A box that holds the island and has the least area, found where
+        growing along one side is blocked: widths from the island's up to
+        four times the layer width, each slid across the island in 20 nm
+        steps, nearest the island first.  None if none keeps clear."""
+        width = round(RULES[layer]["width"] * scale)
+        step = round(0.02 * scale)
+        for vertical in (box.height() >= box.width(), box.height() < box.width()):
+            across_min = box.width() if vertical else box.height()
+            for across in range(across_min, max(across_min, 4 * width) + 1, step):
+                along = -(-int(least) // across)
+                along = -(-along // 5) * 5
+                span = box.height() if vertical else box.width()
+                if along < span:
+                    along = span
+                shifts = sorted({(a, b) for a in range(0, across - across_min + 1, step)
+                                 for b in range(0, along - span + 1, step)},
+                                key=lambda pair: (abs(2 * pair[0] - (across - across_min)) + abs(2 * pair[1] - (along - span))))
+                for shift_across, shift_along in shifts:
+                    if vertical:
+                        left = box.left - shift_across
+                        bottom = box.bottom - shift_along
+                        candidate = db.Box(left, bottom, left + across, bottom + along)
+                    else:
+                        left = box.left - shift_along
+                        bottom = box.bottom - shift_across
+                        candidate = db.Box(left, bottom, left + along, bottom + across)
+                    inside = not self.allowed[layer] or any(
+                        candidate.left >= round(x1 * scale) and candidate.right <= round(x2 * scale)
+                        and candidate.bottom >= round(y1 * scale) and candidate.top <= round(y2 * scale)
+                        for x1, y1, x2, y2 in self.allowed[layer])
+                    pieces = db.Region(candidate)
+                    if inside and clear(pieces, others, space) and self.keeps_own_space(own, pieces, space):
+                        return pieces
+        return None
 
     def draw(self):
         """Draw every routed shape into the cell."""
