@@ -38,7 +38,7 @@ LOADS ?= shared=10,inner=3
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts routes lef pinaccess pdngrid extract signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
+.PHONY: all template netlists layouts routes lef pinaccess pdngrid extract wiring signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
 
 all: signoff
 
@@ -97,6 +97,11 @@ pdngrid: $(DRAWN:%=lef/%.lef) $(LAYOUTS) template/sg13g2_row.json weft/pdngrid.p
 # Extraction by the sign-off tool
 extract: netlists layouts
 	$(SIGNOFF) extract signoff/weft.toml $(DRAWN)
+
+# Extracted wiring on the P-DICE storage nodes, with the shared nodes
+# judged against the 10 fF of the sizing
+wiring: build/extracted/weft_pdice_lat_1.spice weft/wiring.py
+	$(PYTHON) -m weft.wiring $< --limit-shared 10
 
 # Sign-off; its last line decides
 signoff: template netlists layouts lef

@@ -43,6 +43,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
+| `make wiring` | sums the extracted wiring on each storage node of the P-DICE from `build/extracted/` and fails if a shared node carries more than 10 fF; it is not part of `make check` while the present layout fails it (listed) |
 | `make signoff` | `signoff run signoff/weft.toml` |
 | `make views` | copies the rebuilt template and LEF over the committed ones |
 | `make sizing-stability` | every one-stage-wrong state of the P-DICE latch in hold at tt, ss, sf, fs and tt at -40 C, with its recovery time; the bench's `--sweep` and `--mismatch` find the CCE width window and its margin in mismatch sigma |

@@ -84,7 +84,7 @@ Routing takes several minutes (3 min 19 s and two passes for this layout), so it
 
 `signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment,rebuilt` passes every item for this cell, the kit DRC without density finds no error, and `make pinaccess` finds at least 4 access points for every pin, between kit cells and in both flips.
 
-The extracted netlist puts this wiring capacitance on the storage nodes (every capacitor with the net on either side, from `make extract`):
+The extracted netlist puts this wiring capacitance on the storage nodes. `python -m weft.wiring build/extracted/weft_pdice_lat_1.spice --limit-shared 10` sums every capacitor of the cell with the net on either side, on the netlist that `make extract` wrote, and fails naming each shared node over 10 fF; on this layout it names all five:
 
 | net | fF | net | fF | net | fF |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The extracted netlist puts this wiring capacitance on the storage nodes (every c
 | N5 | 20.65 | N11 | 2.40 | | |
 | N6 | 11.74 | N12 | 3.49 | | |
 
-Four of the five shared nodes carry more than the 10 fF that the sizing assumes, because the transmission gates still sit at the left end and reach the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages.
+All five shared nodes carry (N1 only just) more than the 10 fF that the sizing assumes, because the transmission gates still sit at the left end and reach the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, two nodes over the limit in both orders, and garbled, missing and unextracted netlists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
 
 ### Power grid and routed block
 
@@ -116,9 +116,13 @@ The LEF of this cell still writes its Metal2 and Metal3 as exact shapes, so the 
 
 ### Floorplan with the transmission gates beside their stages
 
-The floorplan that the upset results need puts each transmission gate beside the stages whose shared node it writes, wires the cell in poly, Metal1 and Metal2 only, and keeps Metal2 out of the band. It is not finished. The trials are on the branch `floorplan`. They fold the stages in the order 1, 5, 2, 4, 3, give every transmission gate diffusion shared with a CCE pair of one of its stages, and draw each stage as one tile. The C-element moves into the tiles, one series device per stage, which needs the stack order N2, N10, N4, N8, N6 in the schematic and leaves two chain nets (ep and en) along the cell. Each group of transmission gates gets an inverter of its own from NCK to CKI beside it, so that only NCK and DN run the length of the cell. With these the best trial routes 35 of 36 nets and leaves NCK open, and the others leave one to five nets open in each pass.
+The floorplan that the upset results need puts each transmission gate beside the stages whose shared node it writes, wires the cell in poly, Metal1 and Metal2 only, and keeps Metal2 out of the band. It is not finished. The trials are on the branch `floorplan`. They fold the stages in the order 1, 5, 2, 4, 3, give every transmission gate diffusion shared with a CCE pair of one of its stages, and draw each stage as one tile. The C-element moves into the tiles, one series device per stage, which needs the stack order N2, N10, N4, N8, N6 in the schematic and leaves two chain nets (ep and en) along the cell. Each group of transmission gates gets an inverter of its own from NCK to CKI beside it: CKIA for the gates of N1 and N3, CKIB for N5 and N9, CKIC for N7 and CKI for X, so that no group clock runs over a whole stage and only NCK and DN run the length of the cell. With these the cell is 151 sites wide. On the schematic of the branch, `benches/sizing/function.py` finds no failure at the four corners, and `benches/sizing/write.py` writes both values at every corner with write times within 2 ps of the committed schematic and the same strength margins (69 to 74 %).
 
-The limit is the number of Metal2 rows. Between the two bands there is room for 8 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, but a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so only 6 rows can be tapped from a wall below, and the outer two suit nets with few taps (the C-element chain and NCK). Metal1 cannot run along the cell, because every signal node has a wall from its n to its p contacts, and poly can cross a strip only in the channel between the gate stubs, where one line at most fits. Across a middle stage, DN, the C-element chain, the shared node that passes over the stage and two or three of the stage's own nodes between its two CCE pairs need about seven rows. A horizontal NCK line in poly was tried as well and made routing worse, because it cuts the channel that the diagonal gate connections of every CCE pair use.
+With the router moving one routed net aside for a failed one, the best pass routed 36 of 37 nets. The branch therefore adds a negotiated-congestion mode to the router, tested in `tests/test_route.py` there: every iteration routes every net again, and a net may cross the space of another net's route at a cost that grows 1.5 times per iteration, plus a cost for every earlier iteration that crossed there. In the runs of 20 December 2026 it levelled off at 32 to 35 of 37 nets, and the nets left were always the nodes of one stage tile (N7, N8, N9 and N14 of stage 4, or N3, N4, N5 and N12 of stage 2), for the reason given below. Wider gaps between the strips of the middle tiles did not remove it (35 of 37 at best).
+
+The branch at commit bd9d01e then draws the two short crossings between the CCE pairs of each stage in poly (below), and negotiated routing with seed 82 routed all 37 nets in its 12th iteration. That layout is 151 sites wide (273.97 um2). Run on that commit: the band test passes; `signoff run --only drc,lvs,pex` passes LVS and extraction, and the kit DRC finds 2 Gat.a errors (poly narrower than 0.13 um) at (47.76, 1.78) and (49.69, 1.28) um, beside the poly crossings of stage 4, and 2 M1.b markers at one place, (68.31, 2.05) um, whose causes are not found yet; the LEF writer of the branch `lef-solid-obstruction` writes one solid Metal2 obstruction with 4 pin landings and its gap check passes; `make pinaccess` finds 4 access points for Q, D and CK in N and FS; and `make pdngrid` finds 4 errors, the same Gat.a and M1.b places in the cell, and none where the grid's via stacks meet it, against 1018 for the layout of this page. The extracted wiring of the shared nodes drops to N1 11.00, N3 12.48, N5 15.10, N7 8.02 and N9 14.32 fF (from 10.60 to 22.66), still over 10 fF on four of them, because N3, N5 and N9 span two stages of the fold. The inner nodes carry 1.3 to 3.8 fF and X 5.12 fF. These figures are from `python -m weft.wiring` on the netlist that `make extract` wrote on that commit. The DRC errors, the shared-node wiring, the routed block and the extracted benches are still open, so this layout is not on main.
+
+The limit is the number of Metal2 rows. Between the two bands there is room for 8 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, but a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so only 6 rows can be tapped from a wall below, and the outer two suit nets with few taps (the C-element chain and NCK). Metal1 cannot run along the cell, because every signal node has a wall from its n to its p contacts, and poly can cross a strip only in the channel between the gate stubs. Between the two CCE pairs of stage 4 these nets must cross: N8 and N9, each to the gates of the other pair, N5 on its way from stage 2 to stage 3, DN and ep3 on the tapped rows, en3 and NCK on the outer rows, and N7 and N14, each to the gate column just beyond the other's wall. That is seven nets for six tapped rows, unless N7 or N14 crosses under the neighbouring wall in poly. The layout script of the branch draws those two crossings in poly in every tile: a contact beside each end wall and a poly line under the other wall to the gate stub just beyond it, one in the upper part of the channel and one in the lower part. A horizontal NCK line in poly was tried as well and made routing worse, because it cuts the channel that the diagonal gate connections of every CCE pair use.
 
 ## Sizing
 
