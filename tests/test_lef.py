@@ -747,3 +747,18 @@ def test_drawn_cell_lef_has_no_gap(cell, tmp_path):
     assert result.returncode == 0, result.stderr
     gaps = run_gaps(out)
     assert gaps.returncode == 0
+
+
+def test_a_landing_next_to_the_band_opens_up_to_it(case_cell, band_template, tmp_path):
+    # A closed landing would leave less than a wire of obstruction between
+    # it and the band, so the landing reaches the band edge instead
+    result, out = run_case(case_cell, tmp_path, "top_landing", template=band_template)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    landings = [line.split()[5:] for line in out.read_text().splitlines() if "# Metal2 obstruction landing A" in line]
+    assert len(landings) == 1
+    left, bottom, right, top = (float(value) for value in landings[0])
+    assert top == 3.425
+    assert bottom >= 2.7
+    obs = region(metal2_obs(out.read_text()))
+    assert (obs & db.Region(db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), 3425))).is_empty()

@@ -168,3 +168,49 @@ def test_negotiation_stops_after_its_iterations_with_the_nets_that_cross():
     router.terminal("B", "Metal1", 1.9, 3.0, 2.08, 3.3)
     left = router.negotiate(["A", "B"], iterations=3, report=print)
     assert left and set(left) <= {"A", "B"}
+
+
+def test_two_poly_pads_of_one_net_meeting_at_a_corner_are_joined_by_a_full_width_bar():
+    # Two contact pads of one net, 0.075 um apart across and overlapping by
+    # 0.05 um along, as the router left them between two CCE pairs
+    cell, router = small_router()
+    router.shape("GatPoly", "A", 1.0, 1.5, 1.3, 1.8)
+    router.shape("GatPoly", "A", 1.375, 1.75, 1.675, 2.05)
+    router.finish()
+    poly = merged(router, "GatPoly", "A")
+    assert poly.count() == 1
+    assert poly.width_check(round(RULES["GatPoly"]["width"] * 1000)).is_empty()
+    assert poly.notch_check(round(RULES["GatPoly"]["space"] * 1000)).is_empty()
+
+
+def grow_case(walls):
+    """A Metal1 pad of net A below the least area with other nets' walls around it."""
+    cell, router = small_router()
+    router.shape("Metal1", "A", 1.92, 1.72, 2.08, 1.98)
+    for box in walls:
+        router.shape("Metal1", "B", *box)
+    scale = 1000
+    others = db.Region()
+    for box in walls:
+        others.insert(db.Box(*[round(value * scale) for value in box]))
+    island = db.Box(1920, 1720, 2080, 1980)
+    least = RULES["Metal1"]["area"] * scale * scale
+    space = round(RULES["Metal1"]["space"] * scale)
+    return router, island, least, db.Region(island), others, space, scale
+
+
+def test_a_small_island_grows_into_a_box_where_its_sides_are_blocked():
+    # Walls 0.18 um above and below, so growing along the pad fails
+    router, island, least, own, others, space, scale = grow_case([(1.7, 2.16, 2.3, 2.4), (1.7, 1.3, 2.3, 1.54)])
+    grown = router.grow_box("Metal1", island, least, own, others, space, scale)
+    assert grown is not None
+    box = grown.bbox()
+    assert box.contains(island.p1) and box.contains(island.p2)
+    assert box.area() >= least
+    assert grown.separation_check(others, space).is_empty()
+
+
+def test_a_boxed_in_island_does_not_grow():
+    walls = [(1.7, 2.16, 2.3, 2.4), (1.7, 1.3, 2.3, 1.54), (1.5, 1.3, 1.74, 2.4), (2.26, 1.3, 2.5, 2.4)]
+    router, island, least, own, others, space, scale = grow_case(walls)
+    assert router.grow_box("Metal1", island, least, own, others, space, scale) is None

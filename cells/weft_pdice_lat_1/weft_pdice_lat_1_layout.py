@@ -417,7 +417,7 @@ def main(out):
     # Clock gates of the C-element and keeper take fixed contacts, clear of
     # the X wall and of each other
     celement = [stack for name, stack, _ in placed if name == "celement"][0]
-    for index, p_y, n_y in ((0, P_TOP - CEL_P - 0.25, N_BASE + CEL_N + 0.32), (4, 2.5, 1.1)):
+    for index, p_y, n_y in ((0, P_TOP - CEL_P - 0.30, N_BASE + CEL_N + 0.32), (4, 2.5, 1.1)):
         centre = celement.gate_centre(index)
         for net, y in ((celement.gates[index], p_y), ("NCK", n_y)):
             gate_contact(cell, router, net, centre, y)

@@ -20,6 +20,9 @@ VARIANTS = {
     "topmetal2": [("TopMetal2", (0, 1000, 3840, 3000))],
     "band": [("Metal2", (400, 200, 600, 900))],
     "blocked": [("Metal2", (850, 1000, 1160, 2600))],
+    # pin A runs up to 0.42 um below the VDD rail centre and is blocked
+    # below, so its only landing lies next to the band
+    "top_landing": [("Metal1", (900, 2400, 1110, 3360)), ("Metal2", (850, 1000, 1160, 2700))],
 }
 
 
@@ -63,7 +66,7 @@ def draw(path, variant="plain"):
     shapes(layers["metal2"]).insert(db.Box(1600, 800, 1800, 3000))
 
     for name, box in VARIANTS[variant]:
-        source = layers["metal2"] if name == "Metal2" else upper[name]
+        source = layers["metal2"] if name == "Metal2" else layers["metal1"] if name == "Metal1" else upper[name]
         shapes(source).insert(db.Box(*box))
     layout.write(str(path))
     return Path(path)

@@ -763,6 +763,12 @@ class Router:
         """Fill the notches between shapes of one net and grow islands below
         the minimum area, then check that the fill keeps clear of other nets."""
         scale = 1 / self.cell.layout.dbu
+        activ = db.Region()
+        for layer, _, box in self.owned:
+            if layer == "Activ":
+                activ.insert(db.Box(*[round(value * scale) for value in box]))
+        activ.merge()
+        poly_to_activ = round(POLY_TO_ACTIV * scale)
         for layer in LAYERS:
             space = round(RULES[layer]["space"] * scale)
             regions = {net: region.merged() for net, region in self.net_regions(layer).items()}
@@ -795,6 +801,18 @@ class Router:
                         if touching.count() >= 2:
                             span = touching.bbox()
                             choices.insert(0, db.Polygon(db.Box(box.left, span.bottom, box.right, span.top)))
+                    # A poly fill narrower than the poly width both ways, as
+                    # between two contact pads that meet at a corner, becomes
+                    # a bar of the poly width across both pads, clear of Activ
+                    if layer == "GatPoly" and box.width() < least_width and box.height() < least_width:
+                        touching = region.interacting(db.Region(box.enlarged(1, 1)))
+                        if touching.count() >= 2:
+                            span = (touching & db.Region(box.enlarged(2 * least_width, 2 * least_width))).bbox()
+                            middle_x, middle_y = box.center().x, box.center().y
+                            half_width = least_width // 2 + 5
+                            choices = [db.Polygon(db.Box(span.left, middle_y - half_width, span.right, middle_y + half_width)),
+                                       db.Polygon(db.Box(middle_x - half_width, span.bottom, middle_x + half_width, span.top))]
+                            choices = [choice for choice in choices if clear(db.Region(choice), activ, poly_to_activ)]
                     for choice in choices:
                         if clear(db.Region(choice), others, space):
                             added.insert(choice)

@@ -7,7 +7,7 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 | cell | function | pins | area | state |
 |---|---|---|---|---|
 | weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; not characterised |
-| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 120 sites (217.73 um2) | drawn, clean in DRC, LVS, abutment, LEF and pin access on its own; its Metal2 enters the power-grid band and it uses Metal3, so the band test, `make pdngrid` and the routed word fail on it (listed); sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing (listed); sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 
@@ -64,9 +64,9 @@ A cell is only useful if the router can reach every pin. Each signal pin must ho
 
 ## Power grid
 
-The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script on the branch `floorplan` reads the band from the template and limits its router's Metal2 to the rows between the two bands.
+The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script reads the band from the template and limits its router's Metal2 to the rows between the two bands.
 
-The drawn weft_pdice_lat_1 does not keep to the band yet. It still puts Metal2 inside the band over both rails and uses Metal3, so the band test and `make pdngrid` report it as a listed miss (rows `weft-plan:case:band-weft_pdice_lat_1` and `weft-plan:case:pdngrid-weft_pdice_lat_1` in `signoff/pending`), and every other cell must pass. Its LEF still writes the cell's Metal2 and Metal3 as exact shapes. A LEF writer that writes Metal2 as one solid obstruction with a window at each pin, refuses Metal3 and checks the obstruction for gaps is kept on the branch `lef-solid-obstruction` until the cell is redrawn, because it refuses the present layout.
+Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin and refuses Via2 and any layer above Metal2, and `python -m weft.lef gaps` checks that the obstruction has no other opening wider than a Metal2 track.
 
 ## Routed block
 

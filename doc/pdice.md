@@ -2,7 +2,7 @@
 
 weft_pdice_lat_1 is the P-DICE latch of "A Quadruple-Node Upsets Hardened Latch Design Based on Cross-Coupled Elements" (Section 3.1), transparent while CK is high. Its core is the paper's, unchanged. Five DICE stages of four nodes each are built from twenty cross-coupled elements (CCEs), and neighbouring stages share N1, N3, N5, N7 and N9. A five-input C-element on N2, N4, N6, N8 and N10 drives X and is closed while CK is high. Six transmission gates, open while CK is high, write DN into the five shared nodes and into X.
 
-Around the core, CK is buffered into NCK and CKI, D is inverted into DN by a tapered driver of three stages, a clock-gated keeper holds X, and Q is an inverter on X, so Q follows D. In hold, the shared nodes and X hold the inverse of D, and N2 to N15 hold D. The schematic is `cells/weft_pdice_lat_1/weft_pdice_lat_1.sch` with 84 devices, and the layout is drawn by `cells/weft_pdice_lat_1/weft_pdice_lat_1_layout.py`.
+Around the core, CK is buffered into NCK, and four small inverters beside the transmission gates make CKI, CKIA, CKIB and CKIC from it, D is inverted into DN by a tapered driver of three stages, a clock-gated keeper holds X, and Q is an inverter on X, so Q follows D. In hold, the shared nodes and X hold the inverse of D, and N2 to N15 hold D. The schematic is `cells/weft_pdice_lat_1/weft_pdice_lat_1.sch` with 90 devices, and the layout is drawn by `cells/weft_pdice_lat_1/weft_pdice_lat_1_layout.py`.
 
 | port | direction | function |
 |---|---|---|
@@ -19,9 +19,10 @@ All devices are sg13_lv_pmos and sg13_lv_nmos, with every pmos bulk on VDD and e
 | group | devices | pmos W (um) | nmos W (um) | L (um) | fingers (p, n) | connection |
 |---|---|---|---|---|---|---|
 | CCEs | XPC1 to XPC20, XNC1 to XNC20 | 1.135 | 0.45 | 0.20 | 1, 1 | as in the CCE table below |
-| C-element | XPE1 to XPE6, XNE1 to XNE6 | 1.2 | 0.5 | 0.13 | 1, 1 | series stacks on N2, N4, N6, N8, N10 from the rails, XPE6 (CKI) and XNE6 (NCK) next to X |
-| transmission gates | XPT1 to XPT6, XNT1 to XNT6 | 3.6 | 1.8 | 0.13 | 4, 4 | DN to N1, N3, N5, N7, N9 and X, pmos gated by NCK, nmos by CKI |
-| clock buffer | XPB1, XNB1 and XPB2, XNB2 | 2.0 | 1.0 | 0.13 | 2, 1 | CK to NCK, NCK to CKI |
+| C-element | XPE1 to XPE6, XNE1 to XNE6 | 1.2 | 0.5 | 0.13 | 1, 1 | series stacks on N2, N10, N4, N8, N6 from the rails (the order of the stage tiles), XPE6 (CKI) and XNE6 (NCK) next to X |
+| transmission gates | XPT1 to XPT6, XNT1 to XNT6 | 3.6 | 1.8 | 0.13 | 4, 4 | DN to N1, N3, N5, N7, N9 and X, pmos gated by NCK, nmos by CKIA (N1, N3), CKIB (N5, N9), CKIC (N7) and CKI (X) |
+| clock buffer | XPB1, XNB1 | 2.0 | 1.0 | 0.13 | 2, 1 | CK to NCK |
+| clock inverters | XPB2 to XPB5, XNB2 to XNB5 | 0.6, 0.6, 0.9, 0.6 | 0.3, 0.3, 0.45, 0.3 | 0.13 | 1, 1 | NCK to CKI, CKIA, CKIB and CKIC |
 | D driver, input | XPD1, XND1 | 0.84 | 0.55 | 0.13 | 1, 1 | D to DB |
 | D driver, middle | XPD2, XND2 | 6.0 | 3.0 | 0.13 | 5, 5 | DB to DM |
 | D driver, last | XPD3, XND3 | 18.0 | 9.04 | 0.13 | 16, 16 | DM to DN |
@@ -30,7 +31,7 @@ All devices are sg13_lv_pmos and sg13_lv_nmos, with every pmos bulk on VDD and e
 
 The driver has three stages because the transmission gates must write the inverse of D and the D pin must stay at 3 fF or less. The input stage is the kit's sg13g2_dlhq_1 input inverter. The keeper is a stack of four minimum devices on each side because it must lose to the C-element, whose stacks are six devices long. The strike on X in the function bench below shows that the chosen keeper loses.
 
-The devices hold 120.8 um of width and 17.9 um2 of gate area, against 69.9 um and 9.1 um2 with the first sizes (CCEs 0.41/0.13 and 0.15/0.13 um, transmission gates 2.0/1.0 um, last driver stage 10.0/5.0 um). The CCEs take 31.7 um and 6.3 um2 of that, and the transmission gates and the last driver stage 59.4 um.
+The devices hold 121.8 um of width and 18.1 um2 of gate area, against 69.9 um and 9.1 um2 with the first sizes (CCEs 0.41/0.13 and 0.15/0.13 um, transmission gates 2.0/1.0 um, last driver stage 10.0/5.0 um). The CCEs take 31.7 um and 6.3 um2 of that, and the transmission gates and the last driver stage 59.4 um.
 
 ## CCEs
 
@@ -65,41 +66,42 @@ The text of the paper has lost its figures, so the table below is derived from i
 
 ## Layout
 
-The cell is 120 sites wide (57.60 by 3.78 um, 217.73 um2), which misses the goal of 72 sites (130.64 um2) by 48 sites and is listed in `signoff/pending`. It was 91 sites with the first sizes. The layout script places one row of diffusion strips from left to right:
+The cell is 151 sites wide (72.48 by 3.78 um, 273.97 um2), which misses the goal of 72 sites (130.64 um2) by 79 sites and is listed in `signoff/pending`. The floorplan before this one was 120 sites wide and had the transmission gates at its left end; the one before that, with the first sizes, was 91 sites. The layout script places one row of diffusion strips from left to right:
 
 | strips | devices |
 |---|---|
-| input | D input stage, clock buffer CK to NCK to CKI, middle driver stage of five fingers, one strip with D and CK gates at its supply nodes |
-| driver | last driver stage of sixteen fingers and the six transmission gates of four fingers each, on one strip that shares DN |
-| C-element | C-element stack, keeper and output inverter on one strip, drawn from the right so that the N2 to N10 gates face the stages |
-| stages | two CCE strips per DICE stage, in the order 1, 5, 2, 4, 3 so that every shared node spans at most one other stage |
+| input | D input stage, clock buffer CK to NCK, middle driver stage of five fingers, one strip with D and CK gates at its supply nodes |
+| driver | last driver stage of sixteen fingers |
+| stage tiles | one tile per DICE stage in the order 1, 5, 2, 4, 3, so that every shared node spans at most one other stage; each tile holds its series device of the C-element, its two CCE pairs, and the transmission gate of its right shared node on the diffusion of its first CCE pair, and tiles 5, 4 and 3 are drawn mirrored |
+| clock inverters | NCK to CKIA after stage 1 (gates of N1 and N3), to CKIB after stage 2 (N5 and N9), to CKIC after stage 4 (N7) and to CKI after stage 3 (X, the C-element and the keeper) |
+| output | transmission gate of X, the clocked end of the C-element, the keeper and the output inverter |
 
-The last driver stage is drawn as sixteen fingers of 1.125 and 0.565 um, and each transmission gate as four fingers of 0.9 and 0.45 um, so every transmission gate has DN on both ends and shares it with its neighbours. Every signal node has one Metal1 wall over its p and n contacts. The transmission gates take NCK and CKI through two poly combs, and the last driver stage takes DM through a third; the NCK comb must overlap the p gate stubs, so it moves with the width of the transmission gates. The n devices stand on 0.48 um and the p devices hang from 3.30 um, which keeps the gates 0.30 um from the pSD edges. The widest p finger (1.2 um) ends at 2.10 um, 0.35 um above the NWell edge.
+The C-element is split into its five series devices, one in each tile, in the stack order N2, N10, N4, N8, N6 of the schematic, so that only the two chain nets (ep on the p side, en on the n side) run from tile to tile. Each group of transmission gates takes CKI from an inverter of its own beside it, so that only NCK and DN run the length of the cell. The last driver stage is drawn as sixteen fingers of 1.125 and 0.565 um, and each transmission gate as four fingers of 0.9 and 0.45 um. Every signal node has one Metal1 wall over its p and n contacts. The n devices stand on 0.48 um and the p devices hang from 3.30 um.
 
-`weft/layout/stack.py` takes a gate length for each gate and a slot, the room the gate takes along the strip, so that a p and an n stack whose gates differ in length keep their gate centres and contacts in line. The CCE strips have 0.20 um gates on both halves. The 1.135 um p and 0.45 um n CCE devices leave a channel of 1.24 um between the n and p Activ, against 2.1 um with the first sizes, so the supply node of each CCE strip is stretched by 0.35 um to make room for the four gate contacts and the routes around them. With 0.15 and 0.25 um of stretch the router did not converge.
+Between the two CCE pairs of a tile, each end wall reaches the gate column just beyond the other wall in poly: a contact beside the wall and a poly line under the other wall to the gate stub, one in the upper part of the channel and one in the lower part. Without them seven nets must cross between the two pairs over six Metal2 rows that a Via1 can reach, and no routing order or negotiation found room (Floorplan trials below).
 
-The wiring is too dense for Metal1 alone. Nets whose terminals lie more than 3.5 um apart get a Metal3 trunk on one of nine rows, 0.41 um apart, packed from the left. A maze router in `weft/layout/route.py` then connects every terminal over poly, Metal1, Metal2 and Metal3, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. A grown island must also keep the space from the other shapes of its own net, which it may join. Metal2 keeps 0.25 um clear of the D, CK and Q pins. All Metal2 and Metal3 is written to the LEF as obstruction.
+Cell Metal2 stays between the two power-grid bands. There is room for 8 Metal2 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, and a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so those two take nets with few taps: the en chain below and NCK above. Nets whose terminals lie more than 3.5 um apart get a Metal2 trunk. A maze router in `weft/layout/route.py` connects every terminal over poly, Metal1 and Metal2 only, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. It routes by negotiated congestion: every iteration routes every net again, and a net may cross the space of another net's route at a cost that grows 1.5 times per iteration, plus a cost for every earlier iteration that crossed there. Routing with seed 82 took 12 iterations and about 24 minutes on one core. Its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back; the file records a digest of the placement, and the layout script refuses it when the placement has changed.
 
-Routing takes several minutes (3 min 19 s and two passes for this layout), so its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back. The file records a digest of the placement, and the layout script refuses it when the placement has changed. `tests/test_route.py` routes a small case across a wall of another net and checks the spaces and areas, grows two short pieces of one net that must keep their space, and checks the routes file against a moved terminal and garbled lines.
+`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell (run of 2026-12-20), the kit DRC without density finds no error, the band test finds no Metal2 or Via1 in the band, and `make pinaccess` finds 4 access points for Q, D and CK between kit cells in both flips. Two changes made that possible: where two poly contact pads of one net meet at a corner, the router's fill now joins them with a bar of the full poly width, and a Metal1 island whose ends are blocked grows into a box of the least area around it (`tests/test_route.py` has a case of each). The clocked C-element gate contact sits 0.05 um lower than in the first routed trial, which put its pad 0.169 um from the ep5 wall.
 
-`signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment,rebuilt` passes every item for this cell, the kit DRC without density finds no error, and `make pinaccess` finds at least 4 access points for every pin, between kit cells and in both flips.
-
-The extracted netlist puts this wiring capacitance on the storage nodes. `python -m weft.wiring build/extracted/weft_pdice_lat_1.spice --limit-shared 10` sums every capacitor of the cell with the net on either side, on the netlist that `make extract` wrote, and fails naming each shared node over 10 fF; on this layout it names all five:
+The extracted netlist puts this wiring capacitance on the storage nodes. `make wiring` (`python -m weft.wiring build/extracted/weft_pdice_lat_1.spice --limit-shared 10`) sums every capacitor of the cell with the net on either side, on the netlist that `make extract` wrote, and fails naming each shared node over 10 fF:
 
 | net | fF | net | fF | net | fF |
 |---|---|---|---|---|---|
-| N1 | 10.60 | N7 | 22.66 | N13 | 2.98 |
-| N2 | 2.71 | N8 | 11.02 | N14 | 3.64 |
-| N3 | 16.36 | N9 | 18.22 | N15 | 2.41 |
-| N4 | 6.25 | N10 | 7.70 | X | 4.22 |
-| N5 | 20.65 | N11 | 2.40 | | |
-| N6 | 11.74 | N12 | 3.49 | | |
+| N1 | 11.00 | N7 | 8.02 | N13 | 2.36 |
+| N2 | 3.22 | N8 | 3.50 | N14 | 1.51 |
+| N3 | 12.48 | N9 | 14.32 | N15 | 1.32 |
+| N4 | 3.53 | N10 | 3.69 | X | 5.12 |
+| N5 | 15.10 | N11 | 2.37 | | |
+| N6 | 3.76 | N12 | 1.79 | | |
 
-All five shared nodes carry (N1 only just) more than the 10 fF that the sizing assumes, because the transmission gates still sit at the left end and reach the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, two nodes over the limit in both orders, and garbled, missing and unextracted netlists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
+The floorplan before this one, with the transmission gates at the left end and Metal3 trunks, gave 10.60 to 22.66 fF on the shared nodes. Four shared nodes still carry more than the 10 fF that the sizing assumes: N3, N5 and N9 join two stages with another stage between them in the fold, and N1 joins the first two tiles over their whole width. This is listed in `signoff/pending`. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, two nodes over the limit in both orders, and garbled, missing and unextracted netlists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
 
 ### Power grid and routed block
 
-The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both rails wherever a TopMetal1 stripe crosses them, and a cell of this width always lies under one. `make template` measures the stack's Metal2 pad (1.84 by 0.29 um on the rail centre line) from a grid that OpenROAD builds with that file, and writes a band of 0.355 um on either side of each rail centre line into the row template, in which no cell may put Metal2 or Via1. This layout does not keep to it. The band test finds 108 Metal2 shapes inside the band, over VSS from x = 20.0 to 56.2 um and up to 0.245 um deep, and over VDD from x = 26.1 to 47.3 um and up to 0.200 um deep, and the cell also uses Metal3 and Via2, which its own router was allowed. `make pdngrid` places every drawn cell in N and FS under both stripes, shifted by three sites at a time so that the stack pads cover the whole cell, and the kit DRC without density then finds 1018 errors, all in this cell: M2.a 12, M2.b 104, M3.b 690 and V2.b 212. weft_ckmux2_2 has none. Both results are listed misses in `signoff/pending`, so CI prints them and fails only if another cell has an error or if this one passes while still listed.
+The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both rails wherever a TopMetal1 stripe crosses them, and a cell of this width always lies under one. `make template` measures the stack's Metal2 pad (1.84 by 0.29 um on the rail centre line) from a grid that OpenROAD builds with that file, and writes a band of 0.355 um on either side of each rail centre line into the row template, in which no cell may put Metal2 or Via1. This layout keeps to it: the band test passes, and the cell has no Via2 or any layer above Metal2. `make pdngrid` places every drawn cell in N and FS under both stripes, shifted by three sites at a time so that the stack pads cover the whole cell (228 instances), and the kit DRC without density finds no error in its 862 rules (run of 2026-12-20). On the floorplan before this one it found 1018 errors, all in this cell (M2.a 12, M2.b 104, M3.b 690 and V2.b 212), where its Metal2 inside the band and its Metal3 and Via2 met the stacks.
+
+The LEF writes the cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin, 6 rectangles with 4 landings, and `python -m weft.lef gaps` finds no opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
 
 `block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.6 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die:
 
@@ -112,17 +114,13 @@ The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both ra
 | Metal4 wirelength | 660 um | 0 um |
 | detailed route time | 221 s | 88 s |
 
-The LEF of this cell still writes its Metal2 and Metal3 as exact shapes, so the router can still cross the cell through the gaps between them. A LEF writer that writes Metal2 as one solid obstruction between the two bands, with a window for a Via1 and a Via2 at each pin, is kept on the branch `lef-solid-obstruction`. It refuses a cell with Metal3, so it waits for the floorplan below.
+### Floorplan trials
 
-### Floorplan with the transmission gates beside their stages
+The floorplan above replaced one that drew the six transmission gates at the left end of the cell and reached the shared nodes over Metal3 trunks (120 sites). The trials that led to it ran on 20 December 2026.
 
-The floorplan that the upset results need puts each transmission gate beside the stages whose shared node it writes, wires the cell in poly, Metal1 and Metal2 only, and keeps Metal2 out of the band. It is not finished. The trials are on the branch `floorplan`. They fold the stages in the order 1, 5, 2, 4, 3, give every transmission gate diffusion shared with a CCE pair of one of its stages, and draw each stage as one tile. The C-element moves into the tiles, one series device per stage, which needs the stack order N2, N10, N4, N8, N6 in the schematic and leaves two chain nets (ep and en) along the cell. Each group of transmission gates gets an inverter of its own from NCK to CKI beside it: CKIA for the gates of N1 and N3, CKIB for N5 and N9, CKIC for N7 and CKI for X, so that no group clock runs over a whole stage and only NCK and DN run the length of the cell. With these the cell is 151 sites wide. On the schematic of the branch, `benches/sizing/function.py` finds no failure at the four corners, and `benches/sizing/write.py` writes both values at every corner with write times within 2 ps of the committed schematic and the same strength margins (69 to 74 %).
+With the router moving one routed net aside for a failed one and starting again from the nets that failed most often, the best pass routed 36 of 37 nets. The negotiated-congestion mode then levelled off at 32 to 35 of 37 nets, and the nets left were always the nodes of one stage tile: N7, N8, N9 and N14 of stage 4, or N3, N4, N5 and N12 of stage 2 when poly steps were made cheaper. Wider gaps between the strips of the middle tiles (0.5 and 0.9 um more) did not remove it (35 of 37 at best). A density count for the C-element in one strip in the middle of the cell found nine nets crossing around it, more than the eight of the split C-element, so it was not routed. A horizontal NCK line in poly made routing worse, because it cuts the channel that the diagonal gate connections of every CCE pair use.
 
-With the router moving one routed net aside for a failed one, the best pass routed 36 of 37 nets. The branch therefore adds a negotiated-congestion mode to the router, tested in `tests/test_route.py` there: every iteration routes every net again, and a net may cross the space of another net's route at a cost that grows 1.5 times per iteration, plus a cost for every earlier iteration that crossed there. In the runs of 20 December 2026 it levelled off at 32 to 35 of 37 nets, and the nets left were always the nodes of one stage tile (N7, N8, N9 and N14 of stage 4, or N3, N4, N5 and N12 of stage 2), for the reason given below. Wider gaps between the strips of the middle tiles did not remove it (35 of 37 at best).
-
-The branch at commit bd9d01e then draws the two short crossings between the CCE pairs of each stage in poly (below), and negotiated routing with seed 82 routed all 37 nets in its 12th iteration. That layout is 151 sites wide (273.97 um2). Run on that commit: the band test passes; `signoff run --only drc,lvs,pex` passes LVS and extraction, and the kit DRC finds 2 Gat.a errors (poly narrower than 0.13 um) at (47.76, 1.78) and (49.69, 1.28) um, beside the poly crossings of stage 4, and 2 M1.b markers at one place, (68.31, 2.05) um, whose causes are not found yet; the LEF writer of the branch `lef-solid-obstruction` writes one solid Metal2 obstruction with 4 pin landings and its gap check passes; `make pinaccess` finds 4 access points for Q, D and CK in N and FS; and `make pdngrid` finds 4 errors, the same Gat.a and M1.b places in the cell, and none where the grid's via stacks meet it, against 1018 for the layout of this page. The extracted wiring of the shared nodes drops to N1 11.00, N3 12.48, N5 15.10, N7 8.02 and N9 14.32 fF (from 10.60 to 22.66), still over 10 fF on four of them, because N3, N5 and N9 span two stages of the fold. The inner nodes carry 1.3 to 3.8 fF and X 5.12 fF. These figures are from `python -m weft.wiring` on the netlist that `make extract` wrote on that commit. The DRC errors, the shared-node wiring, the routed block and the extracted benches are still open, so this layout is not on main.
-
-The limit is the number of Metal2 rows. Between the two bands there is room for 8 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, but a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so only 6 rows can be tapped from a wall below, and the outer two suit nets with few taps (the C-element chain and NCK). Metal1 cannot run along the cell, because every signal node has a wall from its n to its p contacts, and poly can cross a strip only in the channel between the gate stubs. Between the two CCE pairs of stage 4 these nets must cross: N8 and N9, each to the gates of the other pair, N5 on its way from stage 2 to stage 3, DN and ep3 on the tapped rows, en3 and NCK on the outer rows, and N7 and N14, each to the gate column just beyond the other's wall. That is seven nets for six tapped rows, unless N7 or N14 crosses under the neighbouring wall in poly. The layout script of the branch draws those two crossings in poly in every tile: a contact beside each end wall and a poly line under the other wall to the gate stub just beyond it, one in the upper part of the channel and one in the lower part. A horizontal NCK line in poly was tried as well and made routing worse, because it cuts the channel that the diagonal gate connections of every CCE pair use.
+The reason is the number of Metal2 rows. Metal1 cannot run along the cell, because every signal node has a wall from its n to its p contacts, and poly can cross a strip only in the channel between the gate stubs. Between the two CCE pairs of stage 4 these nets must cross: N8 and N9, each to the gates of the other pair, N5 on its way from stage 2 to stage 3, DN and ep3 on the tapped rows, en3 and NCK on the outer rows, and N7 and N14, each to the gate column just beyond the other's wall. That is seven nets for six tapped rows. With N7 and N14 drawn in poly under the neighbouring wall, negotiated routing converged in 12 iterations for seeds 82 and 94 of seven tried; the other five stood at 29 to 36 of 37 nets when they were stopped.
 
 ## Sizing
 
@@ -152,7 +150,7 @@ With the first sizes (L = 0.13 um, Wp = 0.41 um, Wn = 0.15 um) the five states w
 
 The lower edge is set at tt, where a stage with D = 0 stays wrong for good when the p-channel devices are too weak, and the upper edge at sf, where a stage with D = 1 comes back later than 3 ns. At -40 C the lower edge moves up, so the cold corner always has the least room below. Narrow devices are too slow with 10 fF on the shared nodes, and wider ones make the window a little wider. Probes with split widths (the bench's `--widths` also takes cce_p_shared, cce_p_inner, cce_n_shared and cce_n_inner, the CCE devices that drive a shared node or any other node) did not widen it: the shared-node devices move both edges together, and weaker devices on the other nodes close the window.
 
-The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of the widest window found with single-finger devices (a p finger may be at most 1.2 um in the row). Made with `make sizing-stability` on the schematic as committed:
+The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of the widest window found with single-finger devices (a p finger may be at most 1.2 um in the row). Made with `make sizing-stability` on the schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6; it was not run again on the present schematic:
 
 | corner | one-stage-wrong states back by 3 ns | slowest recovery | two-stage-wrong states back by 20 ns |
 |---|---|---|---|
@@ -180,7 +178,7 @@ The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and
 
 The contention bench strikes two nodes at once with 150 fC each, 2 ns into hold, reads the latch 5 ns later and follows it for 20 ns more to give the recovery time. A run that recovers after the 5 ns read counts as blocked. 150 fC takes every storage node across VDD/2 (a run in which a struck node stays on its side is reported as not upset and fails the bench). The bench runs all 105 pairs, or one pair of each of the 21 DNU classes, which are the orbits of the 105 pairs under the five rotations of the ring (the only automorphisms of the CCE and C-element graph), together with the paper's pairs of Section 3.2. Every pair runs at both data values.
 
-Made with `python benches/sizing/contention.py --pairs all --loads shared=10,inner=3` on the schematic as committed (840 runs):
+Made with `python benches/sizing/contention.py --pairs all --loads shared=10,inner=3` (840 runs) on the schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6; it was not run again on the present schematic:
 
 | corner | recovered | blocked | flipped | slowest recovery |
 |---|---|---|---|---|
@@ -199,12 +197,12 @@ The CCEs of the stability bench hold the shared nodes about twice as hard as the
 
 | corner | D = 1 written | D = 1 write time (ps) | D = 0 written | D = 0 write time (ps) | D pin (fF) | strength margin |
 |---|---|---|---|---|---|---|
-| tt | yes | 407 | yes | 482 | 2.80 | writes down to 72 % |
-| ss | yes | 695 | yes | 716 | 2.65 | writes down to 74 % |
-| sf | yes | 576 | yes | 497 | 2.78 | writes down to 72 % |
-| fs | yes | 493 | yes | 586 | 2.76 | writes down to 69 % |
+| tt | yes | 407 | yes | 484 | 2.80 | writes down to 72 % |
+| ss | yes | 693 | yes | 718 | 2.65 | writes down to 74 % |
+| sf | yes | 575 | yes | 498 | 2.78 | writes down to 72 % |
+| fs | yes | 492 | yes | 588 | 2.76 | writes down to 69 % |
 
-The D pin stays below the 3 fF limit at every corner, because the input stage did not change. It is 0.35 to 0.5 fF above the 2.3 fF that the plan gives for sg13g2_dlhq_1, which was not measured with this bench. The transmission gates and the last driver stage now hold 59.4 um of the cell's 120.8 um of device width, against 33 of 70 um.
+The D pin stays below the 3 fF limit at every corner, because the input stage did not change. It is 0.35 to 0.5 fF above the 2.3 fF that the plan gives for sg13g2_dlhq_1, which was not measured with this bench. The transmission gates and the last driver stage now hold 59.4 um of the cell's 121.8 um of device width, against 33 of 70 um.
 
 ### Function
 
@@ -214,34 +212,36 @@ Made with `make sizing-function` on the schematic as committed:
 
 | corner | D to Q rise (ps) | D to Q fall (ps) | CK to Q fall (ps) | CK pin (fF) | D pin (fF) | checks |
 |---|---|---|---|---|---|---|
-| tt | 239 | 266 | 154 | 5.66 | 2.80 | 9 of 9 |
-| ss | 379 | 404 | 240 | 5.35 | 2.65 | 9 of 9 |
-| sf | 311 | 309 | 198 | 5.64 | 2.78 | 9 of 9 |
-| fs | 297 | 333 | 184 | 5.56 | 2.76 | 9 of 9 |
+| tt | 239 | 265 | 157 | 5.66 | 2.80 | 9 of 9 |
+| ss | 378 | 404 | 245 | 5.35 | 2.65 | 9 of 9 |
+| sf | 311 | 308 | 202 | 5.64 | 2.78 | 9 of 9 |
+| fs | 297 | 332 | 187 | 5.56 | 2.76 | 9 of 9 |
 
 | corner | X held 1 ms with the keeper (D = 0, D = 1) | without the keeper, X crosses VDD/2 after |
 |---|---|---|
-| ss | yes, yes | never (D = 0), 5.1 us (D = 1) |
-| sf | yes, yes | never (D = 0), 0.5 us (D = 1) |
-| fs | yes, yes | 2.5 us (D = 0), 4.3 us (D = 1) |
+| ss | yes, yes | never (D = 0), 6.7 us (D = 1) |
+| sf | yes, yes | never (D = 0), 0.8 us (D = 1) |
+| fs | yes, yes | 3.9 us (D = 0), 5.2 us (D = 1) |
 
-At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it ends at 0.95 and 0.99 V), so the keeper check cannot fail there. X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
+At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it ends at 0.98 and 0.99 V), so the keeper check cannot fail there. X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
 
 ### Sizing on the extracted netlist
 
-The stability, contention and write benches were run again on the netlist that `signoff extract signoff/weft.toml weft_pdice_lat_1` writes from the layout of this page, with no loads added (`LOADS=none`). Its shared nodes carry 10.6 to 22.7 fF of wiring (Layout above), more than the 10 fF of the sizing on four of the five, and unequally, so the stages are no longer alike. The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them. `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
+The stability, write and function benches were run again on the netlist that `make extract` (`signoff extract signoff/weft.toml`) writes from the layout of this page, with no loads added (`LOADS=none`), on 20 December 2026. The shared nodes of that netlist carry 8.0 to 15.1 fF of wiring and the other storage nodes 1.3 to 3.8 fF (Layout above). The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them. `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
 
-Made with `python benches/sizing/stability.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`:
+Made with `python benches/sizing/stability.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none` (100 runs):
 
-| corner | one-stage-wrong states back by 3 ns | back later | still wrong at 20 ns |
+| corner | one-stage-wrong states back by 3 ns | slowest recovery | two-stage-wrong states back by 20 ns |
 |---|---|---|---|
-| tt | 8 of 10 | stage 3, D = 0 (3.91 ns) | stage 4, D = 0 |
-| ss | 6 of 10 | stage 1, D = 1 (3.25 ns), stage 3, D = 1 (10.03 ns), stage 4, D = 1 (3.91 ns) | stage 4, D = 0 |
-| sf | 7 of 10 | stage 1, D = 1 (3.04 ns), stage 3, D = 1 (5.17 ns), stage 4, D = 1 (3.40 ns) | none |
-| fs | 9 of 10 | stage 4, D = 0 (10.36 ns) | none |
-| tt, -40 C | 4 of 10 | five states, 5.05 to 19.44 ns | stage 4, D = 0 |
+| tt | 10 of 10 | 2.88 ns (stage 1, D = 0) | 0 of 10 |
+| ss | 10 of 10 | 2.07 ns | 0 of 10 |
+| sf | 10 of 10 | 2.16 ns | 0 of 10 |
+| fs | 10 of 10 | 2.02 ns | 0 of 10 |
+| tt, -40 C | 5 of 10 | 16.23 ns (stage 1, D = 0) | 0 of 10 |
 
-The states that fail sit around N7 (22.7 fF) and N5 (20.7 fF), the heaviest shared nodes. With stage 4 wrong and D = 0, the wrong value spreads into N6 and N13 of stage 3 and stays. Each failing state is a `weft-plan:case:pdice-stability-extracted-*` row of `signoff/pending`.
+Every one-stage-wrong state comes back within 3 ns at the four corners of the specification. On the floorplan before this one, whose shared nodes carried up to 22.7 fF, 10 of the 40 states there came back late or not at all. At -40 C the five states with D = 0 come back after 4.96 to 16.23 ns, as the schematic already misses the cold corner (Stability above); each is a `weft-plan:case:pdice-stability-extracted-cold-*` row of `signoff/pending`. A state with two stages wrong stays wrong, as on the schematic.
+
+The contention bench was not run on this netlist; it is listed in `signoff/pending`. On the floorplan before this one it gave the following.
 
 Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none --pairs all` (840 runs):
 
@@ -252,30 +252,20 @@ Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pd
 | sf | 209 | 1 | 0 | 6.35 ns ({N7, N15}, D = 1) | 41 |
 | fs | 210 | 0 | 0 | 4.89 ns ({N1, N9}, D = 0) | 7 |
 
-Q never flips. The blocked runs are {N1, N9}, {N2, N9} and {N9, N15} with D = 0 at tt (still wrong at 20 ns, 17.35 ns and 14.20 ns), {N5, N6} with D = 1 at ss and {N7, N15} with D = 1 at sf. Each is a `weft-plan:case:pdice-dnu-extracted-*` row of `signoff/pending`. They are expected on this floorplan, which puts the transmission gates at the left end and reaches the shared nodes over Metal3 trunks. The next floorplan moves them beside their stages.
+Q never flips. The blocked runs are {N1, N9}, {N2, N9} and {N9, N15} with D = 0 at tt (still wrong at 20 ns, 17.35 ns and 14.20 ns), {N5, N6} with D = 1 at ss and {N7, N15} with D = 1 at sf. They were listed for that floorplan, which put the transmission gates at the left end and reached the shared nodes over Metal3 trunks.
 
 Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`:
 
 | corner | D = 1 written | D = 1 write time (ps) | D = 0 written | D = 0 write time (ps) | D pin (fF) | strength margin |
 |---|---|---|---|---|---|---|
-| tt | yes | 538 | yes | 634 | 2.54 | writes down to 73 % |
-| ss | yes | 930 | yes | 979 | 2.45 | writes down to 75 % |
-| sf | yes | 748 | yes | 681 | 2.53 | writes down to 73 % |
-| fs | yes | 665 | yes | 781 | 2.52 | writes down to 69 % |
+| tt | yes | 413 | yes | 489 | 2.55 | writes down to 72 % |
+| ss | yes | 715 | yes | 745 | 2.46 | writes down to 73 % |
+| sf | yes | 575 | yes | 507 | 2.53 | writes down to 72 % |
+| fs | yes | 502 | yes | 594 | 2.52 | writes down to 68 % |
 
-Both values are written at every corner, about 30 % more slowly than on the schematic with its stated loads, with the same strength margin.
+Both values are written at every corner, within 4 % of the schematic with its stated loads, against about 30 % slower on the floorplan before this one, with the same strength margin within one percentage point.
 
-Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`, which finds the C-element and keeper devices to block by what they connect:
-
-| corner | D to Q rise (ps) | D to Q fall (ps) | CK to Q fall (ps) | CK pin (fF) | D pin (fF) | checks | X held 1 ms with the keeper | without the keeper, X crosses VDD/2 after |
-|---|---|---|---|---|---|---|---|---|
-| tt | 273 | 305 | 194 | 4.97 | 2.55 | 9 of 9 | | |
-| ss | 445 | 478 | 313 | 4.78 | 2.46 | 9 of 9 | yes, yes | never (D = 0), 4.9 us (D = 1) |
-| sf | 357 | 354 | 252 | 4.94 | 2.53 | 9 of 9 | yes, yes | never (D = 0), 0.5 us (D = 1) |
-| fs | 341 | 385 | 234 | 4.91 | 2.52 | 9 of 9 | yes, yes | 2.4 us (D = 0), 4.3 us (D = 1) |
-
-Every check passes on the extracted netlist as on the schematic, and X recovers from the 50 fC strike at every corner and both data values. D to Q grows by 14 to 18 % and CK to Q by 26 to 30 % with the wiring, and Q carries 5 fF as on the schematic.
-
+The function bench was started on this netlist on 20 December 2026 and had not finished when this page was written; on the floorplan before this one every check passed on the extracted netlist, and D to Q grew by 14 to 18 % and CK to Q by 26 to 30 % over the schematic.
 ## Checks of the bench figures
 
 `tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
@@ -295,4 +285,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. The floorplan that keeps the shared nodes at 10 fF or less, wires in Metal1 and Metal2 only and keeps Metal2 out of the power-grid band is not drawn yet, so the band test, `make pdngrid` and the routed block fail on this cell and are listed, and its LEF keeps exact shapes. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring, the contention bench has not been run on the extracted netlist of this layout, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
