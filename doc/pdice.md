@@ -103,6 +103,22 @@ The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both ra
 
 The LEF writes the cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin, 6 rectangles with 4 landings, and `python -m weft.lef gaps` finds no opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
 
+`block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.9 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die (run of 2026-12-20 at commit bf8e826):
+
+| | 16 × weft_pdice_lat_1 | 16 × sg13g2_dlhq_1 |
+|---|---|---|
+| utilisation | 74.9 % | 15.6 % |
+| DRT violations at the end | 0 after 20 iterations | 0 after 20 iterations |
+| kit DRC errors without density | 0 | 0 |
+| wirelength | 1354 um | 1536 um |
+| Metal4 wirelength | 195 um | 0 um |
+| global route with pin access | 389.4 s | 7.4 s |
+| detailed route | 731.8 s | 87.6 s |
+
+The block of latches on the floorplan before this one had 16 M3.b errors at the VDD stripe's via stacks, 1883 um of wire and 660 um of it on Metal4. The route times of this run are not comparable with the kit block's: it ran on two cores shared with the sizing benches, and its pin access took most of the global route time.
+
+The LEF writes the cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin, 6 rectangles with 4 landings, and `python -m weft.lef gaps` finds no opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
+
 `block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.6 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die:
 
 | | 16 × weft_pdice_lat_1 | 16 × sg13g2_dlhq_1 |
