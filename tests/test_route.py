@@ -54,7 +54,8 @@ def test_islands_grow_to_the_least_area():
             assert island.area() >= least - 1, layer
 
 
-def test_a_boxed_in_terminal_fails():
+def boxed_in():
+    """A router whose net A has one terminal walled in on every layer."""
     cell, router = small_router()
     router.terminal("A", "Metal1", 0.5, 1.0, 0.66, 2.6)
     router.terminal("A", "Metal1", 3.0, 1.0, 3.16, 2.6)
@@ -64,7 +65,11 @@ def test_a_boxed_in_terminal_fails():
     router.shape("Metal1", None, 2.7, 0.68, 3.46, 0.88)
     for layer in ("Metal2", "Metal3"):
         router.shape(layer, None, 2.5, 0.5, 3.7, 3.0)
-    assert router.route_all(["A"], passes=2, report=print) == ["A"]
+    return router
+
+
+def test_a_boxed_in_terminal_fails():
+    assert boxed_in().route_all(["A"], passes=2, report=print) == ["A"]
 
 
 def routed_pair(path, second_x=3.0):
@@ -145,16 +150,7 @@ def test_negotiation_routes_two_nets_and_keeps_their_spaces():
 
 
 def test_negotiation_names_a_boxed_in_terminal():
-    cell, router = small_router()
-    router.terminal("A", "Metal1", 0.5, 1.0, 0.66, 2.6)
-    router.terminal("A", "Metal1", 3.0, 1.0, 3.16, 2.6)
-    router.shape("Metal1", None, 2.7, 0.9, 2.9, 2.7)
-    router.shape("Metal1", None, 3.26, 0.9, 3.46, 2.7)
-    router.shape("Metal1", None, 2.7, 2.72, 3.46, 2.92)
-    router.shape("Metal1", None, 2.7, 0.68, 3.46, 0.88)
-    for layer in ("Metal2", "Metal3"):
-        router.shape(layer, None, 2.5, 0.5, 3.7, 3.0)
-    assert router.negotiate(["A"], iterations=2, report=print) == ["A"]
+    assert boxed_in().negotiate(["A"], iterations=2, report=print) == ["A"]
 
 
 def test_negotiation_stops_after_its_iterations_with_the_nets_that_cross():

@@ -62,20 +62,10 @@ CKIA_P, CKIA_N = 0.6, 0.3
 CKIB_P, CKIB_N = 0.9, 0.45
 CKIC_P, CKIC_N = 0.6, 0.3
 CKI_P, CKI_N = 0.6, 0.3
-PASSES = int(globals().get("passes", 12))
-
-# Seed of the order in which nets that failed equally often are routed
-SEED = int(globals().get("seed", 1))
-
-# Routed nets that a failed net may move out of its way, nearest first
-TRIES = 25
-
-# When one net is left, pairs of the routed nets nearest to it that may be
-# moved together
-PAIR_TRIES = 10
-
-# Iterations of negotiated routing, in place of passes, when more than 0
-NEGOTIATE = int(globals().get("negotiate", 0))
+# Negotiated routing: the seed of the first order and of the order of each
+# iteration, and the most iterations; seed 82 routed the committed file in 12
+SEED = int(globals().get("seed", 82))
+ITERATIONS = int(globals().get("iterations", 40))
 ROUTE = bool(int(globals().get("route", 0)))
 ROUTES = Path(__file__).resolve().parent / f"{NAME}.routes"
 
@@ -498,10 +488,7 @@ def main(out):
         nets = sorted(net for net in router.terminals if len(router.terminals[net]) > 1)
         stretch = {net: 1 + 0.25 * draw.random() for net in nets}
         order = sorted(nets, key=lambda net: (span(net) * stretch[net], net))
-        if NEGOTIATE:
-            failed = router.negotiate(order, iterations=NEGOTIATE, seed=SEED)
-        else:
-            failed = router.route_all(order, passes=PASSES, tries=TRIES, seed=SEED, pair_tries=PAIR_TRIES)
+        failed = router.negotiate(order, iterations=ITERATIONS, seed=SEED)
         if failed:
             router.draw()
             cell.write(out)

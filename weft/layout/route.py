@@ -484,43 +484,6 @@ class Router:
                 self.rebuild(base)
         return None
 
-    def repair_pair(self, net, routed, base, tries):
-        """Route a failed net by moving two routed nets out of its way: each
-        pair of the tries routed nets nearest to it is taken up, the failed
-        net is routed and the two are routed again, in either order.
-        Returns the pair moved, or None."""
-        boxes = [box for _, box in self.terminals[net]]
-        left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
-        centre = (left + right) / 2
-        near = {}
-        for layer, other, box in self.drawn:
-            if other in routed and box[2] >= left - 0.5 and box[0] <= right + 0.5:
-                near[other] = min(near.get(other, float("inf")), abs((box[0] + box[2]) / 2 - centre))
-        nearest = sorted(near, key=lambda name: (near[name], name))[:tries]
-        for index, first in enumerate(nearest):
-            for second in nearest[index + 1:]:
-                saved = [item for item in self.drawn if item[1] in (first, second)]
-                self.drawn = [item for item in self.drawn if item[1] not in (first, second)]
-                self.rebuild(base)
-                try:
-                    self.route_net(net)
-                except RouteError:
-                    self.drawn += saved
-                    self.rebuild(base)
-                    continue
-                kept = list(self.drawn)
-                for pair in ((first, second), (second, first)):
-                    try:
-                        for other in pair:
-                            self.route_net(other)
-                        return pair
-                    except RouteError:
-                        self.drawn = list(kept)
-                        self.rebuild(base)
-                self.drawn = [item for item in self.drawn if item[1] != net] + saved
-                self.rebuild(base)
-        return None
-
     def negotiate(self, nets, iterations=30, report=print, seed=None, present=1.0, growth=1.5, history=0.5):
         """Route the nets by negotiated congestion.  Each iteration takes up
         and routes every net again.  A net may cross the space of another
@@ -589,14 +552,11 @@ class Router:
                 shuffle.shuffle(order)
         return left
 
-    def route_all(self, nets, passes=12, report=print, tries=0, seed=None, pair_tries=0):
+    def route_all(self, nets, passes=12, report=print, tries=0):
         """Route the nets in order.  A net that fails is given up to tries
         chances to move one routed net out of its way.  When some still
         fail, every route is removed and the nets that failed most often go
-        first in the next pass, up to passes times.  With a seed, nets that
-        failed equally often are put in an order drawn from a generator
-        seeded with it, so that the passes do not repeat one cycle."""
-        shuffle = random.Random(seed) if seed is not None else None
+        first in the next pass, up to passes times."""
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
@@ -624,12 +584,6 @@ class Router:
             report(f"{self.cell.name}: routing pass {attempt}, {len(order) - len(failed)} of {len(order)} nets routed"
                    + (f", {', '.join(failed)} failed" if failed else ""))
 
-            # One net left: move two routed nets out of its way
-            if len(failed) == 1 and pair_tries:
-                moved = self.repair_pair(failed[0], routed, base, pair_tries)
-                if moved:
-                    report(f"{self.cell.name}: {failed[0]} routed after {' and '.join(moved)} were moved")
-                    failed = []
             if not failed:
                 return []
             if attempt < passes:
@@ -638,11 +592,7 @@ class Router:
                 for net in failed:
                     failures[net] = failures.get(net, 0) + 1
                 order = failed + [net for net in order if net not in failed]
-                if shuffle is not None:
-                    ties = {net: shuffle.random() for net in order}
-                    order.sort(key=lambda net: (-failures.get(net, 0), ties[net]))
-                else:
-                    order.sort(key=lambda net: -failures.get(net, 0))
+                order.sort(key=lambda net: -failures.get(net, 0))
                 self.drawn = list(kept)
                 self.rebuild(base)
         report(f"{self.cell.name}: {', '.join(failed)} unrouted after {passes} passes; last: {last}")
