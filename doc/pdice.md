@@ -281,7 +281,16 @@ Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_l
 
 Both values are written at every corner, within 4 % of the schematic with its stated loads, against about 30 % slower on the floorplan before this one, with the same strength margin within one percentage point.
 
-The function bench was started on this netlist on 20 December 2026 and had not finished when this page was written; on the floorplan before this one every check passed on the extracted netlist, and D to Q grew by 14 to 18 % and CK to Q by 26 to 30 % over the schematic.
+Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`, which finds the C-element and keeper devices to block by what they connect:
+
+| corner | D to Q rise (ps) | D to Q fall (ps) | CK to Q fall (ps) | CK pin (fF) | D pin (fF) | checks |
+|---|---|---|---|---|---|---|
+| tt | 259 | 283 | 230 | 4.96 | 2.55 | 9 of 9 |
+| ss | 423 | 444 | 377 | 4.77 | 2.46 | 9 of 9 |
+| sf | 336 | 329 | 301 | 4.93 | 2.53 | 9 of 9 |
+| fs | 324 | 356 | 280 | 4.90 | 2.52 | 9 of 9 |
+
+Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
 ## Checks of the bench figures
 
 `tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
