@@ -453,37 +453,6 @@ class Router:
         for layer, net, box in self.drawn:
             self.mark_shape(layer, net, *box)
 
-    def repair(self, net, routed, base, tries):
-        """Route a failed net by moving one routed net out of its way: each
-        routed net near it, nearest first, is taken up, the failed net is
-        routed and the other one routed again.  Returns the net moved, or
-        None when no single move frees a path."""
-        boxes = [box for _, box in self.terminals[net]]
-        left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
-        centre = (left + right) / 2
-        near = {}
-        for layer, other, box in self.drawn:
-            if other in routed and box[2] >= left - 0.5 and box[0] <= right + 0.5:
-                near[other] = min(near.get(other, float("inf")), abs((box[0] + box[2]) / 2 - centre))
-        for other in sorted(near, key=lambda name: (near[name], name))[:tries]:
-            saved = [item for item in self.drawn if item[1] == other]
-            self.drawn = [item for item in self.drawn if item[1] != other]
-            self.rebuild(base)
-            try:
-                self.route_net(net)
-            except RouteError:
-                self.drawn += saved
-                for layer, name, box in saved:
-                    self.mark_shape(layer, name, *box)
-                continue
-            try:
-                self.route_net(other)
-                return other
-            except RouteError:
-                self.drawn = [item for item in self.drawn if item[1] != net] + saved
-                self.rebuild(base)
-        return None
-
     def negotiate(self, nets, iterations=30, report=print, seed=None, present=1.0, growth=1.5, history=0.5):
         """Route the nets by negotiated congestion.  Each iteration takes up
         and routes every net again.  A net may cross the space of another
@@ -552,11 +521,10 @@ class Router:
                 shuffle.shuffle(order)
         return left
 
-    def route_all(self, nets, passes=12, report=print, tries=0):
-        """Route the nets in order.  A net that fails is given up to tries
-        chances to move one routed net out of its way.  When some still
-        fail, every route is removed and the nets that failed most often go
-        first in the next pass, up to passes times."""
+    def route_all(self, nets, passes=12, report=print):
+        """Route the nets in order.  When some fail, every route is removed
+        and the nets that failed most often go first in the next pass, up to
+        passes times."""
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
@@ -566,17 +534,10 @@ class Router:
         failures = {}
         for attempt in range(1, passes + 1):
             failed = []
-            routed = set()
             for net in order:
                 try:
                     self.route_net(net)
-                    routed.add(net)
                 except RouteError as error:
-                    moved = self.repair(net, routed, base, tries) if tries else None
-                    if moved:
-                        report(f"{self.cell.name}: {net} routed after {moved} was moved")
-                        routed.add(net)
-                        continue
                     failed.append(net)
                     last = error
                     if attempt == passes:
