@@ -64,6 +64,31 @@ def test_write_time_from_waveforms(netlist, tmp_path):
     assert (last - start) * 1e12 == pytest.approx(time_ps, rel=0.05)
 
 
+def small_signal_ff(netlist, folder, pin, others):
+    """The small-signal capacitance of one pin integrated over its swing, the other pins held."""
+    steps = 24
+    sources = {"D": "Vd", "CK": "Vck"}
+    jobs = []
+    for index in range(steps + 1):
+        bias = VDD * index / steps
+        lines = [f"* {pin} pin small-signal capacitance at {bias:.3f} V", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+        for name, level in others.items():
+            lines.append(f"{sources[name]} {name} 0 {level}")
+        lines += [
+            f"{sources[pin]} {pin} 0 DC {bias:.4f} AC 1",
+            "Xdut Q D CK VDD VSS weft_pdice_lat_1",
+            ".tran 1n 2n",
+            ".control",
+            "ac lin 1 1meg 1meg",
+            f"let cap = -imag(i({sources[pin].lower()}))/(2*pi*1e6)",
+            "print cap",
+            ".endc",
+        ]
+        jobs.append(sizing.Job(f"ac {pin} {bias:.3f} V", "\n".join(lines) + "\n.end\n", "typ", [netlist], ["cap"]))
+    caps = [values["cap"] for values in sizing.run_jobs(jobs, folder, 2)]
+    return np.trapezoid(caps, dx=VDD / steps) / VDD * 1e15
+
+
 def test_d_pin_against_small_signal(netlist, tmp_path):
     write = load_bench("write")
     text, _ = write.deck(1)
@@ -71,28 +96,19 @@ def test_d_pin_against_small_signal(netlist, tmp_path):
     charge_ff = abs(values["q_d"]) / VDD * 1e15
 
     # Integrate the small-signal capacitance of D over its swing, the latch in hold
-    steps = 24
-    jobs = []
-    for index in range(steps + 1):
-        bias = VDD * index / steps
-        deck = "\n".join([
-            f"* D pin small-signal capacitance at {bias:.3f} V",
-            "Vvdd VDD 0 {vdd}",
-            "Vvss VSS 0 0",
-            "Vck CK 0 0",
-            f"Vd D 0 DC {bias:.4f} AC 1",
-            "Xdut Q D CK VDD VSS weft_pdice_lat_1",
-            ".tran 1n 2n",
-            ".control",
-            "ac lin 1 1meg 1meg",
-            "let cap = -imag(i(vd))/(2*pi*1e6)",
-            "print cap",
-            ".endc",
-        ])
-        jobs.append(sizing.Job(f"ac {bias:.3f} V", deck + "\n.end\n", "typ", [netlist], ["cap"]))
-    caps = [values["cap"] for values in sizing.run_jobs(jobs, tmp_path / "ac", 2)]
-    small_ff = np.trapezoid(caps, dx=VDD / steps) / VDD * 1e15
+    small_ff = small_signal_ff(netlist, tmp_path / "ac", "D", {"CK": 0})
     print(f"D pin {charge_ff:.2f} fF from the charge over an edge, {small_ff:.2f} fF from the small-signal capacitance over the swing")
+    assert small_ff == pytest.approx(charge_ff, rel=0.05)
+
+
+def test_ck_pin_against_small_signal(netlist, tmp_path):
+    function = load_bench("function")
+    values = run(tmp_path, "transparent", function.transparent_deck(), [netlist])
+    charge_ff = function.figures(values, VDD)["ck_pin_ff"]
+
+    # D is low while CK rises in the function bench
+    small_ff = small_signal_ff(netlist, tmp_path / "ac", "CK", {"D": 0})
+    print(f"CK pin {charge_ff:.2f} fF from the charge over an edge, {small_ff:.2f} fF from the small-signal capacitance over the swing")
     assert small_ff == pytest.approx(charge_ff, rel=0.05)
 
 
@@ -110,8 +126,26 @@ def test_d_to_q_from_waveforms(netlist, tmp_path):
     q_rise = crossing(time, columns["v(Q)"], VDD / 2, 0, rising=True)
     d_fall = crossing(time, columns["v(D)"], VDD / 2, 0, rising=False)
     q_fall = crossing(time, columns["v(Q)"], VDD / 2, 0, rising=False)
-    assert (q_rise - d_rise) == pytest.approx(values["d_to_q_rise"], rel=0.05)
-    assert (q_fall - d_fall) == pytest.approx(values["d_to_q_fall"], rel=0.05)
+    reported = function.figures(values, VDD)
+    assert (q_rise - d_rise) * 1e12 == pytest.approx(reported["d_to_q_rise_ps"], rel=0.05)
+    assert (q_fall - d_fall) * 1e12 == pytest.approx(reported["d_to_q_fall_ps"], rel=0.05)
+
+
+def test_ck_to_q_from_waveforms(netlist, tmp_path):
+    function = load_bench("function")
+    text = function.transparent_deck()
+    values = run(tmp_path, "coarse", text, [netlist])
+
+    # CK opens at 10 ns with D low, and Q falls
+    deck = "\n".join(line for line in fine(text).split("\n") if not line.startswith(".meas"))
+    run(tmp_path, "fine", deck, [netlist], waves=["v(CK)", "v(Q)"])
+    columns = spice.read_waves(tmp_path / "fine")
+    time = np.array(columns["time"])
+    ck_rise = crossing(time, columns["v(CK)"], VDD / 2, 9e-9, rising=True)
+    q_fall = crossing(time, columns["v(Q)"], VDD / 2, ck_rise, rising=False)
+    reported = function.figures(values, VDD)["ck_to_q_ps"]
+    print(f"CK to Q {reported:.1f} ps from .meas at 10 ps, {(q_fall - ck_rise) * 1e12:.1f} ps from waveforms at 2 ps")
+    assert (q_fall - ck_rise) * 1e12 == pytest.approx(reported, rel=0.05)
 
 
 # The CCE sizes of the first layout (0.41/0.13 and 0.15/0.13 um) left {N1, N2}
@@ -165,3 +199,14 @@ def test_keeper_loss_time_at_a_fine_step(netlist, tmp_path):
     finer = run(tmp_path, "fine", short.replace(" 2u 0 10n\n", " 2u 0 2n\n"), [blocked], "sf")
     print(f"X crosses VDD/2 at {coarse['x_half'] * 1e6:.3f} us with a 10 ns step and {finer['x_half'] * 1e6:.3f} us with 2 ns")
     assert coarse["x_half"] == pytest.approx(finer["x_half"], rel=0.05)
+
+
+def test_keeper_check_that_cannot_fail_is_named():
+    function = load_bench("function")
+    held = {("ss", 0, True): True, ("ss", 0, False): True,
+            ("ss", 1, True): True, ("ss", 1, False): False,
+            ("sf", 0, True): False, ("sf", 0, False): True}
+    assert function.cannot_fail(held) == [("ss", 0)]
+    del held[("sf", 0, False)]
+    with pytest.raises(sizing.SizingError):
+        function.cannot_fail(held)

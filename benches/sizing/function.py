@@ -60,6 +60,17 @@ def transparent_deck(loads_text=()):
     return "\n".join(lines) + "\n.end\n"
 
 
+def figures(values, vdd):
+    """Delays in ps and pin capacitances in fF of one transparent run, as the report gives them."""
+    return {
+        "d_to_q_rise_ps": values["d_to_q_rise"] * 1e12,
+        "d_to_q_fall_ps": values["d_to_q_fall"] * 1e12,
+        "ck_to_q_ps": values["ck_to_q"] * 1e12,
+        "ck_pin_ff": abs(values["q_ck"]) / vdd * 1e15,
+        "d_pin_ff": abs(values["q_d"]) / vdd * 1e15,
+    }
+
+
 SUPPLIES = {"VDD", "VSS"}
 CLOCKS = {"CK", "NCK", "CKI"}
 
@@ -109,6 +120,19 @@ def hold_open(text, keeper=True):
         names = ", ".join(name for name, _ in edits) or "none"
         raise sizing.SizingError(f"the C-element or keeper devices to change were not found (found {names})")
     return "\n".join(lines)
+
+
+def cannot_fail(held):
+    """Corners and data values at which the keeper check cannot fail: X and Q held with and without the keeper.
+
+    held maps (corner, D, with keeper) to whether X and Q held; a case with
+    only one of the two runs is an error.
+    """
+    cases = sorted({(corner, data) for corner, data, _ in held})
+    for corner, data in cases:
+        if (corner, data, True) not in held or (corner, data, False) not in held:
+            raise sizing.SizingError(f"keeper at {corner} D={data} lacks the run with or without the keeper")
+    return [(corner, data) for corner, data in cases if held[(corner, data, True)] and held[(corner, data, False)]]
 
 
 def keeper_deck(shared, loads_text=()):
@@ -215,10 +239,13 @@ def main(argv=None):
                 if state != "recovered":
                     missed.append(f"nodes {', '.join(off)} not held at {time:g} ns")
             failures += [f"{corner}: {text}" for text in missed]
-            pins = f"{abs(values['q_ck']) / vdd * 1e15:.2f} | {abs(values['q_d']) / vdd * 1e15:.2f}"
-            lines.append(f"| {corner} | {values['d_to_q_rise'] * 1e12:.0f} | {values['d_to_q_fall'] * 1e12:.0f} | {values['ck_to_q'] * 1e12:.0f} | {pins} | {len(CHECKS) + len(HOLD_READS) - len(missed)} of {len(CHECKS) + len(HOLD_READS)} | {'; '.join(missed) or 'none'} |")
+            shown = figures(values, vdd)
+            delays = f"{shown['d_to_q_rise_ps']:.0f} | {shown['d_to_q_fall_ps']:.0f} | {shown['ck_to_q_ps']:.0f}"
+            pins = f"{shown['ck_pin_ff']:.2f} | {shown['d_pin_ff']:.2f}"
+            lines.append(f"| {corner} | {delays} | {pins} | {len(CHECKS) + len(HOLD_READS) - len(missed)} of {len(CHECKS) + len(HOLD_READS)} | {'; '.join(missed) or 'none'} |")
 
         # Keeper over 1 ms
+        held = {}
         lines += ["", f"Keeper: the C-element is held blocked (its N10 devices see the other value), D toggles at 100, 500 and 700 ns, and the nodes are read at {KEEPER_HOLD_MS:g} ms.",
                   "The runs without the keeper have its clock devices turned off and are shown for comparison.", "",
                   "| corner | keeper | D | X at 1 ms (V) | worst X (V) | X crosses VDD/2 at | Q at 1 ms (V) | X and Q held |", "|---|---|---|---|---|---|---|---|"]
@@ -230,9 +257,13 @@ def main(argv=None):
             x_ok = sizing.node_state(values["end_x"], expected["X"], vdd) == "right"
             if kind == "keeper" and not (q_ok and x_ok):
                 failures.append(f"{corner} D={expected['Q']}: X or Q lost its value within 1 ms")
+            held[(corner, expected["Q"], kind == "keeper")] = q_ok and x_ok
             crossing = values.get("x_half")
             shown = f"{crossing * 1e6:.1f} us" if crossing is not None else "never"
             lines.append(f"| {corner} | {'yes' if kind == 'keeper' else 'no'} | {expected['Q']} | {values['end_x']:.3f} | {values['x_worst']:.3f} | {shown} | {values['end_q']:.3f} | {'yes' if q_ok and x_ok else 'no'} |")
+        blind = cannot_fail(held)
+        lines += ["", "The keeper check cannot fail where X holds for the whole run without the keeper too: "
+                  + (", ".join(f"{corner} D={data}" for corner, data in blind) or "none") + "."]
         # C-element against the keeper
         lines += ["", f"Strike on X: {X_CHARGE_FC:g} fC on X 2 ns into hold, read 5 ns later. The C-element must restore X against the keeper.", "",
                   "| corner | D | X crossed VDD/2 | outcome | nodes not back |", "|---|---|---|---|---|"]
