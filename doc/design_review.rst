@@ -29,7 +29,7 @@ First review
      - Blocked TNU and QNU states leave X held only by its capacitance, and X crosses VDD/2 within microseconds at 125 C, while a bench that reads Q after 5 ns sees no flip.
      - high
      - A weak clock-gated keeper holds X, and flips are read after 1 ms of hold with D toggled.
-     - The function bench (``make sizing-function``) holds X for 1 ms with the C-element held blocked and D toggled at ss, sf and fs. Without the keeper X crosses VDD/2 after 0.5 to 5.1 us in four of the six runs, and at ss and sf with D = 0 it holds for the full 1 ms without the keeper too, so there the keeper check cannot fail. Not built yet: the ``mnu_pdice`` and ``snu_pdice_lat_1`` rows.
+     - The function bench (``make sizing-function``) holds X for 1 ms with the C-element held blocked and D toggled at ss, sf and fs. On the schematic with the stated wiring loads, X holds for 1 ms with the keeper in all six runs. Without the keeper X crosses VDD/2 after 0.8 to 6.7 us in four of the six runs (ss and sf with D = 1, fs at both data values). At ss and sf with D = 0 it holds for the full 1 ms without the keeper too, so there the keeper check cannot fail, and the bench's report names those cases. The keeper's stack length is set by ``benches/keeper_fight.sp``, in which a keeper of two devices holds X against the C-element at tt, ss and fs and the drawn keeper of four loses at every corner. Not built yet: the ``mnu_pdice`` and ``snu_pdice_lat_1`` rows.
    * - 4
      - The rule "output within 10 % of the nominal delay" passes P-DICE setup points 100 ps too early, because the sixth transmission gate writes X before the ring flips.
      - high

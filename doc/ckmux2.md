@@ -30,7 +30,7 @@ The widths were found with a scratch sweep that is not part of the repository. I
 
 The data inputs drive the data devices of the two clocked inverters directly, as the kit's mux does. The enable devices sit at the rails and the data devices at XN, so the selected input sees an ordinary inverter, and the architecture accepts this arrangement for a data pin (WEFT architecture, Circuits). `cap_a1_ff` agrees with `cap_a0_ff` to within 0.01 fF, which the bench below shows.
 
-A version with input inverters and transmission gates (three stages) was sized to a gap of 1.15 % on the schematic with the same bench. Its three nets that join the p and n rows (A0N, A1N and XN) each cross both select lines, however, and no floorplan wired in Metal1 alone was found for it within the goal of 12 sites. A buffered version would also cost a gate delay on the clock path.
+A version with input inverters and transmission gates (three stages) was also tried. It is not kept in the repository, so no figure of it is given here. Its three nets that join the p and n rows (A0N, A1N and XN) each cross both select lines, however, and no floorplan wired in Metal1 alone was found for it within the goal of 12 sites. A buffered version would also cost a gate delay on the clock path.
 
 ## Skew bench
 

@@ -29,7 +29,16 @@ All devices are sg13_lv_pmos and sg13_lv_nmos, with every pmos bulk on VDD and e
 | keeper | XPK1 to XPK4, XNK1 to XNK4 | 0.15 | 0.15 | 0.13 | 1, 1 | stacks from the rails to X, XPK4 (CKI) and XNK4 (NCK) at the rails, three devices gated by Q on each side |
 | output | XPQ, XNQ | 1.12 | 0.74 | 0.13 | 1, 1 | X to Q |
 
-The driver has three stages because the transmission gates must write the inverse of D and the D pin must stay at 3 fF or less. The input stage is the kit's sg13g2_dlhq_1 input inverter. The keeper is a stack of four minimum devices on each side because it must lose to the C-element, whose stacks are six devices long. The strike on X in the function bench below shows that the chosen keeper loses.
+The driver has three stages because the transmission gates must write the inverse of D and the D pin must stay at 3 fF or less. The input stage is the kit's sg13g2_dlhq_1 input inverter. The keeper is a stack of four minimum devices on each side because it must lose to the C-element, whose stacks are six devices long. The deck `benches/keeper_fight.sp` sets each C-element stack, all devices on, against keeper stacks of two, three and four devices and reads X once it has settled. Run it with `python -m weft.spice benches/keeper_fight.sp --corner fs --run build/keeper/fs` (also typ, slow and sf); `tests/test_keeper_fight.py` runs it at every corner and checks that its sizes are those of the schematic:
+
+| corner | VDD (V) | X pulled up against 2, 3, 4 keeper devices (V) | X pulled down against 2, 3, 4 keeper devices (V) |
+|---|---|---|---|
+| tt | 1.20 | 0.32, 0.73, 0.89 | 0.27, 0.16, 0.11 |
+| ss | 1.08 | 0.35, 0.75, 0.85 | 0.19, 0.12, 0.08 |
+| sf | 1.08 | 0.66, 0.83, 0.90 | 0.36, 0.20, 0.14 |
+| fs | 1.08 | 0.25, 0.53, 0.75 | 0.19, 0.12, 0.09 |
+
+A keeper of two devices holds X below VDD/2 against the pull-up at tt, ss and fs, so a strike that flips X would stay, and three devices leave X at 0.53 V at fs, just under VDD/2. With four, the C-element takes X past VDD/2 by at least 0.21 V at every corner. The strike on X in the function bench below shows the chosen keeper losing in a transient.
 
 The devices hold 121.8 um of width and 18.1 um2 of gate area, against 69.9 um and 9.1 um2 with the first sizes (CCEs 0.41/0.13 and 0.15/0.13 um, transmission gates 2.0/1.0 um, last driver stage 10.0/5.0 um). The CCEs take 31.7 um and 6.3 um2 of that, and the transmission gates and the last driver stage 59.4 um.
 
@@ -239,7 +248,7 @@ Made with `make sizing-function` on the schematic as committed:
 | sf | yes, yes | never (D = 0), 0.8 us (D = 1) |
 | fs | yes, yes | 3.9 us (D = 0), 5.2 us (D = 1) |
 
-At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it ends at 0.98 and 0.99 V), so the keeper check cannot fail there. X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
+At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it ends at 0.98 and 0.99 V), so the keeper check cannot fail there. The bench's report names every corner and data value at which this happens. X recovered from the strike at every corner and both data values, and so did every storage node and Q. The delays are read on the schematic with 5 fF on Q and 50 ps input edges. They are shown for orientation and are not the characterised timing.
 
 ### Sizing on the extracted netlist
 
@@ -293,7 +302,7 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
 ## Checks of the bench figures
 
-`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
+`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
 
 ## Running the benches
 
