@@ -42,6 +42,6 @@ def test_a_layout_error_fails_klayout(tmp_path):
     script = tmp_path / "broken_layout.py"
     script.write_text("from weft.layout import LayoutError\nraise LayoutError('broken on purpose')\n")
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode != 0

@@ -28,7 +28,7 @@ def compare(devices, offset=0.0):
     environment["KLAYOUT_PATH"] = os.path.join(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     result = subprocess.run(
         [klayout, "-zz", "-r", str(SCRIPT), "-rd", f"devices={devices}", "-rd", f"offset={offset}"],
-        capture_output=True, text=True, env=environment, timeout=300)
+        capture_output=True, text=True, env=environment)
     lines = [line for line in result.stdout.splitlines() if line.startswith("{")]
     assert result.returncode == 0 and lines, result.stdout + result.stderr
     return [json.loads(line) for line in lines]

@@ -167,11 +167,9 @@ def run_block(cell, macros, lefs, orientation, site, paths, folder, openroad="op
                            BLOCK_DEF=str(definition), TRACKS=str(paths["tracks"]), REPORT=str(report))
         try:
             result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(TCL)], cwd=folder,
-                                    env=environment, capture_output=True, text=True, timeout=600)
+                                    env=environment, capture_output=True, text=True)
         except FileNotFoundError:
             raise PinAccessError(f"{openroad} is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise PinAccessError(f"{cell} {orientation}: openroad did not finish within 600 s") from None
         log.write_text(result.stdout + result.stderr)
 
         if result.returncode == 0:

@@ -14,7 +14,6 @@ KIT = "ihp-sg13g2"
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MAX_POINTS = 200_000
-HUNG_AFTER_S = 1800
 
 
 @dataclasses.dataclass(frozen=True)
@@ -173,11 +172,9 @@ def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_PO
     if announce:
         progress(f"ngspice: {deck} at {corner.name} in {folder}")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=HUNG_AFTER_S)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed or not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice hung for {HUNG_AFTER_S} s in {folder} and was stopped") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
 
     # Judge the run

@@ -22,7 +22,6 @@ PORTS = {
     "weft_ckmux2_4": "X A0 A1 S VDD VSS",
     "weft_spdice_lat_1": "Q D SCD SCE CK VDD VSS",
 }
-TIMEOUT_S = 300
 
 
 class ExportError(Exception):
@@ -92,11 +91,9 @@ def export(schematic, out, ports=None):
     ]
     progress(f"xschem: netlisting {schematic}")
     try:
-        done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(command, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise ExportError("xschem is not installed or not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ExportError(f"xschem hung for {TIMEOUT_S} s and was stopped") from None
     if done.returncode != 0:
         last = (done.stderr or done.stdout).strip().split("\n")[-1]
         raise ExportError(f"xschem exited with status {done.returncode}: {last}")
