@@ -42,9 +42,8 @@ JOBS ?= $(shell nproc)
 
 all: signoff
 
-# Row template, read afresh and compared with the committed one
+# Row template from the kit's cells and the platform's power grid
 template: build/template/sg13g2_row.json
-	cmp template/sg13g2_row.json $< || { echo "template/sg13g2_row.json differs from a fresh read; run make views"; exit 1; }
 
 build/template/sg13g2_row.json: weft/template.py weft/pdngrid.py weft/pdngrid.tcl \
     $(addprefix $(FLOW_HOME)/platforms/$(KIT)/,pdn.tcl config.mk lef/sg13g2_tech.lef) \

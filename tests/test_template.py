@@ -165,21 +165,12 @@ def delete_cell(cell_name):
 
 # Fresh read
 
-def test_committed_template_matches_fresh_read():
-    result = run("--check", COMMITTED.relative_to(REPO))
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert "reading sg13g2_inv_1 ..." in result.stdout
-    assert "matches a fresh read" in result.stdout
-
-
 def test_reads_are_identical_and_start_with_command(tmp_path, capsys):
     first, second = tmp_path / "first.json", tmp_path / "second.json"
     for out in (first, second):
         status, _, stderr = run_here(capsys, "--pdk-root", kit_root(), "--out", out)
         assert status == 0, stderr
     assert first.read_bytes() == second.read_bytes()
-    assert first.read_bytes() == COMMITTED.read_bytes()
 
     # Check the first field names the command
     assert first.read_text().splitlines()[1].startswith('  "generated_by": "make template')
@@ -457,23 +448,25 @@ def test_no_stack_measures_nothing():
         pdngrid.widest_reach([])
 
 
-# Check mode and output safety
+# Build only and output safety
 
-def test_check_edited_copy(tmp_path):
-    edited = tmp_path / "row.json"
-    text = COMMITTED.read_text()
-    assert '"width": 0.44' in text
-    edited.write_text(text.replace('"width": 0.44', '"width": 0.45'))
-    result = run("--check", edited)
-    assert result.returncode == 1
-    assert '-    "width": 0.45,' in result.stderr
-    assert '+    "width": 0.44,' in result.stderr
-    assert "differs from a fresh read" in result.stderr
+def test_make_template_only_builds():
+    # Force every step, so that a comparison is printed even when the build is up to date
+    environment = dict(os.environ, PDK_ROOT=str(kit_root()), FLOW_HOME=str(flow_home()))
+    result = subprocess.run(["make", "-n", "-B", "template"], cwd=REPO, env=environment, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    assert "-m weft.template --out build/template/sg13g2_row.json" in result.stdout
+    assert "cmp " not in result.stdout
+    assert "--check" not in result.stdout
+    assert "template/sg13g2_row.json differs" not in result.stdout
 
 
-def test_check_missing_file(tmp_path, capsys):
-    status, _, stderr = run_here(capsys, "--check", tmp_path / "absent.json")
-    assert_failed(status, stderr, "absent.json")
+def test_check_option_is_refused(tmp_path):
+    result = run("--check", COMMITTED.relative_to(REPO), "--out", tmp_path / "row.json")
+    assert result.returncode == 2
+    assert "unrecognized arguments: --check" in result.stderr
+    assert not (tmp_path / "row.json").exists()
 
 
 def test_error_leaves_output_alone(tmp_path, capsys):

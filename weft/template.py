@@ -1,7 +1,6 @@
 # Row template from the kit's own cells
 
 import argparse
-import difflib
 import json
 import math
 import os
@@ -595,26 +594,6 @@ def display(path):
         return str(path)
 
 
-def check(path, fresh):
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"missing template to check: {path}")
-    committed = path.read_text()
-    if committed == fresh:
-        progress(f"{display(path)} matches a fresh read")
-        return 0
-
-    lines = list(difflib.unified_diff(
-        committed.splitlines(), fresh.splitlines(),
-        fromfile=display(path), tofile="fresh read", lineterm="", n=1))
-    shown = lines[:40]
-    if len(lines) > len(shown):
-        shown.append(f"... {len(lines) - len(shown)} more diff lines")
-    print("\n".join(shown), file=sys.stderr)
-    print(f"weft.template: {display(path)} differs from a fresh read", file=sys.stderr)
-    return 1
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m weft.template",
@@ -628,17 +607,12 @@ def main(argv=None):
                         help="OpenROAD binary (default: $OPENROAD_EXE or openroad)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
                         help="output file (default: template/sg13g2_row.json)")
-    parser.add_argument("--check", metavar="FILE", type=Path,
-                        help="compare FILE with a fresh read instead of writing")
     args = parser.parse_args(argv)
 
     try:
         row = read_row(args.pdk_root, args.kit)
         row["power_grid"] = read_power_grid(args.pdk_root, args.kit, row, args.flow_home, args.openroad)
-        fresh = render(row)
-        if args.check is not None:
-            return check(args.check, fresh)
-        write_atomic(args.out, fresh)
+        write_atomic(args.out, render(row))
         progress(f"wrote {display(args.out)}")
         return 0
     except (TemplateError, OSError) as error:

@@ -35,7 +35,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 
 | target | does |
 |---|---|
-| `make template` | reads the kit's cells and the platform's power grid into `build/template/` and compares the result with `template/sg13g2_row.json` |
+| `make template` | reads the kit's cells and the platform's power grid into `build/template/sg13g2_row.json`, which `signoff run` compares with the committed `template/sg13g2_row.json` |
 | `make netlists` | exports every schematic with xschem into `build/netlist/` |
 | `make layouts` | runs every layout script under KLayout into `build/gds/` |
 | `make routes` | routes the cells whose layout script uses the maze router and writes their committed `.routes` files; run it after a placement change |
