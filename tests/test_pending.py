@@ -37,7 +37,7 @@ def test_garbled_config_fails(tmp_path):
         pending.built(config, ROOT / "Makefile", ROOT)
 
 
-def complete_rows(cells=(), benches=(), faults=(), targets=()):
+def complete_rows(cells=(), benches=(), faults=(), studies=()):
     rows = {}
     for cell in pending.PLAN_CELLS:
         if cell not in cells:
@@ -48,8 +48,8 @@ def complete_rows(cells=(), benches=(), faults=(), targets=()):
     for fault in pending.PLAN_FAULTS:
         if fault not in faults:
             rows[f"weft-plan:fault:{fault}"] = "not built"
-    for study, target in pending.PLAN_STUDIES.items():
-        if target not in targets:
+    for study in pending.PLAN_STUDIES:
+        if study not in studies:
             rows[f"weft-plan:study:{study}"] = "not built"
     return rows
 
@@ -76,7 +76,81 @@ def test_built_items_must_leave_the_list():
 def test_make_targets_are_read(tmp_path):
     makefile = write(tmp_path / "Makefile", "VAR := 1\nupset: build/x\n\tdo\nliberty:\n")
     config = write(tmp_path / "weft.toml", '[library]\ncells = ["weft_ckmux2_2"]\n')
-    cells, benches, faults, targets = pending.built(config, makefile, tmp_path)
-    assert cells == {"weft_ckmux2_2"}
+    targets = pending.make_targets(makefile)
     assert {"upset", "liberty"} <= targets
     assert "VAR" not in targets
+    cells, benches, faults, studies = pending.built(config, makefile, tmp_path)
+    assert cells == {"weft_ckmux2_2"}
+    assert studies == {"upset", "characterise"}
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.built(config, tmp_path / "none", tmp_path)
+
+
+# Every planned row of the committed list, each of which must be needed
+KINDS = ("cell", "bench", "fault", "study")
+COMMITTED = pending.read(ROOT / "signoff/pending")
+PLANNED_ROWS = [key for key in COMMITTED if key.startswith(tuple(f"weft-plan:{kind}:" for kind in KINDS))]
+
+# Studies that no make target builds, and the file or folder of each
+FILE_STUDIES = {
+    "verilog-specify": "weft/verilog.py",
+    "datasheets": "doc/datasheets",
+    "upset-model": "weft/upset/model.py",
+    "spacing": "weft/upset/spacing.py",
+}
+
+
+def check(pending_path, root=ROOT):
+    return pending.main([str(pending_path), "--config", str(ROOT / "signoff/weft.toml"),
+                         "--makefile", str(ROOT / "Makefile"), "--root", str(root)])
+
+
+def without(rows, key):
+    return "".join(f"{name}  {reason}\n" for name, reason in rows.items() if name != key)
+
+
+def test_every_kind_of_planned_row_is_listed():
+    for kind in KINDS:
+        assert any(key.startswith(f"weft-plan:{kind}:") for key in PLANNED_ROWS), kind
+
+
+@pytest.mark.parametrize("key", PLANNED_ROWS)
+def test_each_planned_row_is_needed(tmp_path, capsys, key):
+    print(f"dropping {key}")
+    copy = write(tmp_path / "pending", without(COMMITTED, key))
+    assert check(copy) == 1
+    assert f"weft.pending: {key} is not built and has no row" in capsys.readouterr().err
+
+
+def touch(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("")
+
+
+def built_root(tmp_path, study):
+    """A project folder with the sizing benches and the file or folder of one study."""
+    for path in pending.OWN_BENCHES.values():
+        touch(tmp_path / path)
+    name = Path(FILE_STUDIES[study])
+    touch(tmp_path / name if name.suffix else tmp_path / name / "weft_ckmux2_2.md")
+    return tmp_path
+
+
+@pytest.mark.parametrize("study", FILE_STUDIES)
+def test_built_study_must_leave_the_list(tmp_path, capsys, study):
+    key = f"weft-plan:study:{study}"
+    root = built_root(tmp_path / "project", study)
+    print(f"{study} built, its row kept")
+    stale = write(tmp_path / "stale", without(COMMITTED, None))
+    assert check(stale, root) == 1
+    assert capsys.readouterr().err.splitlines() == [f"weft.pending: {key} is built, so its row must go"]
+
+    print(f"{study} built, its row dropped")
+    done = write(tmp_path / "done", without(COMMITTED, key))
+    assert check(done, root) == 0
+
+
+def test_row_of_no_planned_item_fails(tmp_path, capsys):
+    copy = write(tmp_path / "pending", without(COMMITTED, None) + "weft-plan:study:nokit-study  not built yet\n")
+    assert check(copy) == 1
+    assert capsys.readouterr().err.splitlines() == ["weft.pending: weft-plan:study:nokit-study names no item of the plan"]

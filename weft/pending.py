@@ -29,20 +29,24 @@ PLAN_BENCHES = (
     "dnu_pdice", "mnu_pdice", "qcrit_pdice",
     "sizing-contention", "sizing-write", "sizing-stability",
 )
-# Study name and the make target that builds it
+# Study name and what shows that it is built: a make target, or a file or folder
 PLAN_STUDIES = {
-    "characterise": "liberty",
-    "register-bank": "block",
-    "shuttle-drc": "shuttle-drc",
-    "kit-comparison": "report",
-    "upset": "upset",
-    "upset-corners": "upset-corners",
-    "dnu-sweep": "dnu-sweep",
-    "tnu-sweep": "tnu-sweep",
-    "qnu-sweep": "qnu-sweep",
-    "cce-search": "cce-search",
-    "mnu-all-corners": "mnu-all-corners",
-    "monte-carlo-qcrit": "monte-carlo-qcrit",
+    "characterise": ("make", "liberty"),
+    "verilog-specify": ("file", "weft/verilog.py"),
+    "register-bank": ("make", "block"),
+    "shuttle-drc": ("make", "shuttle-drc"),
+    "kit-comparison": ("make", "report"),
+    "datasheets": ("file", "doc/datasheets"),
+    "upset-model": ("file", "weft/upset/model.py"),
+    "upset": ("make", "upset"),
+    "upset-corners": ("make", "upset-corners"),
+    "dnu-sweep": ("make", "dnu-sweep"),
+    "tnu-sweep": ("make", "tnu-sweep"),
+    "qnu-sweep": ("make", "qnu-sweep"),
+    "cce-search": ("make", "cce-search"),
+    "spacing": ("file", "weft/upset/spacing.py"),
+    "mnu-all-corners": ("make", "mnu-all-corners"),
+    "monte-carlo-qcrit": ("make", "monte-carlo-qcrit"),
 }
 # Benches that sign-off does not run; each is built when its file exists
 OWN_BENCHES = {
@@ -51,6 +55,7 @@ OWN_BENCHES = {
     "sizing-stability": "benches/sizing/stability.py",
 }
 
+PLANNED = ("cell", "bench", "fault", "study")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -77,12 +82,19 @@ def read(path):
     return rows
 
 
+def make_targets(makefile):
+    """Targets that a Makefile defines."""
+    makefile = Path(makefile)
+    if not makefile.is_file():
+        raise PendingError(f"missing {makefile}")
+    return set(re.findall(r"(?m)^([A-Za-z][\w.-]*)\s*:(?!=)", makefile.read_text()))
+
+
 def built(config, makefile, root):
-    """What the project has built: cells, benches, faults and make targets."""
-    config, makefile = Path(config), Path(makefile)
-    for path in (config, makefile):
-        if not path.is_file():
-            raise PendingError(f"missing {path}")
+    """What the project has built: cells, benches, faults and studies."""
+    config = Path(config)
+    if not config.is_file():
+        raise PendingError(f"missing {config}")
     try:
         settings = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -92,12 +104,16 @@ def built(config, makefile, root):
     benches = {entry["name"] for entry in settings.get("bench", [])}
     benches |= {name for name, path in OWN_BENCHES.items() if Path(root, path).exists()}
     faults = {entry.get("name", "") for entry in settings.get("fault", [])}
-    targets = set(re.findall(r"(?m)^([A-Za-z][\w.-]*)\s*:(?!=)", makefile.read_text()))
-    return cells, benches, faults, targets
+    targets = make_targets(makefile)
+    studies = set()
+    for study, (kind, name) in PLAN_STUDIES.items():
+        if kind == "make" and name in targets or kind == "file" and Path(root, name).exists():
+            studies.add(study)
+    return cells, benches, faults, studies
 
 
-def problems(rows, cells, benches, faults, targets):
-    """Rows that should be in the list and are not, and rows that should go."""
+def problems(rows, cells, benches, faults, studies):
+    """Rows that should be in the list and are not, rows that should go, and rows of no planned item."""
     expected = {}
     for cell in PLAN_CELLS:
         expected[f"{PREFIX}:cell:{cell}"] = cell not in cells
@@ -105,8 +121,8 @@ def problems(rows, cells, benches, faults, targets):
         expected[f"{PREFIX}:bench:{bench}"] = bench not in benches
     for fault in PLAN_FAULTS:
         expected[f"{PREFIX}:fault:{fault}"] = fault not in faults
-    for study, target in PLAN_STUDIES.items():
-        expected[f"{PREFIX}:study:{study}"] = target not in targets
+    for study in PLAN_STUDIES:
+        expected[f"{PREFIX}:study:{study}"] = study not in studies
 
     found = []
     for key, needed in expected.items():
@@ -114,6 +130,12 @@ def problems(rows, cells, benches, faults, targets):
             found.append(f"{key} is not built and has no row")
         if not needed and key in rows:
             found.append(f"{key} is built, so its row must go")
+
+    # Refuse planned rows of items the plan does not hold
+    planned = tuple(f"{PREFIX}:{kind}:" for kind in PLANNED)
+    for key in rows:
+        if key.startswith(planned) and key not in expected:
+            found.append(f"{key} names no item of the plan")
     return found
 
 
