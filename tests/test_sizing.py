@@ -334,6 +334,9 @@ def test_ratio_must_fall_on_the_width_grid():
 
 
 # An extracted netlist loses the schematic's instance names
+TOPOLOGY_GROUPS = ("cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n")
+
+
 def extracted_like(text):
     """The exported schematic as an extraction writes it: numbered instances,
     one line per finger, lower-case nets and drain and source swapped on
@@ -363,7 +366,7 @@ def test_extracted_devices_are_grouped_by_topology(exported_netlist):
     found = sizing.device_groups(text)
     assert not any(name.startswith("XP") for name in found)
     print("groups found:", sorted(set(found.values()) - {None}))
-    for group in ("cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n"):
+    for group in TOPOLOGY_GROUPS:
         assert sum(1 for value in found.values() if value == group) >= sum(1 for value in named.values() if value == group), group
     assert sizing.group_width(text, "cce_p") == pytest.approx(sizing.group_width(exported_netlist, "cce_p"))
     fingers = int(re.search(r"^XPT1 .* ng=(\d+)", exported_netlist, re.M)[1])
@@ -375,6 +378,64 @@ def test_extracted_resize_follows_the_topology(exported_netlist):
     text = sizing.resize(extracted_like(exported_netlist), {"cce_p": 0.5})
     assert sizing.group_width(text, "cce_p") == pytest.approx(0.5)
     assert sizing.group_width(text, "cce_n") == pytest.approx(sizing.group_width(exported_netlist, "cce_n"))
+
+
+def rename(text, old, new):
+    """The netlist with one instance renamed, the rest as it was."""
+    renamed, count = re.subn(rf"(?m)^{old} ", f"{new} ", text)
+    assert count == 1, old
+    return renamed
+
+
+def test_exported_names_agree_with_the_topology(exported_netlist):
+    named = sizing.device_groups(exported_netlist)
+    found = sizing.devices(exported_netlist)
+    connected = {name: sizing.topology_group(kind, drain, gate, source) for name, kind, drain, gate, source, _ in found}
+    for group in TOPOLOGY_GROUPS:
+        count = sum(value == group for value in connected.values())
+        print(f"{group}: {count} devices")
+        assert count > 0
+        assert sorted(name for name, value in named.items() if value == group) == sorted(
+            name for name, value in connected.items() if value == group), group
+    text = sizing.resize(exported_netlist, {"cce_p": 0.5})
+    assert sizing.group_width(text, "cce_p") == pytest.approx(0.5)
+
+
+def test_renamed_cce_is_not_passed_over(exported_netlist):
+    # XPCB7 matches no name pattern, so it would keep its width
+    text = rename(exported_netlist, "XPC7", "XPCB7")
+    with pytest.raises(sizing.SizingError, match="XPCB7 connects as cce_p but its name puts it in no group"):
+        sizing.resize(text, {"cce_p": 0.5})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XNT1", "XNC21", "XNC21 connects as tg_n but its name puts it in cce_n"),
+    ("XPE1", "XPC21", r"XPC21 connects as no group but its name puts it in cce_p \(cce_p holds 21 devices by name and 20"),
+    ("XPD1", "XPD9", "XPD9 connects as d1_p but its name puts it in no group"),
+    ("XNB2", "XNT7", "XNT7 connects as no group but its name puts it in tg_n"),
+], ids=["tg-named-cce", "celement-named-cce", "driver-unnamed", "buffer-named-tg"])
+def test_device_moved_by_name_only_fails(exported_netlist, old, new, message):
+    text = rename(exported_netlist, old, new)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.resize(text, {"cce_p": 0.5})
+
+
+def test_swapped_driver_names_fail(exported_netlist):
+    text = rename(rename(rename(exported_netlist, "XPD2", "XPDX"), "XPD3", "XPD2"), "XPDX", "XPD3")
+    with pytest.raises(sizing.SizingError, match="connects as d2_p but its name puts it in d3_p"):
+        sizing.group_width(text, "d3_p")
+
+
+def test_device_listed_twice_fails(exported_netlist):
+    with pytest.raises(sizing.SizingError, match="XPC1 is listed twice"):
+        sizing.resize(rename(exported_netlist, "XPC7", "XPC1"), {"cce_p": 0.5})
+
+
+def test_resize_keeps_to_the_cell():
+    other = ".subckt nokit_cell A VDD\nXPC1 A A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1\n.ends\n"
+    text = sizing.resize(other + NETLIST, {"cce_p": 0.4})
+    assert text.startswith(other)
+    assert sizing.widths(text) == {"XPC1": 0.4, "XNC1": 0.15, "XPC12": 0.4, "XPE1": 1.2}
 
 
 def test_a_cce_turned_round_is_not_a_cce():

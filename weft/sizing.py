@@ -38,6 +38,8 @@ GROUPS = {
     "keeper_n": r"XNK\d",
 }
 
+# Groups that topology_group finds from the connections alone
+TOPOLOGY_GROUPS = {"cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n"}
 
 # CCE devices split by the node they drive: a shared node, or any other
 SUBGROUPS = {
@@ -110,13 +112,32 @@ def topology_group(kind, drain, gate, source):
 def device_groups(text, cell=CELL):
     """Group of every device by instance name.  A netlist exported from the
     schematic keeps the schematic's instance names; an extracted one does
-    not, so its devices are grouped by what they connect."""
+    not, so its devices are grouped by what they connect.
+
+    Names are checked against the connections in every group that the
+    connections show, so a renamed device cannot drop out of its group.
+    """
     found = devices(text, cell)
+    names = [name for name, *_ in found]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise SizingError(f"device {twice[0]} is listed twice in {cell}")
+    by_topology = {name: topology_group(kind, drain, gate, source) for name, kind, drain, gate, source, _ in found}
     by_name = {name: next((group for group, pattern in GROUPS.items() if re.fullmatch(pattern, name)), None)
-               for name, *_ in found}
-    if any(by_name.values()):
-        return by_name
-    return {name: topology_group(kind, drain, gate, source) for name, kind, drain, gate, source, _ in found}
+               for name in names}
+    if not any(by_name.values()):
+        return by_topology
+
+    # Check the names against the connections
+    for name in names:
+        named, connected = by_name[name], by_topology[name]
+        if named == connected or not connected and named not in TOPOLOGY_GROUPS:
+            continue
+        group = connected or named
+        count = {"name": sum(value == group for value in by_name.values()),
+                 "connection": sum(value == group for value in by_topology.values())}
+        raise SizingError(f"device {name} connects as {connected or 'no group'} but its name puts it in {named or 'no group'}"
+                          f" ({group} holds {count['name']} devices by name and {count['connection']} by connection)")
+    return by_name
 
 
 def members(text, cell=CELL):
@@ -155,9 +176,19 @@ def resize(text, sizes, cell=CELL, lengths=None):
         if not 0.13 <= length <= 10:
             raise SizingError(f"gate length {length} um for {group} is outside 0.13 to 10 um")
 
-    def change(match):
-        line = match[0]
-        mine = membership.get(line.split()[0], set())
+    # Replace the sizes inside the cell's own subcircuit
+    wanted = set(sizes) | set(lengths)
+    lines, inside = text.split("\n"), False
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ends":
+            inside = False
+        if not inside or not membership.get(words[0], set()) & wanted:
+            continue
+        mine = membership[words[0]]
         width = next((sizes[group] for group in mine if group in sizes), None)
         length = next((lengths[group] for group in mine if group in lengths), None)
         if width is not None:
@@ -168,9 +199,8 @@ def resize(text, sizes, cell=CELL, lengths=None):
             line, count = re.subn(r"\bl=[\d.]+u\b", f"l={length:.3f}u", line)
             if count != 1:
                 raise SizingError(f"no gate length in um on '{line}'")
-        return line
-
-    return re.sub(r"(?m)^[Xx]\S+ .*$", change, text)
+        lines[index] = line
+    return "\n".join(lines)
 
 
 def group_length(text, group, cell=CELL):

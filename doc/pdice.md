@@ -243,7 +243,7 @@ At ss and sf with D = 0, X holds for the full 1 ms without the keeper too (it en
 
 ### Sizing on the extracted netlist
 
-The stability, write and function benches were run again on the netlist that `make extract` (`signoff extract signoff/weft.toml`) writes from the layout of this page, with no loads added (`LOADS=none`), on 20 December 2026. The shared nodes of that netlist carry 8.0 to 15.1 fF of wiring and the other storage nodes 1.3 to 3.8 fF (Layout above). The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them. `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped.
+The stability, write and function benches were run again on the netlist that `make extract` (`signoff extract signoff/weft.toml`) writes from the layout of this page, with no loads added (`LOADS=none`), on 20 December 2026. The shared nodes of that netlist carry 8.0 to 15.1 fF of wiring and the other storage nodes 1.3 to 3.8 fF (Layout above). The benches find the devices of the extracted netlist by what they connect, since the extraction numbers them. `tests/test_sizing.py` checks that grouping on a renumbered copy of the exported netlist with the fingers split and drain and source swapped. On the exported netlist the devices are grouped by instance name, and each CCE, transmission gate and driver stage must also connect as its name says, so a device that is renamed or misnamed stops the bench.
 
 Made with `python benches/sizing/stability.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none` (100 runs):
 
