@@ -147,9 +147,42 @@ def test_contention_window_and_margins():
     times = {key: (1e-9, "N1") for key in outcomes}
     text = contention.render(outcomes, [2.0, 2.5, 3.0], ["tt", "ss"], pairs, 2.5, 0.15, Args, times, {"shared": 0, "inner": 0})
     print(text)
-    assert "every pair at all four corners: 2.5\n" in text
+    assert [line for line in text.splitlines() if line.startswith("Ratios")] == ["Ratios that recover every pair at tt and ss: 2.5"]
     assert "- tt: recovers every pair; below: no failing ratio below in the sweep; above: +0.5 to the failing ratio 3" in text
     assert "- ss: recovers every pair; below: +0.5 to the failing ratio 2; above: no failing ratio above" in text
+
+
+class WindowArgs:
+    pairs = "classes"
+    charge = 150
+    netlist = "case"
+    until = 20
+
+
+@pytest.mark.parametrize("corners, labels", [
+    (["tt"], ["Ratios that recover every pair at tt: 2.5, 3"]),
+    (["ss"], ["Ratios that recover every pair at ss: 2.5, 3"]),
+    (["tt", "sf"], ["Ratios that recover every pair at tt and sf: 2.5"]),
+    (["tt", "ss", "sf", "fs"], ["Ratios that recover every pair at tt, ss, sf and fs: 2.5",
+                                "Ratios that recover every pair at tt and ss: 2.5, 3"]),
+    (["sf", "ss", "tt"], ["Ratios that recover every pair at sf, ss and tt: 2.5",
+                          "Ratios that recover every pair at tt and ss: 2.5, 3"]),
+], ids=["tt", "ss", "tt-sf", "four", "three"])
+def test_contention_window_names_the_corners_that_ran(corners, labels):
+    # tt and ss pass from 2.5 up, sf and fs at 2.5 alone
+    contention = load_bench("contention")
+    pairs = [("N1", "N2")]
+    outcomes = {}
+    for ratio in (2.0, 2.5, 3.0):
+        for corner in corners:
+            good = ratio >= 2.5 if corner in ("tt", "ss") else ratio == 2.5
+            for data in (0, 1):
+                outcomes[(ratio, corner, pairs[0], data)] = ("recovered", []) if good else ("blocked", ["N1"])
+    times = {key: (1e-9, "N1") for key in outcomes}
+    text = contention.render(outcomes, [2.0, 2.5, 3.0], corners, pairs, 2.5, 0.15, WindowArgs, times, {"shared": 0, "inner": 0})
+    print(text)
+    assert [line for line in text.splitlines() if line.startswith("Ratios")] == labels
+    assert "four corners" not in text
 
 
 @pytest.mark.parametrize("slow", [("N1", "N2"), ("N1", "N3")])

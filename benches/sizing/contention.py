@@ -164,6 +164,11 @@ def main(argv=None):
     return 0
 
 
+def spoken(corners):
+    """Corners as a list in words: tt, or tt and ss, or tt, ss, sf and fs."""
+    return corners[0] if len(corners) == 1 else f"{', '.join(corners[:-1])} and {corners[-1]}"
+
+
 def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args, times, loads):
     load_note = "no loads added" if not any(loads.values()) else f"{loads['shared']:g} fF on each shared node and {loads['inner']:g} fF on every other storage node"
     lines = [
@@ -183,11 +188,14 @@ def render(outcomes, ratios, corners, chosen_pairs, drawn, wn, args, times, load
             shown = ", ".join(bad[:8]) + (f" and {len(bad) - 8} more" if len(bad) > 8 else "")
             lines.append(f"| {ratio:g} | {corner} | {count['recovered']} | {count['blocked']} | {count['flipped']} | {count['not upset']} | {shown or 'none'} |")
 
-    # Window and margins
+    # Window and margins, over every corner that ran and over tt and ss where both ran with others
     lines.append("")
-    for name, group in (("all four corners", corners), ("tt and ss", [c for c in corners if c in ("tt", "ss")])):
-        window = [ratio for ratio in ratios if group and all(passing[(ratio, corner)] for corner in group)]
-        lines.append(f"Ratios that recover every pair at {name}: {', '.join(f'{r:g}' for r in window) or 'none'}")
+    groups = [corners]
+    if {"tt", "ss"} <= set(corners) and len(corners) > 2:
+        groups.append(["tt", "ss"])
+    for group in groups:
+        window = [ratio for ratio in ratios if all(passing[(ratio, corner)] for corner in group)]
+        lines.append(f"Ratios that recover every pair at {spoken(group)}: {', '.join(f'{r:g}' for r in window) or 'none'}")
     lines.append("")
     lines.append(f"Drawn ratio {drawn:g}:")
     for corner in corners:
