@@ -443,10 +443,15 @@ def test_renamed_cce_is_not_passed_over(exported_netlist):
 
 @pytest.mark.parametrize("old, new, message", [
     ("XNT1", "XNC21", "XNC21 connects as tg_n but its name puts it in cce_n"),
-    ("XPE1", "XPC21", r"XPC21 connects as no group but its name puts it in cce_p \(cce_p holds 21 devices by name and 20"),
+    ("XPE1", "XPC21", r"XPC21 connects as celement_p but its name puts it in cce_p \(celement_p holds 5 devices by name and 6"),
     ("XPD1", "XPD9", "XPD9 connects as d1_p but its name puts it in no group"),
     ("XNB2", "XNT7", "XNT7 connects as no group but its name puts it in tg_n"),
-], ids=["tg-named-cce", "celement-named-cce", "driver-unnamed", "buffer-named-tg"])
+    ("XPE3", "XPEB3", "XPEB3 connects as celement_p but its name puts it in no group"),
+    ("XNE6", "XNEB6", "XNEB6 connects as celement_n but its name puts it in no group"),
+    ("XPK2", "XPKB2", "XPKB2 connects as keeper_p but its name puts it in no group"),
+    ("XNK4", "XNZ4", "XNZ4 connects as keeper_n but its name puts it in no group"),
+], ids=["tg-named-cce", "celement-named-cce", "driver-unnamed", "buffer-named-tg", "celement-unnamed", "clocked-celement-unnamed",
+        "keeper-unnamed", "clocked-keeper-unnamed"])
 def test_device_moved_by_name_only_fails(exported_netlist, old, new, message):
     text = rename(exported_netlist, old, new)
     with pytest.raises(sizing.SizingError, match=message):
@@ -506,3 +511,9 @@ def test_group_length_must_be_one_value():
     text = NETLIST.replace("XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u", "XPC12 N11 N3 VDD VDD sg13_lv_pmos w=0.45u l=0.2u")
     with pytest.raises(sizing.SizingError, match="gate lengths"):
         sizing.group_length(text, "cce_p")
+
+
+def test_corner_given_twice_fails():
+    with pytest.raises(sizing.SizingError, match="tt is given twice"):
+        sizing.corner_list("tt,ss,tt")
+    assert sizing.corner_list("tt,ss") == ["tt", "ss"]

@@ -39,7 +39,7 @@ GROUPS = {
 }
 
 # Groups that topology_group finds from the connections alone
-TOPOLOGY_GROUPS = {"cce_p", "cce_n", "tg_p", "tg_n", "d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n"}
+TOPOLOGY_GROUPS = set(GROUPS)
 
 # CCE devices split by the node they drive: a shared node, or any other
 SUBGROUPS = {
@@ -63,6 +63,8 @@ def corner_list(text):
     corners = text.split(",")
     if unknown := [corner for corner in corners if corner not in CORNERS]:
         raise SizingError(f"unknown corner {unknown[0]}; known are {', '.join(CORNERS)}")
+    if twice := [corner for index, corner in enumerate(corners) if corner in corners[:index]]:
+        raise SizingError(f"corner {twice[0]} is given twice")
     return corners
 
 
@@ -106,6 +108,21 @@ def topology_group(kind, drain, gate, source):
     for stage, (data, out) in {"d1": ("D", "DB"), "d2": ("DB", "DM"), "d3": ("DM", "DN")}.items():
         if gate == data and ends == {rail, out}:
             return f"{stage}_{kind}"
+
+    # C-element: series devices between the rail and X, the clocked one next to X
+    storage = {node.upper() for node in topology.STORAGE} | {topology.OUTPUT, "DN", "Q"}
+    inputs = {node.upper() for node in topology.CELEMENT_INPUTS}
+    hold_clock = "CKI" if kind == "p" else "NCK"
+    if gate in inputs and not ends & storage:
+        return f"celement_{kind}"
+    if gate == hold_clock and topology.OUTPUT in ends and not ends & {"DN", rail}:
+        return f"celement_{kind}"
+
+    # Keeper: three devices gated by Q and a clocked one at the rail
+    if gate == "Q" and "Q" not in ends:
+        return f"keeper_{kind}"
+    if gate == hold_clock and rail in ends and not any(end.startswith("CK") or end == "NCK" or end in storage for end in ends - {rail}):
+        return f"keeper_{kind}"
     return None
 
 
