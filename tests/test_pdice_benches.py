@@ -188,11 +188,13 @@ def test_write_margin_at_a_fine_step(netlist, tmp_path, scale, written):
 
 
 def test_keeper_loss_time_at_a_fine_step(netlist, tmp_path):
-    # Without the keeper X crosses VDD/2 after about 0.5 us at sf with D = 1
+    # Without the keeper X crosses VDD/2 after about 0.8 us at sf with D = 1, with the bench's stated loads
     function = load_bench("function")
     blocked = tmp_path / "blocked.spice"
-    blocked.write_text(function.hold_open(netlist.read_text(), keeper=False))
-    text, _ = function.keeper_deck(0)
+    source = netlist.read_text()
+    blocked.write_text(function.hold_open(source, keeper=False))
+    loads = sizing.load_lines({"shared": sizing.SHARED_LOAD_FF, "inner": sizing.INNER_LOAD_FF}, source)
+    text, _ = function.keeper_deck(0, loads)
     short = text.replace(" 1.0m 0 10n\n", " 2u 0 10n\n").replace("at=1.0m", "at=2u").replace("to=1.0m", "to=2u")
     assert short != text
     coarse = run(tmp_path, "coarse", short, [blocked], "sf")

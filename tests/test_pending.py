@@ -154,3 +154,16 @@ def test_row_of_no_planned_item_fails(tmp_path, capsys):
     copy = write(tmp_path / "pending", without(COMMITTED, None) + "weft-plan:study:nokit-study  not built yet\n")
     assert check(copy) == 1
     assert capsys.readouterr().err.splitlines() == ["weft.pending: weft-plan:study:nokit-study names no item of the plan"]
+
+
+@pytest.mark.parametrize("reason, stale", [
+    ("weft_pdice_lat_1 and its single-node upset bench are not built yet", True),
+    ("comes with weft_pdice_lat_1, not built yet", True),
+    ("weft_pdice_lat_1 is not built yet", True),
+    ("the single-node upset bench of weft_pdice_lat_1 is not built yet", False),
+    ("the bench is not built yet; weft_pdice_lat_1 is drawn", False),
+    ("weft_dice_lat_1 and its single-node upset bench are not built yet", False),
+])
+def test_reason_that_calls_a_built_cell_unbuilt_is_found(reason, stale):
+    found = pending.stale_reasons({"weft:spec:snu_x": reason}, {"weft_pdice_lat_1", "weft_ckmux2_2"})
+    assert bool(found) == stale

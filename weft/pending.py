@@ -136,6 +136,17 @@ def problems(rows, cells, benches, faults, studies):
     for key in rows:
         if key.startswith(planned) and key not in expected:
             found.append(f"{key} names no item of the plan")
+    return found + stale_reasons(rows, cells)
+
+
+def stale_reasons(rows, cells):
+    """Rows whose reason says that a built cell is not built yet, or that the row waits for it."""
+    found = []
+    for key, reason in rows.items():
+        for cell in sorted(cells):
+            subject = rf"(?<!of )(?<!for )(?<!with )\b{cell}\b"
+            if re.search(rf"{subject}(?: and its [^.;]*)?,? (?:is |are )?not built", reason) or re.search(rf"\bcomes with {cell}\b", reason):
+                found.append(f"{key} says that {cell} is not built, but it is; say what the row still waits for")
     return found
 
 

@@ -126,19 +126,6 @@ The LEF writes the cell's Metal2 as one solid obstruction from band to band with
 
 The block of latches on the floorplan before this one had 16 M3.b errors at the VDD stripe's via stacks, 1883 um of wire and 660 um of it on Metal4. The route times of this run are not comparable with the kit block's: it ran on two cores shared with the sizing benches, and its pin access took most of the global route time.
 
-The LEF writes the cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin, 6 rectangles with 4 landings, and `python -m weft.lef gaps` finds no opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
-
-`block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.6 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die:
-
-| | 16 × weft_pdice_lat_1 | 16 × sg13g2_dlhq_1 |
-|---|---|---|
-| utilisation | 74.6 % | 15.6 % |
-| DRT violations at the end | 0 after 7 iterations | 0 after 20 iterations |
-| kit DRC errors without density | 16, all M3.b at the VDD stripe's via stacks | 0 |
-| wirelength | 1883 um | 1536 um |
-| Metal4 wirelength | 660 um | 0 um |
-| detailed route time | 221 s | 88 s |
-
 ### Floorplan trials
 
 The floorplan above replaced one that drew the six transmission gates at the left end of the cell and reached the shared nodes over Metal3 trunks (120 sites). The trials that led to it ran on 20 December 2026.
@@ -302,7 +289,7 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
 ## Checks of the bench figures
 
-`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper, X crosses VDD/2 at sf after 0.500 us at a 10 ns step and at 2 ns. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
+`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper and with the stated loads, X crosses VDD/2 at sf with D = 1 after 0.777 us at the bench's 10 ns step and 0.775 us at 2 ns, which the Function table gives as 0.8 us. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
 
 ## Running the benches
 
