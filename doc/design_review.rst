@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of WEFT was reviewed before any design work and again after it changed, and two more cases were raised by reading the plan and the specification. This page tracks each finding in the project's terms: what fails, how it was fixed, and which test or run covers it. A finding whose test or run is not built yet says so, and the part it waits for is a row of ``signoff/pending``.
+The plan of WEFT was reviewed before any design work and again after each of its changes, and two more cases were raised by reading the plan and the specification. This page tracks each finding in the project's terms: what fails, how it was fixed, and which test or run covers it. A finding whose test or run is not built yet says so, and the part it waits for is a row of ``signoff/pending``.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
      - The stretch area of the P-DICE latch was stated in two units that disagree, and the device count already exceeded it.
      - medium
      - The bars are 72 sites (130.64 um2) with a stretch of 60, and the DICE-based cells carry their guard gates in their budgets.
-     - The locked ``[[goal]]`` rows, judged by the ``goals`` check. weft_ckmux2_2 meets its 12-site goal; weft_pdice_lat_1 measures 91 sites against 72 and is listed; the other cells have no layout yet.
+     - The locked ``[[goal]]`` rows, judged by the ``goals`` check. weft_ckmux2_2 meets its 12-site goal. weft_pdice_lat_1 measures 151 sites against 72 (``make layouts``, run of 2026-12-20) and is listed. The other cells have no layout yet.
 
 Cases raised from the plan and the specification
 -------------------------------------------------
@@ -169,7 +169,7 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - A sampled power-grid check misses a stray Metal2 shape that only a via stack at one offset finds, and forty separate DRC runs would take about 70 minutes.
      - medium-high
      - A geometric test finds no Metal2 or Via1 in the band over either rail at any x, the cell router reads its allowed region from the template, ``make pdngrid`` checks one block with every cell in both orientations under both stripes, and a LEF test finds no obstruction gap wider than a track except named landings and channels.
-     - Not built yet: the band test, ``make pdngrid`` and the LEF gap test (the next repair issue).
+     - The band test (``tests/test_band.py``) finds no Metal2 or Via1 in the band of either drawn cell and fails on the planted case ``tests/cases/metal2_in_band.py``. ``make pdngrid`` runs in ``make check`` and finds no kit DRC error on 228 placed instances (run of 2026-12-20). ``python -m weft.lef gaps`` finds no opening wider than a Metal2 track in either LEF, and the P-DICE layout script reads the band from the template.
    * - 21
      - The window was not checked over temperature or mismatch. At tt and -40 C an extracted double upset took 12.7 us to recover, and the kit's mismatch models give 4 to 6 % of current sigma on a small CCE device against a window of 6 to 8.5 %.
      - medium-high
@@ -179,7 +179,47 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - Longer CCE gates cost area that the plan did not budget, and banning Metal3 while keeping Metal2 out of the rail bands leaves fewer tracks than the present Metal3 trunks use.
      - medium
      - The area budget counts gate columns, and the transmission gates and last driver stage shrink to pay for the longer gates, beside their stages.
-     - The CCE gates grew to 0.20 um, which adds 1.4 um over the twenty columns. The transmission gates and last driver stage grew instead of shrinking (33 to 59 um of device width), because the CCE devices had to grow for the 3 ns recovery and hold the shared nodes harder. The area stays listed. Not built yet: the floorplan without Metal3 (the next repair issue).
+     - The CCE gates grew to 0.20 um, which adds 1.4 um over the twenty columns. The transmission gates and last driver stage grew instead of shrinking (33 to 59 um of device width), because the CCE devices had to grow for the 3 ns recovery and hold the shared nodes harder. The present floorplan puts every transmission gate beside its stages and is wired in poly, Metal1 and Metal2 only, at 151 sites. The area stays listed.
+
+Review of the fourth plan change
+--------------------------------
+
+Measurements on the redrawn P-DICE moved the register bank to the flow's own Makefile and gave each cell's abstract a pin-access cost: the 16-latch word spent 92 % of its detailed routing in pin access, 7 times the kit block's. The review of that change raised five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - One P-DICE placement costs about 41 s of one core in pin access, the bank holds sixteen at distinct track offsets and the flow runs pin access twice, so the bank cannot route in its 5 minutes on 2 cores even with a cost 2 times the kit block's.
+     - high
+     - Each cell's pin access is held to at most 3 s of one core per placement in ``make pinaccess``, and the whole bank is measured on 2 cores before its budget is fixed.
+     - ``make pinaccess`` does not report the pin-access time of a placement yet, and the bank, whose step time is to be measured, is not built.
+   * - 24
+     - CI would build the bank before the views of a cell that it must contain, so the landing that adds a cell stops on a missing GDS.
+     - high
+     - Netlists, layouts, LEF and extraction of every row cell run before the bank, which reads the committed Liberty, and only Liberty and benches of the remaining cells run after it.
+     - Not built yet: the register bank. ``make check`` already runs netlists, layouts, LEF, pin access, the power grid and extraction of every drawn cell before sign-off.
+   * - 25
+     - The clock gate captures its enable while CLK is low, so GCLK pulses one edge after the address flops launch and each word stores the next cycle's data, which neither static timing nor the routed check sees.
+     - medium
+     - Data and enables are aligned by design, and ``make block`` simulates the final netlist at gate level, writing every word and reading it back.
+     - Not built yet: the register bank and its simulation.
+   * - 26
+     - A check that the netlists hold every WEFT cell by name passes with one of sixteen latches swapped for a kit latch, and the resizer or synthesis may swap or pick WEFT cells.
+     - medium
+     - Instance names and masters of the RTL are matched exactly against the synthesised netlist and the final database, and every WEFT cell is in ``DONT_USE_CELLS``.
+     - Not built yet: the register bank's netlist check and its tests.
+   * - 27
+     - The repair of the P-DICE abstract and the register bank asked for conflicting work on ``block/word16``, and the kit comparison kept the word's unequal utilisation.
+     - medium
+     - The word's lessons move into ``make block`` (one die for both banks, a kit bank at the same utilisation, digests recorded when the route starts), and the abstract repair keeps only its edge case as a geometric test.
+     - Not built yet: the register bank. ``block/word16`` stays outside CI.
 
 Open points of the project
 --------------------------
