@@ -1,6 +1,7 @@
 # Stability bench tests
 
 import math
+import re
 import statistics
 
 import pytest
@@ -241,3 +242,185 @@ def test_mismatch_draws_match_the_kit_sigma(tmp_path):
     assert found[1001] != found[1002]
     nominal = spice.run(deck, "typ", [], tmp_path / "nominal", ["v0"])
     assert statistics.fmean(found[1001]) == pytest.approx(nominal["v0"], abs=3 * expected)
+
+
+# Window verdict
+
+def window_edges(centre, lows, highs):
+    """Edges whose lowest and highest passing widths sit at given shares of the centre."""
+    return edges_of({corner: round(centre * (1 - share), 6) for corner, share in lows.items()},
+                    {corner: round(centre * (1 + share), 6) for corner, share in highs.items()})
+
+
+@pytest.mark.parametrize("centre, lows, highs", [
+    (0.7, {"tt": 0.05, "sf": 0.30}, {"tt": 0.30, "sf": 0.30}),
+    (0.2, {"tt": 0.30, "sf": 0.30}, {"tt": 0.30, "sf": 0.05}),
+], ids=["below", "above"])
+def test_margin_of_five_percent_passes(centre, lows, highs):
+    # 0.7 - 0.665 and 0.21 - 0.2 come out a few ulp under 5 % in floating point
+    edges = window_edges(centre, lows, highs)
+    below, above = stability.margins(edges, ["tt", "sf"], centre)
+    print(f"margins {below!r} below and {above!r} above")
+    assert min(below, above) < 0.05
+    lines, failures = stability.window_verdict(edges, ["tt", "sf"], centre)
+    print("\n".join(lines))
+    assert failures == []
+
+
+@pytest.mark.parametrize("centre, lows, highs, expected", [
+    (0.7, {"tt": 0.0499, "sf": 0.30}, {"tt": 0.30, "sf": 0.30}, "margin below 4.99% at tt, under 5%"),
+    (0.2, {"tt": 0.30, "sf": 0.30}, {"tt": 0.30, "sf": 0.0499}, "margin above 4.99% at sf, under 5%"),
+], ids=["below", "above"])
+def test_margin_of_4_99_percent_fails(centre, lows, highs, expected):
+    lines, failures = stability.window_verdict(window_edges(centre, lows, highs), ["tt", "sf"], centre)
+    print("\n".join(lines + failures))
+    assert failures == [expected]
+
+
+@pytest.mark.parametrize("lows, highs, expected", [
+    ({"tt": 0.0499, "fs": 0.0500}, {"tt": 0.20, "fs": 0.06}, ["margin below 4.99% at tt, under 5%"]),
+    ({"tt": 0.0500, "fs": 0.0499}, {"tt": 0.06, "fs": 0.20}, ["margin below 4.99% at fs, under 5%"]),
+    ({"tt": 0.20, "fs": 0.06}, {"tt": 0.0499, "fs": 0.0500}, ["margin above 4.99% at tt, under 5%"]),
+    ({"tt": 0.06, "fs": 0.20}, {"tt": 0.0500, "fs": 0.0499}, ["margin above 4.99% at fs, under 5%"]),
+], ids=["below_tt", "below_fs", "above_tt", "above_fs"])
+def test_margin_is_set_by_the_worst_corner(lows, highs, expected):
+    lines, failures = stability.window_verdict(window_edges(0.7, lows, highs), ["tt", "fs"], 0.7)
+    print("\n".join(lines + failures))
+    assert failures == expected
+
+
+def test_margin_short_on_both_sides_names_both():
+    edges = window_edges(0.7, {"tt": 0.04}, {"tt": 0.03})
+    _, failures = stability.window_verdict(edges, ["tt"], 0.7)
+    assert failures == ["margin below 4.00% at tt, under 5%", "margin above 3.00% at tt, under 5%"]
+
+
+def test_no_window_fails():
+    edges = window_edges(0.7, {"tt": 0.1, "sf": 0.1}, {"tt": 0.1, "sf": 0.1})
+    edges[("sf", None, "high")] = (None, 0.7)
+    lines, failures = stability.window_verdict(edges, ["tt", "sf"], 0.7)
+    assert failures == ["no window around 0.7 um at tt, sf"]
+
+
+def test_cold_corner_that_fails_at_the_centre_fails():
+    edges = window_edges(0.7, {"tt": 0.1, "cold": 0.1}, {"tt": 0.1, "cold": 0.1})
+    assert stability.window_verdict(edges, ["tt", "cold"], 0.7)[1] == []
+    edges[("cold", None, "low")] = (None, 0.7)
+    lines, failures = stability.window_verdict(edges, ["tt", "cold"], 0.7)
+    print("\n".join(lines))
+    assert failures == ["0.7 um fails at tt and -40 C"]
+    assert "Margin at tt and -40 C: 0.7 um fails" in lines
+
+
+def test_cold_corner_is_not_part_of_the_window():
+    # A narrow cold window that holds the centre is reported, not judged on the 5 %
+    edges = window_edges(0.7, {"tt": 0.1, "cold": 0.01}, {"tt": 0.1, "cold": 0.01})
+    lines, failures = stability.window_verdict(edges, ["tt", "cold"], 0.7)
+    assert failures == []
+    assert "Margin at tt and -40 C: 1.00% below and 1.00% above" in lines
+
+
+@pytest.mark.parametrize("failing, expected", [
+    ({"low": 0, "high": 0}, []),
+    ({"low": 2, "high": 0}, ["the centre fails in 2 of 16 mismatch samples at tt (lower edge)"]),
+    ({"low": 0, "high": 1}, ["the centre fails in 1 of 16 mismatch samples at sf (upper edge)"]),
+    ({"low": 2, "high": 1}, ["the centre fails in 2 of 16 mismatch samples at tt (lower edge)",
+                             "the centre fails in 1 of 16 mismatch samples at sf (upper edge)"]),
+])
+def test_mismatch_sample_that_fails_at_the_centre_fails(failing, expected):
+    assert stability.mismatch_verdict(failing, 16, "tt", "sf") == expected
+
+
+# Exit status of the sweep
+
+class Windows:
+    """A stand-in for the searcher: each corner, and each mismatch sample, passes inside its own window."""
+
+    def __init__(self, windows, samples=None):
+        self.windows = windows
+        self.samples = samples or {}
+        self.runs = 0
+        self.batches = 0
+
+    def test(self, requests):
+        self.batches += 1
+        self.runs += len(requests)
+        found = []
+        for corner, width, seed in requests:
+            low, high = self.samples.get((corner, seed), self.windows[corner])
+            found.append(low <= width <= high)
+        return found
+
+
+def sweep(monkeypatch, tmp_path, netlist, searcher, corners, mismatch=0):
+    monkeypatch.setattr(stability, "Searcher", lambda *args: searcher)
+    argv = ["--netlist", str(netlist), "--corners", corners, "--sweep", "cce_p", "--range", "0.5,3.0", "--out", str(tmp_path)]
+    if mismatch:
+        argv += ["--mismatch", str(mismatch)]
+    print(f"stability sweep at {corners} with {mismatch} mismatch samples")
+    return stability.main(argv)
+
+
+def around(centre, below, above):
+    return (centre * (1 - below), centre * (1 + above))
+
+
+@pytest.fixture
+def centre(exported_netlist):
+    return sizing.group_width(exported_netlist, "cce_p")
+
+
+def test_sweep_with_room_everywhere_passes(monkeypatch, tmp_path, exported_netlist_path, centre, capsys):
+    windows = {corner: around(centre, 0.2, 0.2) for corner in ("tt", "sf", "cold")}
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows(windows), "tt,sf,cold", mismatch=3)
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "Failures: none" in out
+
+
+def test_sweep_with_a_failing_cold_corner_fails(monkeypatch, tmp_path, exported_netlist_path, centre, capsys):
+    windows = {"tt": around(centre, 0.2, 0.2), "sf": around(centre, 0.2, 0.2), "cold": (centre * 1.02, centre * 1.3)}
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows(windows), "tt,sf,cold")
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert f"Failures: {centre:g} um fails at tt and -40 C" in out
+
+
+def test_sweep_with_a_short_margin_fails(monkeypatch, tmp_path, exported_netlist_path, centre, capsys):
+    windows = {"tt": around(centre, 0.048, 0.3), "sf": around(centre, 0.3, 0.044)}
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows(windows), "tt,sf")
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    # The search snaps the edges to the 5 nm grid, so the margins come out under 4.8 and 4.4 %
+    assert re.search(r"Failures: margin below 4\.\d\d% at tt, under 5%; margin above [34]\.\d\d% at sf, under 5%", out)
+
+
+def test_sweep_with_a_failing_mismatch_sample_fails(monkeypatch, tmp_path, exported_netlist_path, centre, capsys):
+    # Seed 1002 moves the lower edge at tt above the centre; the other two samples pass
+    windows = {"tt": around(centre, 0.1, 0.3), "sf": around(centre, 0.3, 0.1)}
+    samples = {("tt", 1002): (centre * 1.01, centre * 1.3)}
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows(windows, samples), "tt,sf", mismatch=3)
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "Failures: the centre fails in 1 of 3 mismatch samples at tt (lower edge)" in out
+    assert (tmp_path / "report.md").read_text().splitlines()[-1].startswith("Failures: the centre fails in 1 of 3")
+
+
+def test_sweep_with_too_few_mismatch_edges_fails(monkeypatch, tmp_path, exported_netlist_path, centre, capsys):
+    windows = {"tt": around(centre, 0.1, 0.3), "sf": around(centre, 0.3, 0.1)}
+    samples = {("tt", 1001): (0.1, 5.0), ("tt", 1002): (0.1, 5.0)}
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows(windows, samples), "tt,sf", mismatch=2)
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "lower edge at tt found in 0 of 2 mismatch samples, too few for a sigma" in out
+
+
+def test_sweep_without_a_window_corner_is_refused(monkeypatch, tmp_path, exported_netlist_path, capsys):
+    status = sweep(monkeypatch, tmp_path, exported_netlist_path, Windows({}), "cold")
+    assert status == 1
+    assert "needs at least one of tt, ss, sf, fs" in capsys.readouterr().err

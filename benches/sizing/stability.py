@@ -183,6 +183,52 @@ def binding(edges, corners):
     return low, high
 
 
+def short(margin):
+    """Whether a width margin falls under the required share.
+
+    A margin of exactly 5 % can come out a few ulp under it from the
+    subtraction, so the comparison allows for rounding at 1e-9 of the limit.
+    """
+    return margin < MARGIN * (1 - 1e-9)
+
+
+def window_verdict(edges, corners, centre):
+    """Report lines and failures of the window over the specification corners and of the cold corner."""
+    lines, failures = [], []
+    window = [corner for corner in corners if corner in WINDOW_CORNERS]
+    below, above = margins(edges, window, centre)
+    if below is None:
+        lines.append(f"No window around {centre:g} um at {', '.join(window)}")
+        failures.append(f"no window around {centre:g} um at {', '.join(window)}")
+    else:
+        lines.append(f"Margin of {centre:g} um over {', '.join(window)}: {below:.2%} below and {above:.2%} above (at least {MARGIN:.0%} each)")
+        low_corner, high_corner = binding(edges, window)
+        for side, margin, corner in (("below", below, low_corner), ("above", above, high_corner)):
+            if short(margin):
+                failures.append(f"margin {side} {margin:.2%} at {corner}, under {MARGIN:.0%}")
+
+    # Judge the cold corner on its own
+    if "cold" in corners:
+        cold_below, cold_above = margins(edges, ["cold"], centre)
+        if cold_below is None:
+            lines.append(f"Margin at tt and -40 C: {centre:g} um fails")
+            failures.append(f"{centre:g} um fails at tt and -40 C")
+        else:
+            lines.append(f"Margin at tt and -40 C: {cold_below:.2%} below and {cold_above:.2%} above")
+    return lines, failures
+
+
+def mismatch_verdict(failing_centre, samples, low_corner, high_corner):
+    """Failures of the mismatch samples in which the centre itself fails at a corner that bounds the window."""
+    failures = []
+    for side, corner in (("low", low_corner), ("high", high_corner)):
+        count = failing_centre[side]
+        if count:
+            edge = "lower" if side == "low" else "upper"
+            failures.append(f"the centre fails in {count} of {samples} mismatch samples at {corner} ({edge} edge)")
+    return failures
+
+
 def sigma_margin(centre, edge_widths, side):
     """Distance from the centre to the mean edge in standard deviations of the edge."""
     if len(edge_widths) < 2:
@@ -283,6 +329,9 @@ def main(argv=None):
             group = args.sweep
             if group not in sizing.GROUPS and group not in sizing.SUBGROUPS:
                 raise sizing.SizingError(f"unknown device group {group}")
+            window = [corner for corner in corners if corner in WINDOW_CORNERS]
+            if not window:
+                raise sizing.SizingError(f"the window search needs at least one of {', '.join(WINDOW_CORNERS)}")
             low, high = (float(word) for word in args.range.split(","))
             centre = sizing.group_width(base, group)
             if not low < centre < high:
@@ -314,20 +363,10 @@ def main(argv=None):
                         cells.append(f"{passing:g}")
                 shown = [f"{value:.1%}" if value is not None else "-" for value in (below, above)]
                 lines.append(f"| {corner} | {cells[0]} | {cells[1]} | {shown[0]} | {shown[1]} |")
-            window = [corner for corner in corners if corner in WINDOW_CORNERS]
-            below, above = margins(edges, window, centre)
-            lines.append("")
-            if below is None:
-                lines.append(f"No window around {centre:g} um at {', '.join(window)}")
-                failures.append("no window")
-            else:
-                lines.append(f"Margin of {centre:g} um over {', '.join(window)}: {below:.1%} below and {above:.1%} above (at least {MARGIN:.0%} each)")
-                if min(below, above) < MARGIN:
-                    failures.append(f"margin {min(below, above):.1%} under {MARGIN:.0%}")
-                if "cold" in corners:
-                    cold_below, cold_above = margins(edges, ["cold"], centre)
-                    shown = "centre fails" if cold_below is None else f"{cold_below:.1%} below and {cold_above:.1%} above"
-                    lines.append(f"Margin at tt and -40 C: {shown}")
+            verdict, found = window_verdict(edges, corners, centre)
+            lines += [""] + verdict
+            failures += found
+            below, _ = margins(edges, window, centre)
 
             # Mismatch samples at the corners that bound the window
             if args.mismatch and below is not None:
@@ -355,9 +394,16 @@ def main(argv=None):
                             cells.append(f"{edge:.4f}")
                     lines.append(f"| {seed} | {cells[0]} | {cells[1]} |")
                 lines.append("")
+                failures += mismatch_verdict(failing_centre, args.mismatch, low_corner, high_corner)
                 for side, corner in (("low", low_corner), ("high", high_corner)):
+                    edge = "Lower" if side == "low" else "Upper"
+                    if len(sampled[side]) < 2:
+                        lines.append(f"{edge} edge at {corner}: {len(sampled[side])} samples found an edge, too few for a sigma; "
+                                     f"the centre failed in {failing_centre[side]} of {args.mismatch} samples")
+                        failures.append(f"{edge.lower()} edge at {corner} found in {len(sampled[side])} of {args.mismatch} mismatch samples, too few for a sigma")
+                        continue
                     mean, spread, sigmas = sigma_margin(centre, sampled[side], side)
-                    lines.append(f"{'Lower' if side == 'low' else 'Upper'} edge at {corner}: mean {mean:.4f} um, sigma {spread:.4f} um over {len(sampled[side])} samples, "
+                    lines.append(f"{edge} edge at {corner}: mean {mean:.4f} um, sigma {spread:.4f} um over {len(sampled[side])} samples, "
                                  f"centre {sigmas:.1f} sigma inside; the centre failed in {failing_centre[side]} of {args.mismatch} samples")
             lines += ["", f"Runs: {searcher.runs} in {searcher.batches} batches"]
     except (sizing.SizingError, spice.SpiceError, ValueError) as error:
