@@ -97,10 +97,11 @@ pdngrid: $(DRAWN:%=lef/%.lef) $(LAYOUTS) template/sg13g2_row.json weft/pdngrid.p
 extract: netlists layouts
 	$(SIGNOFF) extract signoff/weft.toml $(DRAWN)
 
-# Extracted wiring on the P-DICE storage nodes, with the shared nodes
-# judged against the 10 fF of the sizing
-wiring: build/extracted/weft_pdice_lat_1.spice weft/wiring.py
-	$(PYTHON) -m weft.wiring $< --limit-shared 10
+# Extracted wiring on the P-DICE storage nodes against the loads of the
+# sizing benches; a node over its limit with a row in signoff/pending is a
+# listed miss
+wiring: build/extracted/weft_pdice_lat_1.spice weft/wiring.py weft/sizing.py signoff/pending
+	$(PYTHON) -m weft.wiring $< --pending signoff/pending
 
 # Sign-off; its last line decides
 signoff: template netlists layouts lef
@@ -134,7 +135,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs; each step is timed and the first failure stops it
-CHECK_STEPS := test template netlists layouts lef pinaccess pdngrid extract signoff-run
+CHECK_STEPS := test template netlists layouts lef pinaccess pdngrid extract wiring signoff-run
 
 check:
 	@for step in $(CHECK_STEPS); do \

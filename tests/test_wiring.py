@@ -119,6 +119,141 @@ def test_refused_limit(capsys):
     assert "positive number" in capsys.readouterr().err
 
 
+# Limit on the inner nodes
+
+def test_limits_are_the_loads_of_the_sizing():
+    limits = wiring.limits()
+    print(limits)
+    assert limits == {node: 10.0 if node in ("N1", "N3", "N5", "N7", "N9") else 3.0 for node in [f"N{index}" for index in range(1, 16)]}
+    assert wiring.limits(12, 4)["N4"] == 4 and wiring.limits(12, 4)["N5"] == 12
+
+
+def test_inner_node_at_limit_passes(tmp_path, capsys):
+    status, out, _ = run_check(capsys, variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.0f"}))
+    assert status == 0
+    assert "| N4 | 3.00 |" in out and "over the limit" not in out
+    assert out.splitlines()[-1] == "wiring PASS: all 15 nodes with a limit are within it"
+
+
+@pytest.mark.parametrize("flags", [[], ["--limit-shared", 10], ["--limit-shared", 10, "--limit-inner", 3]],
+                         ids=["default", "shared_flag", "both_flags"])
+def test_inner_node_just_over_limit_fails(tmp_path, capsys, flags):
+    status, out, _ = run_check(capsys, variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.01f"}), *flags)
+    assert status == 1
+    assert "N4 has 3.01 fF of wiring, over the limit of 3 fF for an inner node" in out
+    assert len([line for line in out.splitlines() if "over the limit" in line]) == 1
+    assert out.splitlines()[-1] == "wiring FAIL: 1 node above the limit (N4)"
+
+
+def test_inner_limit_from_the_flag(tmp_path, capsys):
+    path = variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.01f"})
+    assert run_check(capsys, path, "--limit-inner", 3.01)[0] == 0
+    assert run_check(capsys, path, "--limit-inner", 3.005)[0] == 1
+
+
+@pytest.mark.parametrize("n4, n8", [("3.5f", "3.25f"), ("3.25f", "3.5f")], ids=["n4_worse", "n8_worse"])
+def test_two_inner_nodes_over_limit(tmp_path, capsys, n4, n8):
+    path = variant(tmp_path, replace={"Cw12": f"Cw12 n4 VSS {n4}", "Cw14": f"Cw14 n8 VSS {n8}"})
+    status, out, _ = run_check(capsys, path)
+    assert status == 1
+    for node, value in (("N4", n4), ("N8", n8)):
+        assert f"{node} has {float(value[:-1]):.2f} fF of wiring, over the limit of 3 fF" in out
+    assert out.splitlines()[-1] == "wiring FAIL: 2 nodes above the limit (N4, N8)"
+
+
+@pytest.mark.parametrize("n3, n6", [("8.0f", "1.75f"), ("7.75f", "2.0f")], ids=["shared_worse", "inner_worse"])
+def test_shared_and_inner_node_over_limit(tmp_path, capsys, n3, n6):
+    # N3 adds its 2.5 fF coupling to N1, N6 its 1.5 fF coupling to N5
+    path = variant(tmp_path, replace={"Cw3": f"Cw3 n3 VSS {n3}", "Cw13": f"Cw13 n6 VDD {n6}"})
+    status, out, _ = run_check(capsys, path)
+    n3_total, n6_total = 2.5 + float(n3[:-1]), 1.5 + float(n6[:-1])
+    assert status == 1
+    assert f"N3 has {n3_total:.2f} fF of wiring, over the limit of 10 fF for a shared node" in out
+    assert f"N6 has {n6_total:.2f} fF of wiring, over the limit of 3 fF for an inner node" in out
+    assert out.splitlines()[-1] == "wiring FAIL: 2 nodes above the limit (N3, N6)"
+
+
+def test_output_node_has_no_limit(tmp_path, capsys):
+    status, out, _ = run_check(capsys, variant(tmp_path, replace={"Cw22": "Cw22 x VSS 20f"}))
+    assert status == 0
+    assert "X has 20.80 fF of wiring and no limit, because the sizing benches put no load on it" in out
+
+
+# Rows of the pending list
+
+def pending_list(tmp_path, *nodes, extra=""):
+    path = tmp_path / "pending"
+    rows = [f"weft-plan:case:wiring-{node}  over its limit on the case" for node in nodes]
+    path.write_text("weft:routed  another row\n" + "".join(row + "\n" for row in rows) + extra)
+    return path
+
+
+def values_with(**changes):
+    values = {node: 1.0 for node in wiring.NODES}
+    values.update(changes)
+    return values
+
+
+def test_listed_node_over_limit_is_a_listed_miss(tmp_path, capsys):
+    path = variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.01f", "Cw0": "Cw0 n1 VSS 4.01f"})
+    status, out, _ = run_check(capsys, path, "--pending", pending_list(tmp_path, "N1", "N4"))
+    assert status == 0
+    assert "listed miss: N1 (signoff/pending, weft-plan:case:wiring-N1)" in out
+    assert "listed miss: N4 (signoff/pending, weft-plan:case:wiring-N4)" in out
+    assert out.splitlines()[-1] == "wiring OPEN: 2 nodes above the limit, all listed"
+
+
+def test_unlisted_node_over_limit_fails_beside_a_listed_one(tmp_path, capsys):
+    path = variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.01f", "Cw0": "Cw0 n1 VSS 4.01f"})
+    status, out, _ = run_check(capsys, path, "--pending", pending_list(tmp_path, "N1"))
+    assert status == 1
+    assert out.splitlines()[-1] == "wiring FAIL: 1 node above the limit (N4) besides 1 listed miss"
+
+
+@pytest.mark.parametrize("listed", ["N4", "N1"])
+def test_listed_node_within_limit_is_a_stale_row(tmp_path, capsys, listed):
+    path = variant(tmp_path, replace={"Cw12": "Cw12 n4 VSS 3.0f"})
+    status, out, _ = run_check(capsys, path, "--pending", pending_list(tmp_path, listed))
+    assert status == 1
+    assert f"stale row: weft-plan:case:wiring-{listed} is listed in signoff/pending but {listed} is within its limit here; remove its row" in out
+    assert out.splitlines()[-1] == f"wiring FAIL: 1 stale row ({listed})"
+
+
+@pytest.mark.parametrize("listed", ["X", "N16", "n4"])
+def test_row_of_a_node_without_a_limit_is_stale(tmp_path, capsys, listed):
+    status, out, _ = run_check(capsys, CASE, "--pending", pending_list(tmp_path, listed))
+    assert status == 1
+    assert f"stale row: weft-plan:case:wiring-{listed} is listed in signoff/pending but names no node with a limit" in out
+
+
+def test_verdict_counts_failures_and_stale_rows():
+    limits = wiring.limits()
+    lines, failing = wiring.verdict(values_with(N2=3.01, N3=10.0, N5=10.01), limits, {"N3", "N5"})
+    print("\n".join(lines))
+    assert failing == 2
+    assert lines[-1] == "wiring FAIL: 1 node above the limit (N2) besides 1 listed miss, and 1 stale row"
+    lines, failing = wiring.verdict(values_with(N2=3.0, N3=10.0), limits, set())
+    assert (failing, lines[-1]) == (0, "wiring PASS: all 15 nodes with a limit are within it")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("weft-plan:case:wiring-N4\n", r"a row needs a key and a reason"),
+    ("weft-plan:case:wiring-N4  over\nweft-plan:case:wiring-N4  over again\n", r"listed twice"),
+], ids=["no_reason", "twice"])
+def test_garbled_pending_list_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    status, out, err = run_check(capsys, CASE, "--pending", path)
+    assert status == 2 and out == ""
+    assert re.search(message, err)
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    status, out, err = run_check(capsys, CASE, "--pending", tmp_path / "none")
+    assert status == 2 and out == ""
+    assert "missing pending list" in err
+
+
 # Inputs that must fail
 
 @pytest.mark.parametrize("edit, message", [

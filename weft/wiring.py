@@ -6,9 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+from weft import pending, sizing
 from weft.upset import topology
 
 CELL = "weft_pdice_lat_1"
+LISTED = f"{pending.PREFIX}:case:wiring-"
 NODES = topology.STORAGE + [topology.OUTPUT]
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)(f?)")
@@ -105,10 +107,22 @@ def table(values):
     return "\n".join(rows)
 
 
-def over_limit(values, limit):
-    """Shared nodes above the limit, as (node, value) in the order of the table."""
+def limits(shared=sizing.SHARED_LOAD_FF, inner=sizing.INNER_LOAD_FF):
+    """Most wiring in fF on each node, as {node: fF}."""
+    # Take each limit from the capacitor that the sizing benches add, so that
+    # a node they load with nothing (X) has no limit here.
+    found = {}
+    for line in sizing.load_lines({"shared": shared, "inner": inner}, "", prefix=""):
+        _, node, _, value = line.split()
+        found[node] = float(value.removesuffix("f"))
+    return found
+
+
+def over_limit(values, limit_of):
+    """Nodes above their limit, as (node, value, limit) in the order of the table."""
     # Allow for rounding in the sum, so that 10.00 fF passes a 10 fF limit.
-    return [(node, values[node]) for node in topology.SHARED if values[node] > limit * (1 + 1e-9)]
+    return [(node, value, limit_of[node]) for node, value in values.items()
+            if node in limit_of and value > limit_of[node] * (1 + 1e-9)]
 
 
 def shown(value, limit):
@@ -116,30 +130,94 @@ def shown(value, limit):
     return text if float(text) > limit else f"{value:.6g}"
 
 
+def listed_nodes(path):
+    """Nodes whose wiring above the limit stands in the pending list as a known miss."""
+    try:
+        rows = pending.read(path)
+    except pending.PendingError as error:
+        raise WiringError(str(error)) from None
+    return {key[len(LISTED):] for key in rows if key.startswith(LISTED)}
+
+
+def plural(count, word, words=None):
+    return f"{count} {word}" if count == 1 else f"{count} {words or word + 's'}"
+
+
+def verdict(values, limit_of, listed=()):
+    """Report lines and the count of findings that fail the check.
+
+    A node over its limit that the pending list names is a listed miss and
+    does not fail the check, but a listed node within its limit does, so that
+    its row goes.
+    """
+    lines = []
+    found = over_limit(values, limit_of)
+    for node, value, limit in found:
+        kind = "a shared node" if node in topology.SHARED else "an inner node"
+        lines.append(f"{node} has {shown(value, limit)} fF of wiring, over the limit of {limit:g} fF for {kind}")
+    for node, value in values.items():
+        if node not in limit_of:
+            lines.append(f"{node} has {value:.2f} fF of wiring and no limit, because the sizing benches put no load on it")
+
+    # Sort the findings into listed misses, failures and stale rows
+    over = [node for node, _, _ in found]
+    misses = [node for node in over if node in listed]
+    failing = [node for node in over if node not in listed]
+    stale = [node for node in values if node in listed and node not in over]
+    stale += sorted(node for node in listed if node not in values)
+    for node in misses:
+        lines.append(f"listed miss: {node} (signoff/pending, {LISTED}{node})")
+    for node in stale:
+        if node in limit_of:
+            lines.append(f"stale row: {LISTED}{node} is listed in signoff/pending but {node} is within its limit here; remove its row")
+        else:
+            lines.append(f"stale row: {LISTED}{node} is listed in signoff/pending but names no node with a limit; remove its row")
+
+    if failing:
+        text = f"FAIL: {plural(len(failing), 'node')} above the limit ({', '.join(failing)})"
+        if misses:
+            text += f" besides {plural(len(misses), 'listed miss', 'listed misses')}"
+        if stale:
+            text += f", and {plural(len(stale), 'stale row')}"
+    elif stale:
+        text = f"FAIL: {plural(len(stale), 'stale row')} ({', '.join(stale)})"
+    elif misses:
+        text = f"OPEN: {plural(len(misses), 'node')} above the limit, all listed"
+    else:
+        text = f"PASS: all {len(limit_of)} nodes with a limit are within it"
+    lines.append(f"wiring {text}")
+    return lines, len(failing) + len(stale)
+
+
+def positive(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"must be a positive number of fF, not {text}")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weft.wiring", description="Print the wiring capacitance of each storage node from an extracted netlist.")
+    parser = argparse.ArgumentParser(prog="python -m weft.wiring", description="Judge the wiring capacitance of each storage node of an extracted netlist against the loads of the sizing.")
     parser.add_argument("netlist")
     parser.add_argument("--cell", default=CELL)
-    parser.add_argument("--limit-shared", type=float, help="most wiring in fF allowed on a shared node")
+    parser.add_argument("--limit-shared", type=positive, default=sizing.SHARED_LOAD_FF,
+                        help="most wiring in fF on a shared node (default: the sizing's shared load)")
+    parser.add_argument("--limit-inner", type=positive, default=sizing.INNER_LOAD_FF,
+                        help="most wiring in fF on every other storage node (default: the sizing's inner load)")
+    parser.add_argument("--pending", help="pending list whose wiring rows are known misses (default: none)")
     args = parser.parse_args(argv)
-    if args.limit_shared is not None and not (math.isfinite(args.limit_shared) and args.limit_shared > 0):
-        parser.error(f"--limit-shared must be a positive number of fF, not {args.limit_shared:g}")
     try:
         values = wiring(args.netlist, args.cell)
+        listed = listed_nodes(args.pending) if args.pending else set()
     except WiringError as error:
         print(f"weft.wiring: error: {error}", file=sys.stderr)
         return 2
     print(table(values))
-    if args.limit_shared is None:
-        return 0
 
-    # Judge the shared nodes
-    found = over_limit(values, args.limit_shared)
-    for node, value in found:
-        print(f"{node} has {shown(value, args.limit_shared)} fF of wiring, over the limit of {args.limit_shared:g} fF")
-    if not found:
-        print(f"every shared node is within {args.limit_shared:g} fF")
-    return 1 if found else 0
+    # Judge every node that the sizing loads
+    lines, failing = verdict(values, limits(args.limit_shared, args.limit_inner), listed)
+    print("\n".join(lines))
+    return 1 if failing else 0
 
 
 if __name__ == "__main__":

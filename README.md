@@ -7,7 +7,7 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 | cell | function | pins | area | state |
 |---|---|---|---|---|
 | weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; not characterised |
-| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing (listed); sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing, and five other storage nodes 3.2 to 3.8 fF against 3 fF (listed); sized on the schematic by the stability, contention, write and function benches; over its 72-site goal; not characterised |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 
@@ -43,7 +43,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
-| `make wiring` | sums the extracted wiring on each storage node of the P-DICE from `build/extracted/` and fails if a shared node carries more than 10 fF; it is not part of `make check` while the present layout fails it (listed) |
+| `make wiring` | sums the extracted wiring on each storage node of the P-DICE from `build/extracted/` and fails on a node over the load that the sizing benches assume (10 fF on a shared node, 3 fF on any other storage node) unless the node has a row in `signoff/pending`; a listed node within its limit fails too, so that its row goes |
 | `make signoff` | `signoff run signoff/weft.toml` |
 | `make views` | copies the rebuilt template and LEF over the committed ones |
 | `make sizing-stability` | every one-stage-wrong state of the P-DICE latch in hold at tt, ss, sf, fs and tt at -40 C, with its recovery time; the bench's `--sweep` and `--mismatch` find the CCE width window and its margin in mismatch sigma |
@@ -52,7 +52,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make sizing-function` | transparent and hold behaviour at four corners, the keeper over 1 ms at 125 C, and a strike on X |
 | `make sizing` | the four sizing benches; on the schematic they put 10 fF on each shared node and 3 fF on every other storage node, and the stability, contention and write benches run on the extracted netlist, which carries its own wiring, with `LOADS=none` |
 | `make test` | the unit tests |
-| `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, power grid, extraction and sign-off, timed step by step |
+| `make check` | what CI runs: tests, template, netlists, layouts, LEF, pin access, power grid, extraction, wiring and sign-off, timed step by step |
 
 ## Layout
 
