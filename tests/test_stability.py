@@ -320,6 +320,14 @@ def test_cold_corner_is_not_part_of_the_window():
     assert "Margin at tt and -40 C: 1.00% below and 1.00% above" in lines
 
 
+def test_window_with_a_missing_edge_fails():
+    edges = window_edges(0.7, {"tt": 0.1, "cold": 0.1}, {"tt": 0.1})
+    with pytest.raises(sizing.SizingError, match="no window edge at cold high"):
+        stability.window_verdict(edges, ["tt", "cold"], 0.7)
+    with pytest.raises(sizing.SizingError, match="at least one of tt, ss, sf, fs"):
+        stability.window_verdict(edges, ["cold"], 0.7)
+
+
 @pytest.mark.parametrize("failing, expected", [
     ({"low": 0, "high": 0}, []),
     ({"low": 2, "high": 0}, ["the centre fails in 2 of 16 mismatch samples at tt (lower edge)"]),

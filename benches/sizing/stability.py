@@ -196,6 +196,10 @@ def window_verdict(edges, corners, centre):
     """Report lines and failures of the window over the specification corners and of the cold corner."""
     lines, failures = [], []
     window = [corner for corner in corners if corner in WINDOW_CORNERS]
+    if not window:
+        raise sizing.SizingError(f"the window needs at least one of {', '.join(WINDOW_CORNERS)}")
+    if missing := [f"{corner} {side}" for corner in corners for side in ("low", "high") if (corner, None, side) not in edges]:
+        raise sizing.SizingError(f"no window edge at {', '.join(missing)}")
     below, above = margins(edges, window, centre)
     if below is None:
         lines.append(f"No window around {centre:g} um at {', '.join(window)}")
