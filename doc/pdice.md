@@ -93,7 +93,7 @@ Cell Metal2 stays between the two power-grid bands. There is room for 8 Metal2 r
 
 `signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell (run of 2026-12-20), the kit DRC without density finds no error, the band test finds no Metal2 or Via1 in the band, and `make pinaccess` finds 4 access points for Q, D and CK between kit cells in both flips. Two changes made that possible: where two poly contact pads of one net meet at a corner, the router's fill now joins them with a bar of the full poly width, and a Metal1 island whose ends are blocked grows into a box of the least area around it (`tests/test_route.py` has a case of each). The clocked C-element gate contact sits 0.05 um lower than in the first routed trial, which put its pad 0.169 um from the ep5 wall.
 
-The extracted netlist puts this wiring capacitance on the storage nodes. `make wiring` (`python -m weft.wiring build/extracted/weft_pdice_lat_1.spice --limit-shared 10`) sums every capacitor of the cell with the net on either side, on the netlist that `make extract` wrote, and fails naming each shared node over 10 fF:
+The extracted netlist puts this wiring capacitance on the storage nodes. `make wiring` (`python -m weft.wiring build/extracted/weft_pdice_lat_1.spice --pending signoff/pending`, part of `make check`) sums every capacitor of the cell with the net on either side, on the netlist that `make extract` wrote, and judges each storage node against the load that the sizing benches put on it: 10 fF on a shared node and 3 fF on any other. X carries no load in the sizing, so it is reported without a limit. A node over its limit fails the step unless it has a `weft-plan:case:wiring-<node>` row in `signoff/pending`, and a row whose node is back within its limit fails it too (make extract of 2026-12-21):
 
 | net | fF | net | fF | net | fF |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The extracted netlist puts this wiring capacitance on the storage nodes. `make w
 | N5 | 15.10 | N11 | 2.37 | | |
 | N6 | 3.76 | N12 | 1.79 | | |
 
-The floorplan before this one, with the transmission gates at the left end and Metal3 trunks, gave 10.60 to 22.66 fF on the shared nodes. Four shared nodes still carry more than the 10 fF that the sizing assumes: N3, N5 and N9 join two stages with another stage between them in the fold, and N1 joins the first two tiles over their whole width. This is listed in `signoff/pending`. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, two nodes over the limit in both orders, and garbled, missing and unextracted netlists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
+The floorplan before this one, with the transmission gates at the left end and Metal3 trunks, gave 10.60 to 22.66 fF on the shared nodes. Four shared nodes still carry more than the 10 fF that the sizing assumes: N3, N5 and N9 join two stages with another stage between them in the fold, and N1 joins the first two tiles over their whole width. The five C-element inputs N2, N4, N6, N8 and N10 carry 3.22 to 3.76 fF against 3 fF, the only inner nodes over it. No run has separated the cause. Each of the nine nodes is a row of `signoff/pending`. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, an inner node at 3.00 fF that passes and one at 3.01 fF that fails, two nodes over the limit in both orders, X without a limit, listed misses, stale rows, and garbled, missing and unextracted netlists and pending lists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
 
 ### Power grid and routed block
 
@@ -182,9 +182,9 @@ At -40 C the five states with D = 0 come back after 3.04 ns, just past the limit
 | fs | 1.07 | 1.65 | 5.7 % | 45.4 % |
 | tt, -40 C | fails at 1.135 | | | |
 
-The margin is 4.8 % below and 4.4 % above, short of the 5 % on each side that the sizing asks for, and the cold corner fails at the drawn width. Both are listed in `signoff/pending`.
+The margin is 4.8 % below and 4.4 % above, short of the 5 % on each side that the sizing asks for, and the cold corner fails at the drawn width. Both are listed in `signoff/pending`, and the sweep exits non-zero on each of them.
 
-The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and `mos_sf_mismatch`, seeds 1001 to 1016, every device of the latch drawn afresh in each sample) and searched the lower edge at tt and the upper edge at sf in each. The lower edge has a mean of 1.105 um and a sigma of 0.019 um over the 14 samples in which the drawn width passed, so the drawn width is 1.6 sigma inside it. The upper edge has a mean of 1.152 um and a sigma of 0.015 um over 15 samples, 1.1 sigma inside. In 2 samples at tt and 1 at sf the drawn width itself failed, so these figures leave out the worst samples and overstate the margin. Mismatch between the stages narrows the window to about half its width on average (1.105 to 1.152 um against 1.08 to 1.185 um), because the weakest stage sets each edge. The window does not hold against the kit's mismatch, which is listed.
+The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and `mos_sf_mismatch`, seeds 1001 to 1016, every device of the latch drawn afresh in each sample) and searched the lower edge at tt and the upper edge at sf in each. The lower edge has a mean of 1.105 um and a sigma of 0.019 um over the 14 samples in which the drawn width passed, so the drawn width is 1.6 sigma inside it. The upper edge has a mean of 1.152 um and a sigma of 0.015 um over 15 samples, 1.1 sigma inside. In 2 samples at tt and 1 at sf the drawn width itself failed, so these figures leave out the worst samples and overstate the margin. Mismatch between the stages narrows the window to about half its width on average (1.105 to 1.152 um against 1.08 to 1.185 um), because the weakest stage sets each edge. The window does not hold against the kit's mismatch, which is listed, and the sweep exits non-zero on every sample in which the drawn width fails.
 
 ### Double upsets
 
@@ -289,7 +289,7 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
 ## Checks of the bench figures
 
-`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper and with the stated loads, X crosses VDD/2 at sf with D = 1 after 0.777 us at the bench's 10 ns step and 0.775 us at 2 ns, which the Function table gives as 0.8 us. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values.
+`tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper and with the stated loads, X crosses VDD/2 at sf with D = 1 after 0.777 us at the bench's 10 ns step and 0.775 us at 2 ns, which the Function table gives as 0.8 us. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values, and the verdict is tested with margins of 4.99 and 5.00 % on each side, the worst corner picked from unequal margins in both orders, a failing cold corner, a failing mismatch sample and the sweep's exit status.
 
 ## Running the benches
 
@@ -306,4 +306,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring, the contention bench has not been run on the extracted netlist of this layout, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF, the contention bench has not been run on the extracted netlist of this layout, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
