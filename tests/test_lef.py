@@ -693,6 +693,116 @@ def test_gap_check_without_the_tech_lef_fails(tmp_path):
     assert "none.lef does not exist" in result.stderr
 
 
+# Committed LEF and what the writer records about Metal2
+COMMITTED = {cell: REPO / "lef" / f"{cell}.lef" for cell in ("weft_pdice_lat_1", "weft_ckmux2_2")}
+
+
+def strip_metal2(text, keep=()):
+    """The LEF text less its Metal2 obstruction and every opening line not kept."""
+    lines = []
+    obstruction = False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if line.strip().startswith(lef.OPENING_PREFIX) and not any(word in line for word in keep):
+            continue
+        if words == ["LAYER", "Metal2", ";"]:
+            obstruction = True
+            continue
+        if obstruction and words[:1] == ["RECT"]:
+            continue
+        obstruction = False
+        lines.append(line)
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("cell, line", [
+    ("weft_pdice_lat_1", "gaps: weft_pdice_lat_1: 6 Metal2 OBS rectangles over 0.12 0.355 71.995 3.425 um, "
+                         "4 landings, channels none"),
+    ("weft_ckmux2_2", "gaps: weft_ckmux2_2: no Metal2 in the cell"),
+])
+def test_committed_lef_passes(cell, line):
+    result = run_gaps(COMMITTED[cell])
+    assert result.returncode == 0
+    assert line in result.stdout.splitlines()
+    assert result.stdout.splitlines()[-1].endswith("PASS")
+
+
+@pytest.mark.parametrize("keep, message", [
+    ((), "macro weft_pdice_lat_1 does not say whether the cell has Metal2"),
+    (("channels:",), "macro weft_pdice_lat_1 has a channels line but no Metal2 obstruction"),
+], ids=["openings removed", "channels line kept"])
+def test_lef_without_its_metal2_obstruction_fails(keep, message, tmp_path):
+    text = COMMITTED["weft_pdice_lat_1"].read_text()
+    stripped = strip_metal2(text, keep)
+    assert "LAYER Metal2" in text and "LAYER Metal2" not in stripped
+    path = tmp_path / "weft_pdice_lat_1.lef"
+    path.write_text(stripped)
+    result = run_gaps(path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "PASS" not in result.stdout
+
+
+@pytest.mark.parametrize("name, line", [
+    ("lef_gap_garbage_before_macro.lef", 5),
+    ("lef_gap_garbage_in_macro.lef", 14),
+    ("lef_gap_garbage_after_macro.lef", 46),
+])
+def test_garbage_line_fails_with_its_place(name, line):
+    result = run_gaps(CASES / name)
+    assert result.returncode == 2
+    assert f"{CASES / name}:{line}: cannot read 'kq7 ]] 0.355 zz'" in result.stderr
+    assert "PASS" not in result.stdout
+
+
+def test_missing_lef_fails(tmp_path):
+    result = run_gaps(COMMITTED["weft_pdice_lat_1"], tmp_path / "weft_ckmux2_2.lef")
+    assert result.returncode == 2
+    assert f"LEF {tmp_path / 'weft_ckmux2_2.lef'} does not exist" in result.stderr
+    assert "PASS" not in result.stdout
+
+
+RECORD = "  # No Metal2 in the cell\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (RECORD, "", "does not say whether the cell has Metal2"),
+    (RECORD, RECORD * 2, "a second '# No Metal2 in the cell' line for weft_ckmux2_2"),
+    (RECORD, RECORD + "  # Metal2 obstruction channels: none\n", "both says it has no Metal2 and names Metal2 openings"),
+    (RECORD, "  # No Metal2 in the cell yet\n", "cannot read '# No Metal2 in the cell yet'"),
+    ("  OBS\n", "  OBS\n    LAYER Metal2 ;\n      RECT 1 0.355 2 3.425 ;\n",
+     "says it has no Metal2 but has a Metal2 obstruction"),
+], ids=["no record", "record twice", "record and channels", "garbled record", "record and obstruction"])
+def test_record_of_no_metal2_must_agree(old, new, message, tmp_path):
+    text = COMMITTED["weft_ckmux2_2"].read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "weft_ckmux2_2.lef"
+    path.write_text(text.replace(old, new))
+    result = run_gaps(path)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_writer_records_a_cell_without_metal2(kit_cell, tmp_path):
+    out = tmp_path / "inv.lef"
+    result = run_lef(kit_cell(), netlist_path(INV), out)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert lines[lines.index(f"MACRO {INV}") + 1] == f"  {lef.NO_METAL2}"
+    gaps = run_gaps(out)
+    assert gaps.returncode == 0
+    assert f"gaps: {INV}: no Metal2 in the cell" in gaps.stdout.splitlines()
+
+
+def test_writer_gives_a_cell_with_metal2_no_record_of_none(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert lef.NO_METAL2 not in text
+    assert f"  {lef.OPENING_PREFIX} channels: none\n" in text
+    assert run_gaps(out).returncode == 0
+
+
 @pytest.mark.parametrize("gaps, wider", [(("1 1.3", "2.6 3"), 2600), (("1 1.4", "2.6 2.9"), 1000)])
 def test_two_gaps_report_the_wider_in_either_order(gaps, wider, tmp_path):
     (left, right), (second_left, second_right) = (gap.split() for gap in gaps)

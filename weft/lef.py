@@ -33,6 +33,7 @@ UPPER_LAYERS = ("Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
 
 KIT = "ihp-sg13g2"
 OPENING_PREFIX = "# Metal2 obstruction"
+NO_METAL2 = "# No Metal2 in the cell"
 
 # OpenROAD accepts a via to a pin only if a Metal2 segment this many Metal2
 # widths long fits beside it along the track (FlexPA genEndPoint)
@@ -678,6 +679,8 @@ def format_lef(abstract, gds_label):
         for pin, box in metal2["landings"]:
             values = " ".join(number(units.length(value)) for value in (box.left, box.bottom, box.right, box.top))
             lines.append(f"  {OPENING_PREFIX} landing {pin} {values}")
+    else:
+        lines.append(f"  {NO_METAL2}")
 
     lines += [
         "  CLASS CORE ;",
@@ -736,6 +739,7 @@ def write_file(path, text):
 
 # Gap check of a written LEF
 
+LIBRARY_STATEMENTS = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE")
 MACRO_STATEMENTS = ("CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "EEQ", "SOURCE", "PROPERTY")
 PIN_STATEMENTS = ("DIRECTION", "USE", "SHAPE", "ANTENNAMODEL", "ANTENNAGATEAREA", "ANTENNADIFFAREA",
                   "ANTENNAPARTIALMETALAREA", "ANTENNAPARTIALCUTAREA", "TAPERRULE", "MUSTJOIN", "NETEXPR")
@@ -790,6 +794,15 @@ def read_macros(path):
                 raise LefError(f"{where}: Metal2 opening line outside a macro")
             read_opening(macro, line, where)
             continue
+        if line.startswith("# No Metal2"):
+            if macro is None:
+                raise LefError(f"{where}: '{NO_METAL2}' line outside a macro")
+            if line != NO_METAL2:
+                raise LefError(f"{where}: cannot read '{line}'")
+            if macro["bare"]:
+                raise LefError(f"{where}: a second '{NO_METAL2}' line for {macro['name']}")
+            macro["bare"] = True
+            continue
         words = line.partition("#")[0].replace(";", " ; ").split()
         if not words:
             continue
@@ -797,12 +810,14 @@ def read_macros(path):
             raise LefError(f"{where}: text after END LIBRARY")
         keyword = words[0]
 
-        # skip the library level, where only the macros matter
+        # read the library level, where only the macros matter
         if macro is None:
             if keyword == "MACRO" and len(words) == 2:
-                macro = {"name": words[1], "pins": {}, "metal2": [], "landings": [], "channels": None}
+                macro = {"name": words[1], "pins": {}, "metal2": [], "landings": [], "channels": None, "bare": False}
             elif words == ["END", "LIBRARY"]:
                 ended = True
+            elif not (keyword in LIBRARY_STATEMENTS and words[-1] == ";"):
+                raise LefError(f"{where}: cannot read '{line}'")
             continue
 
         # read geometry in a port or the obstruction
@@ -842,6 +857,15 @@ def read_macros(path):
         elif words == ["OBS"]:
             section, layer = "obs", None
         elif words == ["END", macro["name"]]:
+            # A macro without the writer's Metal2 record may have lost its obstruction
+            named = macro["channels"] is not None or macro["landings"]
+            if macro["bare"] and named:
+                raise LefError(f"{where}: macro {macro['name']} both says it has no Metal2 and names Metal2 openings")
+            if not macro["bare"] and not named:
+                raise LefError(
+                    f"{where}: macro {macro['name']} does not say whether the cell has Metal2, "
+                    f"with a '{OPENING_PREFIX} channels:' line or a '{NO_METAL2}' line"
+                )
             macros.append(macro)
             macro = None
         elif keyword in MACRO_STATEMENTS and words[-1] == ";":
@@ -889,10 +913,12 @@ def macro_gaps(macro, rules):
     obstruction.merge()
     result = {"macro": name, "rects": len(macro["metal2"]), "landings": len(macro["landings"]),
               "channels": macro["channels"] or [], "pitch": pitch, "openings": [], "too_wide": []}
-    if obstruction.is_empty():
-        if macro["landings"] or macro["channels"]:
-            raise LefError(f"macro {name} names Metal2 openings but has no Metal2 obstruction")
+    if macro["bare"]:
+        if not obstruction.is_empty():
+            raise LefError(f"macro {name} says it has no Metal2 but has a Metal2 obstruction")
         return result
+    if obstruction.is_empty():
+        raise LefError(f"macro {name} has a channels line but no Metal2 obstruction")
     span = obstruction.bbox()
     result["span"] = span
     openings = db.Region(span) - obstruction
@@ -955,7 +981,7 @@ def check_gaps(paths, tech_lef=None):
 def report_gaps(result):
     name, pitch = result["macro"], number(Decimal(result["pitch"]) / 2000)
     if "span" not in result:
-        return [f"gaps: {name}: no Metal2 obstruction"]
+        return [f"gaps: {name}: no Metal2 in the cell"]
     channels = ", ".join(f"{number(Decimal(left) / 2000)} {number(Decimal(right) / 2000)}"
                          for left, right in result["channels"]) or "none"
     lines = [f"gaps: {name}: {result['rects']} Metal2 OBS rectangles over {show(result['span'])} um, "

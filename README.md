@@ -66,7 +66,7 @@ A cell is only useful if the router can reach every pin. Each signal pin must ho
 
 The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script reads the band from the template and limits its router's Metal2 to the rows between the two bands.
 
-Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin and refuses Via2 and any layer above Metal2, and `python -m weft.lef gaps` checks that the obstruction has no other opening wider than a Metal2 track.
+Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin and refuses Via2 and any layer above Metal2, and `python -m weft.lef gaps` checks that the obstruction has no other opening wider than a Metal2 track. The LEF of a cell without Metal2 carries the comment `# No Metal2 in the cell` in its macro. The gap check fails a macro that has neither this comment nor a channels comment, because such a LEF may have lost its obstruction, and it fails on any line it cannot read.
 
 ## Routed block
 
