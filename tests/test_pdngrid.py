@@ -236,3 +236,117 @@ def test_missing_openroad_fails(tmp_path):
     paths = pdngrid.platform_files(["tech", "pdn"])
     with pytest.raises(pdngrid.PdnGridError, match="not on PATH"):
         pdngrid.run_grid(tmp_path, paths["tech"], [], paths["pdn"], "", openroad=str(tmp_path / "no-openroad"))
+
+
+# Kit DRC run, with a stand-in for run_drc.py
+
+STANDIN_HEAD = '''# Stand-in for the kit's run_drc.py
+import argparse
+import os
+import signal
+import sys
+from pathlib import Path
+
+parser = argparse.ArgumentParser()
+for option in ("--path", "--topcell", "--run_dir", "--mp"):
+    parser.add_argument(option)
+parser.add_argument("--no_density", action="store_true")
+args = parser.parse_args()
+folder = Path(args.run_dir)
+stem = f"{Path(args.path).stem}_{args.topcell}"
+
+
+def table(name, finished=True):
+    text = f"Running table {name}\\n"
+    if finished:
+        text += f"KLayout DRC run for tables '{name}' completed in 1.5 seconds\\n"
+    (folder / f"{stem}_{name}.log").write_text(text)
+
+
+def report(name, case, cut=False):
+    text = Path(case).read_text()
+    (folder / f"{stem}_{name}.lyrdb").write_text(text[:len(text) // 2] if cut else text)
+
+
+'''
+
+CLEAN = CASES / "pdngrid_clean.lyrdb"
+ONE_ERROR = CASES / "pdngrid_one_error.lyrdb"
+TABLES = 'table("main")\ntable("sg13g2_maximal")\n'
+
+
+def standin(folder, body):
+    path = folder / "run_drc_standin.py"
+    path.write_text(STANDIN_HEAD + body)
+    return path
+
+
+def run_standin(tmp_path, body):
+    runner = standin(tmp_path, body)
+    print(f"running the stand-in:\n{body}")
+    return pdngrid.run_drc(runner, tmp_path / f"{pdngrid.DESIGN}.gds", tmp_path / "drc", 1)
+
+
+@pytest.mark.parametrize("body, words", [
+    (TABLES + f"report('full', {str(CLEAN)!r})\nsys.exit(2)\n", r"run_drc.py failed \(exit 2\)"),
+    (TABLES + f"report('full', {str(CLEAN)!r})\nos.kill(os.getpid(), signal.SIGKILL)\n",
+     r"run_drc.py failed \(exit -9\)"),
+    (TABLES + f"report('full', {str(ONE_ERROR)!r})\n"
+     "print('main generated an exception: Command klayout returned non-zero exit status 139.')\nsys.exit(1)\n",
+     "did not run every table: main generated an exception"),
+    (TABLES + f"report('full', {str(CLEAN)!r})\n"
+     "print('Traceback (most recent call last):', file=sys.stderr)\nsys.exit(1)\n",
+     "did not run every table: Traceback"),
+    (TABLES + f"report('full', {str(CLEAN)!r})\n"
+     "print(f\"ERROR   | Error parsing '{folder}/{stem}_main.lyrdb': no element found: line 9, column 0. "
+     "Skipping.\")\n",
+     "dropped a table report it could not parse: ERROR   | Error parsing"),
+    (f"report('full', {str(CLEAN)!r})\n", "left no table log"),
+    ('table("main")\ntable("sg13g2_maximal", finished=False)\n' + f"report('full', {str(CLEAN)!r})\n",
+     f"did not finish {pdngrid.DESIGN}_{pdngrid.DESIGN}_sg13g2_maximal.log"),
+    (TABLES + "print('KLayout did not generate any result database (.lyrdb).')\nsys.exit(1)\n",
+     "left 0 report databases"),
+    (TABLES + f"report('main', {str(CLEAN)!r})\nreport('full', {str(ONE_ERROR)!r})\nsys.exit(1)\n",
+     "left 2 report databases"),
+], ids=["exit 2", "killed", "table exception", "traceback", "report dropped by the merge", "no table log",
+        "unfinished table", "no report", "two reports"])
+def test_drc_run_that_cannot_be_trusted_fails(body, words, tmp_path):
+    with pytest.raises(pdngrid.PdnGridError, match=words) as error:
+        run_standin(tmp_path, body)
+    print(error.value)
+
+
+@pytest.mark.parametrize("body, status, count", [
+    (TABLES + f"report('full', {str(CLEAN)!r})\n", 0, 0),
+    (TABLES + f"report('full', {str(ONE_ERROR)!r})\nsys.exit(1)\n", 1, 1),
+], ids=["clean", "one error"])
+def test_finished_drc_run_gives_its_report(body, status, count, tmp_path):
+    report, code, _ = run_standin(tmp_path, body)
+    assert code == status
+    assert report == tmp_path / "drc" / f"{pdngrid.DESIGN}_{pdngrid.DESIGN}_full.lyrdb"
+    rules, markers = pdngrid.read_drc(report, code)
+    print(f"exit {code}: {len(rules)} rules, {len(markers)} markers")
+    assert len(rules) == 2 and len(markers) == count
+
+
+def test_drc_exit_one_without_a_marker_fails(tmp_path):
+    report, code, _ = run_standin(tmp_path, TABLES + f"report('full', {str(CLEAN)!r})\nsys.exit(1)\n")
+    assert code == 1
+    with pytest.raises(pdngrid.PdnGridError, match="run_drc.py failed but .* holds no marker") as error:
+        pdngrid.read_drc(report, code)
+    print(error.value)
+
+
+def test_truncated_drc_report_fails(tmp_path):
+    report, code, _ = run_standin(tmp_path, TABLES + f"report('full', {str(ONE_ERROR)!r}, cut=True)\nsys.exit(1)\n")
+    with pytest.raises(pdngrid.PdnGridError, match="cannot parse DRC report") as error:
+        pdngrid.read_drc(report, code)
+    print(error.value)
+
+
+def test_report_of_an_earlier_run_does_not_stand_in(tmp_path):
+    run_standin(tmp_path, TABLES + f"report('full', {str(ONE_ERROR)!r})\nsys.exit(1)\n")
+    body = "print(f\"The input GDS file path '{args.path}' does not exist. Please recheck.\")\nsys.exit(1)\n"
+    with pytest.raises(pdngrid.PdnGridError, match="left no table log") as error:
+        run_standin(tmp_path, body)
+    print(error.value)

@@ -603,6 +603,13 @@ def run_drc(runner, gds, folder, workers, python=sys.executable):
     """The kit's DRC once without density; returns its report and run time."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    table_pattern = f"{Path(gds).stem}_{DESIGN}_*.log"
+
+    # Clear an earlier run's reports and table logs, which would otherwise
+    # stand in for a run that writes none
+    for stale in [*folder.glob("*.lyrdb"), *folder.glob(table_pattern)]:
+        stale.unlink()
+
     command = [python, str(runner), f"--path={gds}", f"--topcell={DESIGN}", f"--run_dir={folder}",
                "--no_density", f"--mp={workers}"]
     progress("running " + " ".join(command[1:]))
@@ -616,9 +623,15 @@ def run_drc(runner, gds, folder, workers, python=sys.executable):
     crashed = [line for line in output.splitlines() if "generated an exception" in line or "Traceback" in line]
     if crashed:
         raise PdnGridError(f"the kit DRC did not run every table: {crashed[0].strip()}")
+
+    # The runner's merge skips a table report it cannot parse and carries on
+    dropped = [line for line in output.splitlines() if "Error parsing" in line]
+    if dropped:
+        raise PdnGridError(f"the kit DRC dropped a table report it could not parse: {dropped[0].strip()}")
+
     if result.returncode not in (0, 1):
         raise PdnGridError(f"run_drc.py failed (exit {result.returncode}), see {folder / 'run_drc.log'}")
-    table_logs = sorted(folder.glob(f"{Path(gds).stem}_{DESIGN}_*.log"))
+    table_logs = sorted(folder.glob(table_pattern))
     if not table_logs:
         raise PdnGridError(f"the kit DRC left no table log in {folder}")
     unfinished = [path.name for path in table_logs if "completed in" not in path.read_text(errors="replace")]
@@ -628,6 +641,14 @@ def run_drc(runner, gds, folder, workers, python=sys.executable):
     if len(reports) != 1:
         raise PdnGridError(f"the kit DRC left {len(reports)} report databases in {folder}, not one")
     return reports[0], result.returncode, seconds
+
+
+def read_drc(report, status):
+    """Rules and markers of the kit DRC's report, which must hold a marker when the run exits 1."""
+    rules, markers = read_lyrdb(report)
+    if status == 1 and not markers:
+        raise PdnGridError(f"run_drc.py failed but {report} holds no marker")
+    return rules, markers
 
 
 def check(cells, lef_dir, gds_dir, out, workers, template=band.DEFAULT_TEMPLATE, openroad="openroad",
@@ -692,9 +713,7 @@ def check(cells, lef_dir, gds_dir, out, workers, template=band.DEFAULT_TEMPLATE,
     # Run the kit DRC once
     report, status, seconds = run_drc(kit["drc"], gds, out / "drc", workers)
     progress(f"DRC took {seconds:.1f} s")
-    rules, markers = read_lyrdb(report)
-    if status == 1 and not markers:
-        raise PdnGridError(f"run_drc.py failed but {report} holds no marker")
+    rules, markers = read_drc(report, status)
     micron = 1.0 / grid["units"]
     core = grid["core"]
     header = [
