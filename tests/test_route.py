@@ -210,3 +210,38 @@ def test_a_boxed_in_island_does_not_grow():
     walls = [(1.7, 2.16, 2.3, 2.4), (1.7, 1.3, 2.3, 1.54), (1.5, 1.3, 1.74, 2.4), (2.26, 1.3, 2.5, 2.4)]
     router, island, least, own, others, space, scale = grow_case(walls)
     assert router.grow_box("Metal1", island, least, own, others, space, scale) is None
+
+
+def two_gaps():
+    """Nets A and B on Metal1 that both want the lower of two gaps in a wall.
+
+    A is routed first and takes the lower gap, so B must cross it; in the
+    second iteration A gives way to the upper gap and both are clear.
+    """
+    cell = Cell("route_test", 8)
+    router = Router(cell, (0.0, cell.width), (0.0, cell.height), layers=("Metal1",))
+    router.terminal("A", "Metal1", 0.5, 1.75, 0.66, 2.05)
+    router.terminal("A", "Metal1", 3.2, 1.75, 3.36, 2.05)
+    router.terminal("B", "Metal1", 0.5, 1.1, 0.66, 1.4)
+    router.terminal("B", "Metal1", 3.2, 1.1, 3.36, 1.4)
+    router.shape("Metal1", None, 1.8, 0.0, 2.0, 1.6)
+    router.shape("Metal1", None, 1.8, 2.2, 2.0, 2.7)
+    router.shape("Metal1", None, 1.8, 3.3, 2.0, cell.height)
+    return router
+
+
+TWO_GAPS_ITERATIONS = 2
+
+
+def test_negotiation_converges_at_its_iteration_count_and_not_one_before():
+    lines = []
+    assert two_gaps().negotiate(["A", "B"], iterations=TWO_GAPS_ITERATIONS, report=lines.append) == []
+    print("\n".join(lines))
+    assert lines == ["route_test: negotiation 1, 1 of 2 nets clear, B cross",
+                     "route_test: negotiation 2, 2 of 2 nets clear"]
+
+    lines = []
+    assert two_gaps().negotiate(["A", "B"], iterations=TWO_GAPS_ITERATIONS - 1, report=lines.append) == ["B"]
+    print("\n".join(lines))
+    assert lines == ["route_test: negotiation 1, 1 of 2 nets clear, B cross"]
+
