@@ -2,6 +2,7 @@
 
 import os
 import runpy
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,8 @@ from weft.layout import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "cells" / "weft_ckmux2_2" / "weft_ckmux2_2_layout.py"
+PDICE = ROOT / "cells" / "weft_pdice_lat_1" / "weft_pdice_lat_1_layout.py"
+PDICE_ROUTES = PDICE.parent / "weft_pdice_lat_1.routes"
 
 
 def load():
@@ -45,3 +48,38 @@ def test_a_layout_error_fails_klayout(tmp_path):
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
+
+
+# Failed routes
+
+def test_a_failed_pdice_route_leaves_no_gds(tmp_path):
+    # With no iteration every net stays unrouted, which fails in seconds
+    # where a real route takes many minutes
+    main = runpy.run_path(str(PDICE), run_name="layout_under_test")["main"]
+    routes = tmp_path / "weft_pdice_lat_1.routes"
+    main.__globals__.update(ROUTE=True, ITERATIONS=0, ROUTES=routes)
+    out = tmp_path / "weft_pdice_lat_1.gds"
+    out.write_bytes(b"stale")
+    committed = PDICE_ROUTES.read_bytes()
+    with pytest.raises(LayoutError, match="unrouted") as error:
+        main(str(out))
+    print(error.value)
+    assert not out.exists()
+    assert not routes.exists()
+    assert PDICE_ROUTES.read_bytes() == committed
+
+
+def test_a_failed_pdice_route_under_klayout_leaves_no_gds(tmp_path):
+    out = tmp_path / "weft_pdice_lat_1.gds"
+    out.write_bytes(b"stale")
+    committed = PDICE_ROUTES.read_bytes()
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = ["klayout", "-zz", "-r", str(PDICE), "-rd", f"out={out}", "-rd", "route=1", "-rd", "iterations=0"]
+    print("running", " ".join(command))
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode != 0
+    assert not out.exists()
+    assert "unrouted after 0 iterations" in result.stdout + result.stderr
+    assert PDICE_ROUTES.read_bytes() == committed
+

@@ -478,6 +478,7 @@ def main(out):
         print(f"{NAME}: trunk {net} at y = {box[1] + TRUNK_HALF:.2f} um from {box[0]:.2f} to {box[2]:.2f} um")
 
     # Routes are made by make routes and read back from the committed file
+    order = None
     if ROUTE:
         def span(net):
             boxes = [box for _, box in router.terminals[net]]
@@ -488,18 +489,8 @@ def main(out):
         nets = sorted(net for net in router.terminals if len(router.terminals[net]) > 1)
         stretch = {net: 1 + 0.25 * draw.random() for net in nets}
         order = sorted(nets, key=lambda net: (span(net) * stretch[net], net))
-        failed = router.negotiate(order, iterations=ITERATIONS, seed=SEED)
-        if failed:
-            router.draw()
-            cell.write(out)
-            raise LayoutError(f"{NAME}: unrouted nets {', '.join(failed)}")
-        router.save(ROUTES, f"make routes CELLS={NAME} (the layout script with route=1)")
-        print(f"{NAME}: wrote {ROUTES.name}")
-    else:
-        router.load(ROUTES)
-    router.finish()
-    router.draw()
-    cell.write(out)
+    router.write_cell(out, ROUTES, order=order, iterations=ITERATIONS, seed=SEED,
+                      generator=f"make routes CELLS={NAME} (the layout script with route=1)")
     print(f"{NAME}: {sites} sites, {cell.width:.2f} x {cell.height:.2f} um, {cell.area_um2():.4f} um2, "
           f"{used:.3f} um used")
 

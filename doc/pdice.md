@@ -89,7 +89,7 @@ The C-element is split into its five series devices, one in each tile, in the st
 
 Between the two CCE pairs of a tile, each end wall reaches the gate column just beyond the other wall in poly: a contact beside the wall and a poly line under the other wall to the gate stub, one in the upper part of the channel and one in the lower part. Without them seven nets must cross between the two pairs over six Metal2 rows that a Via1 can reach, and no routing order or negotiation found room (Floorplan trials below).
 
-Cell Metal2 stays between the two power-grid bands. There is room for 8 Metal2 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, and a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so those two take nets with few taps: the en chain below and NCK above. Nets whose terminals lie more than 3.5 um apart get a Metal2 trunk. A maze router in `weft/layout/route.py` connects every terminal over poly, Metal1 and Metal2 only, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. It routes by negotiated congestion: every iteration routes every net again, and a net may cross the space of another net's route at a cost that grows 1.5 times per iteration, plus a cost for every earlier iteration that crossed there. Routing with seed 82 took 12 iterations and about 24 minutes on one core. Its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back; the file records a digest of the placement, and the layout script refuses it when the placement has changed.
+Cell Metal2 stays between the two power-grid bands. There is room for 8 Metal2 rows at the 0.41 um pitch, from y = 0.455 to 3.325 um, and a Via1 on the outer two would bring its Metal1 pad within 0.22 um of a rail, so those two take nets with few taps: the en chain below and NCK above. Nets whose terminals lie more than 3.5 um apart get a Metal2 trunk. A maze router in `weft/layout/route.py` connects every terminal over poly, Metal1 and Metal2 only, keeps the kit's widths, spaces and areas against all other nets, fills the notches between shapes of one net and grows islands to the least area. It routes by negotiated congestion: every iteration routes every net again, and a net may cross the space of another net's route at a cost that grows 1.5 times per iteration, plus a cost for every earlier iteration that crossed there. Routing with seed 82 took 12 iterations and about 24 minutes on one core. Its result is kept in `cells/weft_pdice_lat_1/weft_pdice_lat_1.routes`, which `make routes` writes and `make layouts` reads back; the file records a digest of the placement, and the layout script refuses it when the placement has changed. When a net still crosses another or has no path after the last iteration, or the fill fails, `make routes` fails and leaves neither a new routes file nor `build/gds/weft_pdice_lat_1.gds`, so `make layouts` draws the cell again from the committed routes. The partial routes of a negotiation that did not converge are written to `build/gds/weft_pdice_lat_1.unrouted.gds` for you to inspect.
 
 `signoff run signoff/weft.toml --only drc,lvs,pex,lef,original,abutment` passes every item for this cell (run of 2026-12-20), the kit DRC without density finds no error, the band test finds no Metal2 or Via1 in the band, and `make pinaccess` finds 4 access points for Q, D and CK between kit cells in both flips. Two changes made that possible: where two poly contact pads of one net meet at a corner, the router's fill now joins them with a bar of the full poly width, and a Metal1 island whose ends are blocked grows into a box of the least area around it (`tests/test_route.py` has a case of each). The clocked C-element gate contact sits 0.05 um lower than in the first routed trial, which put its pad 0.169 um from the ep5 wall.
 
