@@ -66,13 +66,16 @@ build/gds/%.gds: cells/$$*/$$*_layout.py template/sg13g2_row.json $(wildcard wef
 	$(KLAYOUT) -zz -r $< -rd out=$@
 
 # Cells wired by the maze router keep their routes in a committed file,
-# because routing takes minutes; this remakes it after a placement change
+# because routing takes minutes; this remakes it after a placement change.
+# A failed run removes the cell's GDS, which would otherwise be newer than
+# its inputs, so that make layouts draws it again from the committed routes.
 ROUTED := $(foreach cell,$(DRAWN),$(if $(shell grep -l Router cells/$(cell)/$(cell)_layout.py),$(cell)))
 
 routes:
 	@mkdir -p build/gds
 	for cell in $(ROUTED); do \
-	  $(KLAYOUT) -zz -r cells/$$cell/$${cell}_layout.py -rd out=build/gds/$$cell.gds -rd route=1 || exit 1; \
+	  $(KLAYOUT) -zz -r cells/$$cell/$${cell}_layout.py -rd out=build/gds/$$cell.gds -rd route=1 \
+	    || { rm -f build/gds/$$cell.gds; exit 1; }; \
 	done
 
 # LEF abstracts from the GDS

@@ -83,3 +83,25 @@ def test_a_failed_pdice_route_under_klayout_leaves_no_gds(tmp_path):
     assert "unrouted after 0 iterations" in result.stdout + result.stderr
     assert PDICE_ROUTES.read_bytes() == committed
 
+
+def test_a_failed_make_routes_removes_the_gds(tmp_path):
+    # A stand-in for klayout writes the GDS it was given and then fails, as
+    # a layout script that stops after writing would
+    cell = tmp_path / "cells" / "weft_pdice_lat_1"
+    cell.mkdir(parents=True)
+    shutil.copy(PDICE, cell)
+    log = tmp_path / "klayout.log"
+    stub = tmp_path / "klayout"
+    stub.write_text("#!/bin/sh\n"
+                    f'echo "$*" >> {log}\n'
+                    'for arg in "$@"; do case "$arg" in out=*) printf stale > "${arg#out=}";; esac; done\n'
+                    "exit 1\n")
+    stub.chmod(0o755)
+    env = dict(os.environ, PDK_ROOT=os.environ["PDK_ROOT"], FLOW_HOME=os.environ["FLOW_HOME"])
+    command = ["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "routes", f"KLAYOUT={stub}"]
+    print("running", " ".join(command), "in", tmp_path)
+    result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "out=build/gds/weft_pdice_lat_1.gds -rd route=1" in log.read_text()
+    assert not (tmp_path / "build" / "gds" / "weft_pdice_lat_1.gds").exists()
