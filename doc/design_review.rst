@@ -19,7 +19,7 @@ First review
      - P-DICE with equal minimum widths leaves a stage flipped after {N1, N3} with the shared nodes high (45 of 105 pairs at typ and ss). At Wp:Wn = 3:1 some pairs flip Q at sf, and at 4:1 Q flips at ss.
      - high
      - The CCE ratio is set by a contention bench on the extracted netlist at tt, ss, sf and fs, at both data values and for every DNU class, with the window and margin reported. The upset model takes one contested-node rule for each polarity.
-     - At L = 0.13 um no CCE ratio held at all four corners. The CCEs are now sized by the stability bench (findings 18 and 21), and the contention bench (``make sizing-contention``) runs all 105 pairs at both data values and four corners with recovery times. On the schematic with the stated wiring loads every run recovers, the slowest in 2.52 ns at sf. On the netlist extracted from the present floorplan, whose shared nodes carry up to 22.7 fF, 5 of 840 runs stay blocked at the read and Q never flips; each is listed. Not built yet: the ``dnu_pdice`` rows and ``make upset-corners``.
+     - At L = 0.13 um no CCE ratio held at all four corners. The CCEs are now sized by the stability bench (findings 18 and 21), and the contention bench (``make sizing-contention``) runs all 105 pairs at both data values and four corners with recovery times. On the schematic with the stated wiring loads every run recovers, the slowest in 2.52 ns at sf. On the netlist extracted from the present floorplan, whose shared nodes carry 8.0 to 15.1 fF, all 840 runs recover, the slowest in 2.54 ns at sf (run of 2026-12-21). The floorplan before it, with up to 22.7 fF, left 5 runs blocked at the read. Not built yet: the ``dnu_pdice`` rows and ``make upset-corners``.
    * - 2
      - One 0.9/1.5 um DN inverter cannot write a 1 into the P-DICE ring at ss, while Q already looks right.
      - high
@@ -159,7 +159,7 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - Instability is not speed. With L = 0.30 um, Wp = 0.47 um and 20 fF on every shared node, the one-stage-wrong state takes about 4.9 ns to recover at ss and sf, and a double upset that writes a whole stage wrong is back after the 5 ns read.
      - high
      - The stability bench loads the nodes as the layout does and requires every one-stage-wrong state to recover within 3 ns at every corner, with 5 % width margin on each side. The floorplan keeps the shared nodes light.
-     - ``make sizing-stability`` with 10 fF on every shared node and 3 fF on every other storage node. At the drawn CCE sizes (L = 0.20 um, Wp = 1.135 um, Wn = 0.45 um) every one-stage-wrong state recovers within 1.90 ns at tt, ss, sf and fs. The width margin is 4.8 % below and 4.4 % above, short of 5 %, and listed. On the extracted netlist of the present floorplan, whose shared nodes carry 10.6 to 22.7 fF, 16 of 50 states fail and are listed. Not built yet: the floorplan with light shared nodes (the next repair issue) and the stability run on its extracted netlist.
+     - ``make sizing-stability`` with 10 fF on every shared node and 3 fF on every other storage node. At the drawn CCE sizes (L = 0.20 um, Wp = 1.135 um, Wn = 0.45 um) every one-stage-wrong state recovers within 1.90 ns at tt, ss, sf and fs. The width margin is 4.8 % below and 4.4 % above, short of 5 %, and listed. On the netlist extracted from the present floorplan, which puts every transmission gate beside its stages and leaves 8.0 to 15.1 fF on the shared nodes, every one-stage-wrong state recovers within 2.88 ns at tt, ss, sf and fs. At tt and -40 C the five states with D = 0 take 4.96 to 16.23 ns, and each is listed.
    * - 19
      - The member of a DNU class with the least capacitance is the fastest, not the weakest, and members of one class split at sf, so neither one sample pair nor a model that is the same under rotation can stand for a class.
      - high

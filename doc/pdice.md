@@ -253,18 +253,16 @@ Made with `python benches/sizing/stability.py --netlist build/extracted/weft_pdi
 
 Every one-stage-wrong state comes back within 3 ns at the four corners of the specification. On the floorplan before this one, whose shared nodes carried up to 22.7 fF, 10 of the 40 states there came back late or not at all. At -40 C the five states with D = 0 come back after 4.96 to 16.23 ns, as the schematic already misses the cold corner (Stability above); each is a `weft-plan:case:pdice-stability-extracted-cold-*` row of `signoff/pending`. A state with two stages wrong stays wrong, as on the schematic.
 
-The contention bench was not run on this netlist; it is listed in `signoff/pending`. On the floorplan before this one it gave the following.
+Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none --pairs all` (840 runs, 2026-12-21, on the layout of commit 393c656, which this page describes):
 
-Made with `python benches/sizing/contention.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none --pairs all` (840 runs):
+| corner | recovered | blocked | flipped | slowest recovery | floorplan before, blocked | first sizes, blocked |
+|---|---|---|---|---|---|---|
+| tt | 210 | 0 | 0 | 1.98 ns ({N4, N12}, D = 0) | 3 | 10 |
+| ss | 210 | 0 | 0 | 2.10 ns ({N4, N12}, D = 1) | 1 | 13 |
+| sf | 210 | 0 | 0 | 2.54 ns ({N4, N12}, D = 1) | 1 | 41 |
+| fs | 210 | 0 | 0 | 2.33 ns ({N2, N3}, D = 0) | 0 | 7 |
 
-| corner | recovered | blocked | flipped | slowest recovery | first sizes, blocked |
-|---|---|---|---|---|---|
-| tt | 207 | 3 | 0 | 17.35 ns ({N2, N9}, D = 0), and {N1, N9} with D = 0 still wrong at 20 ns | 10 |
-| ss | 209 | 1 | 0 | 5.61 ns ({N5, N6}, D = 1) | 13 |
-| sf | 209 | 1 | 0 | 6.35 ns ({N7, N15}, D = 1) | 41 |
-| fs | 210 | 0 | 0 | 4.89 ns ({N1, N9}, D = 0) | 7 |
-
-Q never flips. The blocked runs are {N1, N9}, {N2, N9} and {N9, N15} with D = 0 at tt (still wrong at 20 ns, 17.35 ns and 14.20 ns), {N5, N6} with D = 1 at ss and {N7, N15} with D = 1 at sf. They were listed for that floorplan, which put the transmission gates at the left end and reached the shared nodes over Metal3 trunks.
+Every double upset recovers at every corner, the slowest 2.54 ns after the strike, well before the 5 ns read, and Q never flips. On the floorplan before this one, which put the transmission gates at the left end and reached the shared nodes over Metal3 trunks, five runs stayed wrong at the read ({N1, N9}, {N2, N9} and {N9, N15} with D = 0 at tt, still wrong at 20 ns, 17.35 ns and 14.20 ns, {N5, N6} with D = 1 at ss and {N7, N15} with D = 1 at sf). The slowest pairs now are those that set one inner node and one C-element input of a stage, not the pairs on the long shared nodes.
 
 Made with `python benches/sizing/write.py --netlist build/extracted/weft_pdice_lat_1.spice --loads none`:
 
@@ -306,4 +304,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF, the contention bench has not been run on the extracted netlist of this layout, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
