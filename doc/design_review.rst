@@ -174,7 +174,7 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - The window was not checked over temperature or mismatch. At tt and -40 C an extracted double upset took 12.7 us to recover, and the kit's mismatch models give 4 to 6 % of current sigma on a small CCE device against a window of 6 to 8.5 %.
      - medium-high
      - The stability bench also runs tt at -40 C and gives the margin in mismatch sigma at the two corners that bound the window.
-     - ``make sizing-stability`` runs tt at -40 C, where the one-stage-wrong states with D = 0 take 3.04 ns, just over the 3 ns limit. Its mismatch mode drew 16 samples of the kit's mismatch models at tt and sf, the corners that bound the window: the drawn width failed in 3 of the 32 edge searches and sits 1.6 and 1.1 sigma inside the two edges over the samples that passed. Both shortfalls are listed.
+     - ``make sizing-stability`` runs tt at -40 C, where the one-stage-wrong states with D = 0 take 3.02 to 3.05 ns on the present schematic, just over the 3 ns limit. Its mismatch mode drew 16 samples of the kit's mismatch models at tt and sf, the corners that bound the window: the drawn width failed in 3 of the 32 edge searches and sits 1.6 and 1.1 sigma inside the two edges over the samples that passed. Both shortfalls are listed.
    * - 22
      - Longer CCE gates cost area that the plan did not budget, and banning Metal3 while keeping Metal2 out of the rail bands leaves fewer tracks than the present Metal3 trunks use.
      - medium

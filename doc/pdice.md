@@ -162,17 +162,17 @@ With the first sizes (L = 0.13 um, Wp = 0.41 um, Wn = 0.15 um) the five states w
 
 The lower edge is set at tt, where a stage with D = 0 stays wrong for good when the p-channel devices are too weak, and the upper edge at sf, where a stage with D = 1 comes back later than 3 ns. At -40 C the lower edge moves up, so the cold corner always has the least room below. Narrow devices are too slow with 10 fF on the shared nodes, and wider ones make the window a little wider. Probes with split widths (the bench's `--widths` also takes cce_p_shared, cce_p_inner, cce_n_shared and cce_n_inner, the CCE devices that drive a shared node or any other node) did not widen it: the shared-node devices move both edges together, and weaker devices on the other nodes close the window.
 
-The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of the widest window found with single-finger devices (a p finger may be at most 1.2 um in the row). Made with `make sizing-stability` on the schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6; it was not run again on the present schematic:
+The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of the widest window found with single-finger devices (a p finger may be at most 1.2 um in the row). Made with `make sizing-stability` on the present schematic (2026-12-21, schematic of commit 393c656):
 
 | corner | one-stage-wrong states back by 3 ns | slowest recovery | two-stage-wrong states back by 20 ns |
 |---|---|---|---|
-| tt | 10 of 10 | 1.61 ns | 0 of 10 |
-| ss | 10 of 10 | 1.56 ns | 0 of 10 |
+| tt | 10 of 10 | 1.62 ns | 0 of 10 |
+| ss | 10 of 10 | 1.57 ns | 0 of 10 |
 | sf | 10 of 10 | 1.90 ns | 0 of 10 |
 | fs | 10 of 10 | 1.69 ns | 0 of 10 |
-| tt, -40 C | 5 of 10 | 3.04 ns | 0 of 10 |
+| tt, -40 C | 5 of 10 | 3.05 ns | 0 of 10 |
 
-At -40 C the five states with D = 0 come back after 3.04 ns, just past the limit. The window around the drawn width, made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` on the schematic as committed (3630 runs):
+At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past the limit. The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same figures within 0.01 ns. The window around the drawn width, made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` on the schematic as committed (3630 runs):
 
 | corner | lowest passing Wp (um) | highest passing Wp (um) | margin below | margin above |
 |---|---|---|---|---|
