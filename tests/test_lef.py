@@ -124,12 +124,27 @@ def test_pins_and_size_match_kit(name, kit_cell, kit_lef_text, tmp_path):
 
     assert ours["size"] == kit["size"]
     assert sorted(ours["pins"]) == sorted(kit["pins"])
+    width = round(float(kit["size"][0]) * 1000)
+    straps, signal = db.Region(), db.Region()
     for pin, shapes in kit["pins"].items():
-        difference = region(ours["pins"][pin]["rects"]) ^ region(shapes["rects"])
-        assert difference.is_empty(), f"{name} pin {pin} differs from the kit: {difference}"
         assert ours["pins"][pin]["DIRECTION"] == shapes["DIRECTION"]
         assert ours["pins"][pin]["USE"] == shapes["USE"]
-    assert (region(ours["obs"]) ^ region(kit["obs"])).is_empty()
+        if shapes["USE"] == "SIGNAL":
+            difference = region(ours["pins"][pin]["rects"]) ^ region(shapes["rects"])
+            assert difference.is_empty(), f"{name} pin {pin} differs from the kit: {difference}"
+            signal += region(shapes["rects"])
+            continue
+
+        # A power pin keeps only its rail, the kit's full-width rectangle
+        rails = [box for box in shapes["rects"] if box.left == 0 and box.right == width]
+        assert len(rails) == 1 and ours["pins"][pin]["rects"] == rails, f"{name} pin {pin} is not the kit's rail"
+        straps += region(shapes["rects"]) - region(rails)
+
+    # The obstruction covers the kit's own and the straps, and keeps the Metal1 space from the signal pins
+    obstruction = region(ours["obs"])
+    assert (region(kit["obs"]) + straps - obstruction).is_empty()
+    assert (obstruction & signal).is_empty()
+    assert ((obstruction - region(kit["obs"])) & signal.sized(179)).is_empty()
 
 
 @pytest.mark.parametrize(
@@ -172,7 +187,7 @@ def test_output_is_deterministic(kit_cell, tmp_path):
     first = run_lef(gds.name, netlist, "first.lef", cell=MUX, cwd=tmp_path)
     second = run_lef(gds.name, netlist, "second.lef", cell=MUX, cwd=tmp_path)
     assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
-    assert first.stdout.strip() == f"writing LEF for {MUX}: 6 pins, 18 OBS rectangles"
+    assert first.stdout.strip() == f"writing LEF for {MUX}: 6 pins, 15 OBS rectangles"
 
     data = (tmp_path / "first.lef").read_bytes()
     assert data == (tmp_path / "second.lef").read_bytes()
@@ -234,6 +249,11 @@ def set_boundary(width, height):
         index = layout.find_layer(*layers["boundary"])
         cell.shapes(index).clear()
         cell.shapes(index).insert(db.Box(0, 0, width, height))
+
+        # Carry both rails over the new width, as a row cell must
+        metal = cell.shapes(layout.find_layer(*layers["metal1"]))
+        metal.insert(db.Box(0, -220, width, 220))
+        metal.insert(db.Box(0, height - 220, width, height + 220))
 
     return change
 
@@ -410,7 +430,7 @@ def case_cell():
 @pytest.fixture
 def band_template(tmp_path):
     path = tmp_path / "row.json"
-    path.write_text(json.dumps({"power_grid": {"band": 0.355}}))
+    path.write_text(json.dumps({"power_grid": {"band": 0.355}, "rails": {"width": 0.44, "vss_y": 0.0, "vdd_y": 3.78}}))
     return path
 
 
@@ -872,3 +892,83 @@ def test_a_landing_next_to_the_band_opens_up_to_it(case_cell, band_template, tmp
     assert bottom >= 2.7
     obs = region(metal2_obs(out.read_text()))
     assert (obs & db.Region(db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), 3425))).is_empty()
+
+
+# solid Metal1 obstruction
+def metal1_obs(text):
+    """Metal1 RECTs of the OBS section, in dbu."""
+    section = text[text.index("  OBS"):]
+    section = section[:section.index("LAYER Metal2")] if "LAYER Metal2" in section else section
+    return [db.Box(*(round(float(value) * 1000) for value in line.split()[1:5]))
+            for line in section.splitlines() if line.strip().startswith("RECT")]
+
+
+def test_metal1_is_one_obstruction_less_the_signal_pins(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, "corner_metal1", template=band_template)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+
+    # Between the rails from A to Y, less each signal pin with 0.18 um around it
+    pin_a = db.Box(900, 1200, 1110, 2400)
+    inner = db.Box(1240, 2530, 1400, 2700)
+    expected = db.Region(db.Box(900, 220, 3210, 3560))
+    for pin in (pin_a, db.Box(3000, 1200, 3210, 2400)):
+        expected -= db.Region(pin).sized(180)
+    expected += db.Region(inner)
+    obstruction = region(metal1_obs(text))
+    print("Metal1 obstruction", metal1_obs(text))
+    assert (obstruction ^ expected.merged()).is_empty()
+
+    # Inner Metal1 just clear of A's corner stays covered, and A stays open
+    assert (db.Region(inner) - obstruction).is_empty()
+    assert (obstruction & db.Region(pin_a)).is_empty()
+
+    # Each power pin is its rail alone
+    pins = read_macro(text, CASE_CELL)["pins"]
+    assert pins["VSS"]["rects"] == [db.Box(0, -220, 3840, 220)]
+    assert pins["VDD"]["rects"] == [db.Box(0, 3560, 3840, 4000)]
+
+
+def test_cell_without_inner_metal1_has_no_metal1_obstruction(case_cell, band_template, tmp_path):
+    result, out = run_case(case_cell, tmp_path, template=band_template)
+    assert result.returncode == 0, result.stderr
+    assert metal1_obs(out.read_text()) == []
+
+
+def short_rail(layout, cell, layers):
+    index = layout.find_layer(*layers["boundary"])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(db.Box(0, 0, 1920, 3780))
+
+
+def test_rail_short_of_the_cell_is_refused(kit_cell, tmp_path):
+    result = run_lef(kit_cell(change=short_rail), netlist_path(INV), tmp_path / "inv.lef")
+    assert result.returncode != 0
+    assert "does not hold the whole rail from 0 to 1.92 um" in result.stderr
+
+
+@pytest.mark.parametrize("rails, message", [
+    (None, "has no rails width"),
+    ({"width": 0.44, "vss_y": 0.0}, "has no rails vdd_y"),
+    ({"width": "0.44", "vss_y": 0.0, "vdd_y": 3.78}, "has no rails width"),
+    ({"width": 0.44, "vss_y": 3.78, "vdd_y": 0.0}, "do not describe two rails"),
+])
+def test_rails_from_a_bad_template_fail(rails, message, case_cell, tmp_path):
+    template = tmp_path / "row.json"
+    row = {"power_grid": {"band": 0.355}}
+    if rails is not None:
+        row["rails"] = rails
+    template.write_text(json.dumps(row))
+    result, _ = run_case(case_cell, tmp_path, template=template)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_metal1_space_from_the_tech_lef(tmp_path):
+    assert lef.metal1_space() == Decimal("0.18")
+    garbled = tmp_path / "tech.lef"
+    garbled.write_text("LAYER Metal1\n  WIDTH 0.16 ;\nEND Metal1\n")
+    with pytest.raises(lef.LefError, match="Metal1 has no SPACINGTABLE"):
+        lef.metal1_space(garbled)
+    with pytest.raises(lef.LefError):
+        lef.metal1_space(tmp_path / "absent.lef")

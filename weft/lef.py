@@ -218,6 +218,38 @@ def read_band(path=None):
     return Decimal(str(band))
 
 
+def read_rails(path=None):
+    """Width and centre lines of the two rails, from the row template."""
+    path = Path(path) if path else template.DEFAULT_OUT
+    try:
+        row = json.loads(read_text(path, "template"))
+    except json.JSONDecodeError as error:
+        raise LefError(f"cannot read template {path}: {error}") from None
+    rails = row.get("rails") if isinstance(row, dict) else None
+    values = {}
+    for key in ("width", "vss_y", "vdd_y"):
+        value = rails.get(key) if isinstance(rails, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LefError(f"template {path} has no rails {key}, which the power pins need")
+        values[key] = value
+    if values["width"] <= 0 or values["vdd_y"] <= values["vss_y"]:
+        raise LefError(f"template {path}: rails {values} do not describe two rails")
+    return values
+
+
+def metal1_space(path=None):
+    """Least Metal1 space of the tech LEF, the first entry of its spacing table."""
+    path = Path(path) if path else tech_lef_file()
+    text = re.sub(r"#[^\n]*", "", read_text(path, "tech LEF"))
+    block = re.search(r"^\s*LAYER\s+Metal1\s*$(.*?)^\s*END\s+Metal1\s*$", text, re.M | re.S)
+    if not block:
+        raise LefError(f"tech LEF {path} has no LAYER Metal1")
+    table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH\s+[^;]*?WIDTH\s+\S+\s+(\S+)", block[1])
+    if not table:
+        raise LefError(f"tech LEF {path}: Metal1 has no SPACINGTABLE PARALLELRUNLENGTH")
+    return decimal(table[1], "Metal1 space")
+
+
 def read_pininfo(path, cell_name):
     """Return [(port, direction letter)] from the cell's *.PININFO line."""
     try:
@@ -552,6 +584,55 @@ def metal2_obstruction(metal2, pins, size, units, rules, band, channels):
     }
 
 
+def metal1_obstruction(metal, pins, size, units, rails, space):
+    """Solid Metal1 obstruction between the rails, less each signal pin with its space around it.
+
+    Power pins keep only their rails, and the straps that join the devices
+    to them go under the obstruction, because the router never reaches a
+    power pin inside the cell.
+    """
+    width, height = (units.dbu(Decimal(str(value))) for value in size)
+    half = units.dbu(Decimal(str(rails["width"])) / 2)
+    centres = {name: units.dbu(Decimal(str(rails[key]))) for name, key in (("VSS", "vss_y"), ("VDD", "vdd_y"))}
+    bands = {name: db.Box(0, centre - half, width, centre + half) for name, centre in centres.items()}
+    clearance = units.dbu(space)
+
+    # keep each power pin to its rail
+    signal, pinned = db.Region(), db.Region()
+    for pin in pins:
+        region = db.Region()
+        for polygon in pin["polygons"]:
+            region.insert(polygon)
+        if pin["use"] == "SIGNAL":
+            signal += region
+            pinned += region
+            continue
+        band = bands.get(pin["name"])
+        if band is None:
+            raise LefError(f"power pin {pin['name']} has no rail in the row template")
+        rail = (region & db.Region(band)).merged()
+        if rail.count() != 1 or not rail.is_box() or rail.bbox() != band:
+            raise LefError(f"power pin {pin['name']} does not hold the whole rail from 0 to "
+                           f"{number(size[0])} um at {number(units.length(band.center().y))} um")
+        pin["rects"] = [band]
+        pinned += rail
+
+    # cover the cell between the rails, from its first to its last Metal1
+    inner = metal - pinned
+    if inner.is_empty():
+        return []
+    extent = (metal - db.Region(bands["VSS"]) - db.Region(bands["VDD"])).bbox()
+    between = db.Region(db.Box(extent.left, bands["VSS"].top, extent.right, bands["VDD"].bottom))
+    obstruction = (between - signal.sized(clearance)) + inner
+    obstruction.merge()
+    exposed = inner - obstruction
+    if not exposed.is_empty():
+        box = exposed.bbox()
+        raise LefError(f"Metal1 at ({number(units.length(box.left))}, {number(units.length(box.bottom))}) um "
+                       f"is left out of the obstruction")
+    return rectangles(obstruction.each(), "Metal1 obstruction")
+
+
 def build_abstract(gds, cell_name, netlist, layers=None, channels=(), template_path=None, tech_lef=None):
     """Return the LEF macro contents as a dictionary of pins and obstructions."""
     layers = layers or kit_layers()
@@ -642,7 +723,8 @@ def build_abstract(gds, cell_name, netlist, layers=None, channels=(), template_p
             metal2, pins, (width, height), units, read_rules(tech_lef), read_band(template_path), channels
         )
 
-    obstructions = rectangles([polygon for index, polygon in enumerate(metal) if index not in owner])
+    obstructions = metal1_obstruction(metal_region, pins, (width, height), units, read_rails(template_path),
+                                      metal1_space(tech_lef))
     return {
         "cell": cell_name,
         "width": width,

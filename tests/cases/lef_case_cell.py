@@ -23,6 +23,8 @@ VARIANTS = {
     # pin A runs up to 0.42 um below the VDD rail centre and is blocked
     # below, so its only landing lies next to the band
     "top_landing": [("Metal1", (900, 2400, 1110, 3360)), ("Metal2", (850, 1000, 1160, 2700))],
+    # inner Metal1 0.13 um off both sides of A's upper corner, 0.184 um away in a straight line
+    "corner_metal1": [("Metal1", (1240, 2530, 1400, 2700))],
 }
 
 
