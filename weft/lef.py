@@ -508,12 +508,12 @@ def metal2_obstruction(metal2, pins, size, units, rules, band, channels):
             )
         opened.insert(db.Box(left, 0, right, height))
 
-    # cover each run from its first to its last Metal2
+    # Cover each run that holds Metal2 over its whole width, up to the cell edge or the channel
+    # beside it, so that no Metal2 track over the cell passes within a space of the obstruction
     runs = db.Region()
     for strip in sorted((db.Region(db.Box(0, 0, width, height)) - opened).each(), key=polygon_key):
-        inside = metal2 & db.Region(strip)
-        if not inside.is_empty():
-            box = inside.bbox()
+        if not (metal2 & db.Region(strip)).is_empty():
+            box = strip.bbox()
             runs.insert(db.Box(box.left, bottom, box.right, top))
     runs.merge()
     run_boxes = [polygon.bbox() for polygon in runs.each()]
