@@ -12,6 +12,8 @@ SITE = "CoreSite"
 NEIGHBOURS = ("sg13g2_dlhq_1", "sg13g2_mux2_2")
 ORIENTATIONS = ("N", "FS")
 LEAST = 1
+TARGET_SECONDS = 3.0
+AGREEMENT_SECONDS = 1.0
 TCL = Path(__file__).with_name("pinaccess.tcl")
 DEFAULT_OUT = Path("build/pinaccess")
 
@@ -20,6 +22,8 @@ ORIENT_NAMES = {"R0": "N", "MX": "FS"}
 
 NUMBER = r"(-?\d+(?:\.\d+)?)"
 NO_ACCESS = re.compile(r"DRT-0073\]\s+No access point for (\S+)/(\S+)\s+\((\S+)\)")
+DRT_TIME = re.compile(r"\[INFO DRT-0267\] cpu time = (\d+):(\d\d):(\d\d), elapsed time = ")
+STAT = re.compile(r"pinaccess: stat (before|after) (.*)")
 
 
 class PinAccessError(Exception):
@@ -94,11 +98,22 @@ def signal_pins(macro):
 
 # Test block
 
+def placement(cell):
+    """Instances of a block from left to right; without a cell, the two kit cells abut."""
+    if cell is None:
+        return [("left", NEIGHBOURS[0]), ("right", NEIGHBOURS[1])]
+    return [("left", NEIGHBOURS[0]), ("cell", cell), ("right", NEIGHBOURS[1])]
+
+
+def block_name(cell, orientation):
+    return f"{cell or 'kit'}_{orientation}"
+
+
 def block_def(cell, macros, orientation, site, unconnected=()):
-    """DEF text of one row: kit cell, the cell under test, kit cell, all abutting."""
+    """DEF text of one row: kit cell, the cell under test if any, kit cell, all abutting."""
     site_width, height = site
     dbu = 1000
-    placed = [("left", NEIGHBOURS[0]), ("cell", cell), ("right", NEIGHBOURS[1])]
+    placed = placement(cell)
 
     components = []
     nets = []
@@ -115,7 +130,7 @@ def block_def(cell, macros, orientation, site, unconnected=()):
         "VERSION 5.8 ;",
         'DIVIDERCHAR "/" ;',
         'BUSBITCHARS "[]" ;',
-        f"DESIGN pinaccess_{cell}_{orientation} ;",
+        f"DESIGN pinaccess_{block_name(cell, orientation)} ;",
         f"UNITS DISTANCE MICRONS {dbu} ;",
         f"DIEAREA ( 0 0 ) ( {round(x * dbu)} {round(height * dbu)} ) ;",
         f"ROW row0 {SITE} 0 0 {orientation} DO {sites} BY 1 STEP {round(site_width * dbu)} 0 ;",
@@ -148,11 +163,81 @@ def read_report(path):
     return rows
 
 
-def run_block(cell, macros, lefs, orientation, site, paths, folder, openroad="openroad"):
-    """Access points of every signal pin in one block, with DRT-0073 pins counted as zero."""
+# CPU time of pin_access
+
+def log_seconds(text):
+    """Whole CPU seconds of the one pin-access run in an OpenROAD log (DRT-0267 after DRT-0166)."""
+    lines = text.splitlines()
+    done = [index for index, line in enumerate(lines) if "DRT-0166]" in line]
+    if len(done) != 1:
+        raise PinAccessError(f"the log holds {len(done)} pin-access runs (DRT-0166) instead of one")
+    following = lines[done[0] + 1] if done[0] + 1 < len(lines) else ""
+    match = DRT_TIME.match(following)
+    if not match:
+        raise PinAccessError(f"no readable DRT-0267 cpu time after DRT-0166: {following!r}")
+    hours, minutes, seconds = (int(group) for group in match.groups())
+    if minutes > 59 or seconds > 59:
+        raise PinAccessError(f"cannot read the DRT-0267 cpu time in {following!r}")
+    return hours * 3600 + minutes * 60 + seconds
+
+
+def stat_ticks(line):
+    """User plus system CPU ticks of a /proc/<pid>/stat line (fields 14 and 15)."""
+    # Split after the last parenthesis, because the command name (field 2) may hold spaces
+    head, parenthesis, tail = line.rpartition(")")
+    fields = tail.split()
+    if not parenthesis or not re.fullmatch(r"\d+ \(.*", head) or len(fields) < 13:
+        raise PinAccessError(f"cannot read the stat line {line!r}")
+    user, system = fields[11], fields[12]
+    if not (user.isdigit() and system.isdigit()):
+        raise PinAccessError(f"cannot read the CPU ticks of the stat line {line!r}")
+    return int(user) + int(system)
+
+
+def proc_ticks(text):
+    """CPU ticks that pin_access took, from the stat lines that pinaccess.tcl prints around it."""
+    found = {"before": [], "after": []}
+    for line in text.splitlines():
+        match = STAT.fullmatch(line.strip())
+        if match:
+            found[match[1]].append(match[2])
+    for when, lines in found.items():
+        if len(lines) != 1:
+            raise PinAccessError(f"the log holds {len(lines)} stat lines {when} pin_access instead of one")
+    ticks = stat_ticks(found["after"][0]) - stat_ticks(found["before"][0])
+    if ticks < 0:
+        raise PinAccessError(f"the CPU ticks after pin_access are {-ticks} fewer than before")
+    return ticks
+
+
+def agree(proc_seconds, whole_seconds):
+    """Refuse a /proc figure more than the agreement away from the DRT-0267 figure."""
+    # DRT-0267 cuts the time down to whole seconds, so it stands for [whole, whole + 1)
+    low = whole_seconds - AGREEMENT_SECONDS
+    high = whole_seconds + 1 + AGREEMENT_SECONDS
+    if not low <= proc_seconds <= high:
+        raise PinAccessError(f"pin_access took {proc_seconds:.2f} s by /proc but {whole_seconds} s "
+                             f"by DRT-0267, more than {AGREEMENT_SECONDS:g} s apart")
+
+
+def cpu_time(text, rate):
+    """Both CPU figures of pin_access in one log, checked against each other."""
+    if not isinstance(rate, int) or rate <= 0:
+        raise PinAccessError(f"clock tick rate {rate!r} is not a positive whole number")
+    ticks = proc_ticks(text)
+    seconds = log_seconds(text)
+    agree(ticks / rate, seconds)
+    return {"ticks": ticks, "rate": rate, "proc": ticks / rate, "log": seconds}
+
+
+def run_block(cell, macros, lefs, orientation, site, paths, folder, rate, openroad="openroad"):
+    """Access points of every signal pin in one block, with DRT-0073 pins counted as zero,
+    and the CPU time of its pin_access."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pins = sum(len(signal_pins(macros[master])) for master in (cell, *NEIGHBOURS))
+    placed = placement(cell)
+    name = f"{cell or 'kit'} {orientation}"
+    pins = sum(len(signal_pins(macros[master])) for _, master in placed)
     unconnected = set()
     cell_lefs = " ".join(str(Path(path).resolve()) for path in (paths["kit"], *lefs))
 
@@ -174,35 +259,37 @@ def run_block(cell, macros, lefs, orientation, site, paths, folder, openroad="op
 
         if result.returncode == 0:
             rows = read_report(report)
+            try:
+                time = cpu_time(result.stdout + result.stderr, rate)
+            except PinAccessError as error:
+                raise PinAccessError(f"{name}: {error}, see {log}") from None
             break
         missing = {(instance, pin) for instance, pin, _ in NO_ACCESS.findall(result.stdout + result.stderr)}
         if result.returncode != 3 or not missing or missing & unconnected:
             tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-            raise PinAccessError(f"{cell} {orientation}: openroad failed (exit {result.returncode}), "
+            raise PinAccessError(f"{name}: openroad failed (exit {result.returncode}), "
                                  f"see {log}:\n{tail}")
-        progress(f"{cell} {orientation}: no access point for "
+        progress(f"{name}: no access point for "
                  f"{', '.join(f'{i}/{p}' for i, p in sorted(missing))}; running again without them")
         unconnected |= missing
     else:
-        raise PinAccessError(f"{cell} {orientation}: pin_access still failed after {pins + 1} runs")
+        raise PinAccessError(f"{name}: pin_access still failed after {pins + 1} runs")
 
     # Every signal pin must be on a net, or be one that stopped pin_access
     for row in rows:
         key = (row["instance"], row["pin"])
         if key in unconnected:
             if row["count"]:
-                raise PinAccessError(f"{cell} {orientation}: {key[0]}/{key[1]} stopped pin_access "
+                raise PinAccessError(f"{name}: {key[0]}/{key[1]} stopped pin_access "
                                      f"but shows {row['count']} access points")
             row["net"] = "none (DRT-0073)"
         elif row["net"] == "-":
-            raise PinAccessError(f"{cell} {orientation}: {key[0]}/{key[1]} is on no net")
-    expected = {(instance, pin) for instance, master in (("left", NEIGHBOURS[0]), ("cell", cell),
-                                                         ("right", NEIGHBOURS[1]))
-                for pin in signal_pins(macros[master])}
+            raise PinAccessError(f"{name}: {key[0]}/{key[1]} is on no net")
+    expected = {(instance, pin) for instance, master in placed for pin in signal_pins(macros[master])}
     found = {(row["instance"], row["pin"]) for row in rows}
     if found != expected:
-        raise PinAccessError(f"{cell} {orientation}: report pins {sorted(found)} differ from {sorted(expected)}")
-    return rows
+        raise PinAccessError(f"{name}: report pins {sorted(found)} differ from {sorted(expected)}")
+    return rows, time
 
 
 # Judgement
@@ -228,6 +315,65 @@ def table(rows):
     return "\n".join(lines)
 
 
+# CPU cost of each cell
+
+def own_costs(times):
+    """Each cell's pin_access time less that of the kit-only block in the same orientation."""
+    kit = {time["orient"]: time for time in times if time["cell"] is None}
+    costs = []
+    for time in times:
+        if time["cell"] is None:
+            continue
+        base = kit.get(time["orient"])
+        if base is None:
+            raise PinAccessError(f"no kit-only block in {time['orient']} to compare {time['cell']} with")
+        if base["proc"] <= 0:
+            raise PinAccessError(f"the kit-only block in {time['orient']} took no CPU time by /proc")
+        own = time["proc"] - base["proc"]
+        costs.append({"cell": time["cell"], "orient": time["orient"], "block": time, "kit": base,
+                      "own": own, "ratio": own / base["proc"]})
+    if not costs:
+        raise PinAccessError("no cell block was timed")
+    return costs
+
+
+def costliest(costs):
+    """The placement with the greatest own cost."""
+    return max(costs, key=lambda cost: cost["own"])
+
+
+def cost_table(costs):
+    lines = ["pin_access CPU seconds by /proc/self/stat, with DRT-0267 whole seconds in brackets",
+             f"  {'cell':<17} {'orient':<7} {'block':<12} {'kit only':<12} {'own':>7} {'own/kit':>8}"]
+    for cost in costs:
+        block, kit = (f"{cost[part]['proc']:.2f} [{cost[part]['log']}]" for part in ("block", "kit"))
+        lines.append(f"  {cost['cell']:<17} {cost['orient']:<7} {block:<12} {kit:<12} "
+                     f"{cost['own']:>7.2f} {cost['ratio']:>8.1f}")
+    worst = costliest(costs)
+    margin = worst["own"] - TARGET_SECONDS
+    lines.append(f"The target is at most {TARGET_SECONDS:g} s of one core per placement for the cell's own cost, "
+                 "judged on the /proc figure. It is a benchmark figure, not a pass or fail.")
+    lines.append(f"costliest placement: {worst['cell']} in {worst['orient']}, {worst['own']:.2f} s, "
+                 f"{abs(margin):.2f} s {'over' if margin > 0 else 'within'} the target")
+    return lines
+
+
+def summary(listing, rows, cells, costs, out):
+    """Write and print the least access points, the CPU cost table and the verdict."""
+    lines = ["least access points per pin", "  master            orient  least  pin"]
+    for (master, orient), (count, pin) in sorted(least(rows).items()):
+        lines.append(f"  {master:<17} {orient:<7} {count:<6} {pin}")
+    lines.extend(cost_table(costs))
+    bad = failures(rows, cells)
+    verdict = "PASS" if not bad else "FAIL: " + ", ".join(
+        f"{row['master']} {row['orient']} {row['pin']}" for row in bad) + " without access"
+    lines.append(f"pinaccess {verdict}")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "summary.txt").write_text("\n".join(listing + lines) + "\n")
+    print("\n".join(lines), flush=True)
+    return bad
+
+
 def check(lefs, out=DEFAULT_OUT, openroad="openroad"):
     paths = platform()
     lefs = [Path(path) for path in lefs]
@@ -249,29 +395,32 @@ def check(lefs, out=DEFAULT_OUT, openroad="openroad"):
                 raise PinAccessError(f"LEF {path}: macro {name} has no signal pin")
         macros.update(own)
         cells.extend(own)
+    rate = os.sysconf("SC_CLK_TCK")
 
+    # Time the two kit cells alone first, then every cell between them
     rows = []
-    lines = []
-    for cell in cells:
+    times = []
+    listing = []
+    for cell in [None, *cells]:
         for orientation in ORIENTATIONS:
-            progress(f"placing {cell} in {orientation} between {NEIGHBOURS[0]} and {NEIGHBOURS[1]}")
-            block = run_block(cell, macros, lefs, orientation, sites[SITE], paths,
-                              Path(out) / f"{cell}_{orientation}", openroad)
-            rows.extend(block)
-            lines.append(f"{cell} in {orientation}")
-            lines.append(table(block))
-            print(lines[-2] + "\n" + lines[-1], flush=True)
+            if cell is None:
+                title = f"{NEIGHBOURS[0]} and {NEIGHBOURS[1]} alone in {orientation}"
+                progress(f"placing {title}")
+            else:
+                title = f"{cell} in {orientation}"
+                progress(f"placing {title} between {NEIGHBOURS[0]} and {NEIGHBOURS[1]}")
+            block, time = run_block(cell, macros, lefs, orientation, sites[SITE], paths,
+                                    Path(out) / block_name(cell, orientation), rate, openroad)
+            progress(f"{cell or 'kit'} {orientation}: pin_access cpu ticks {time['ticks']} at {rate} per second "
+                     f"({time['proc']:.2f} s), DRT-0267 cpu time {time['log']} s")
+            times.append({"cell": cell, "orient": orientation, **time})
+            if cell is not None:
+                rows.extend(block)
+            listing.append(title)
+            listing.append(table(block))
+            print(listing[-2] + "\n" + listing[-1], flush=True)
 
-    summary = ["least access points per pin", "  master            orient  least  pin"]
-    for (master, orient), (count, pin) in sorted(least(rows).items()):
-        summary.append(f"  {master:<17} {orient:<7} {count:<6} {pin}")
-    bad = failures(rows, cells)
-    verdict = "PASS" if not bad else "FAIL: " + ", ".join(
-        f"{row['master']} {row['orient']} {row['pin']}" for row in bad) + " without access"
-    text = "\n".join(lines + summary + [f"pinaccess {verdict}"]) + "\n"
-    Path(out).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "summary.txt").write_text(text)
-    print("\n".join(summary + [f"pinaccess {verdict}"]), flush=True)
+    bad = summary(listing, rows, cells, own_costs(times), out)
     return rows, bad
 
 

@@ -38,11 +38,27 @@ foreach inst [$block getInsts] {
   dict set masters $master [$inst getName]
 }
 
+# Print the process's own stat line, whose CPU ticks the caller reads
+proc print_stat {when} {
+  if {[catch {
+    set file [open /proc/self/stat r]
+    set line [string trim [read $file]]
+    close $file
+  } message]} {
+    puts "pinaccess: cannot read /proc/self/stat: $message"
+    exit 2
+  }
+  puts "pinaccess: stat $when $line"
+  flush stdout
+}
+
 # A pin with no access point stops pin_access with DRT-0073, which the caller reads from the log
+print_stat before
 if {[catch {pin_access} message]} {
   puts "pinaccess: pin_access failed: $message"
   exit 3
 }
+print_stat after
 
 # Count the access points of each master pin
 set counts {}
