@@ -62,6 +62,8 @@ Row geometry comes only from `template/sg13g2_row.json`, which `weft/template.py
 
 A cell is only useful if the router can reach every pin. Each signal pin must hold a Via1 landing, whose Metal1 pad is 0.29 by 0.21 um, clear of the other Metal1 of the cell. `make pinaccess` places every cell of `lef/` in a one-row block between sg13g2_dlhq_1 and sg13g2_mux2_2, once in N and once in FS, with the platform's tech LEF, kit LEF and tracks from `$FLOW_HOME`. Every signal pin of the three cells is on a net of its own, because OpenROAD's `pin_access` skips a pin with no net. It then counts the access points of each pin in the database and prints them beside those of the two kit cells. A pin that stops `pin_access` with DRT-0073 is counted as zero, and the block is run again without it so that the other pins are still counted. The target fails if any signal pin of a WEFT cell has no access point, and `build/pinaccess/summary.txt` holds the tables.
 
+The summary also gives the CPU time of `pin_access` in each block, read from the process's own `/proc/self/stat` around the command and checked against OpenROAD's whole-second DRT-0267 figure, and a cell's own cost is its block's time less that of a block in the same orientation that holds only the two kit cells. This own cost, taken from the finer /proc figure, is a benchmark figure against a target of at most 3 s of one core per placement and never makes `make pinaccess` fail, but a log that lacks either figure does, and so do two figures more than 1 s apart beyond the rounding.
+
 ## Power grid
 
 The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script reads the band from the template and limits its router's Metal2 to the rows between the two bands.
