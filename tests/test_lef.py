@@ -140,11 +140,11 @@ def test_pins_and_size_match_kit(name, kit_cell, kit_lef_text, tmp_path):
         assert len(rails) == 1 and ours["pins"][pin]["rects"] == rails, f"{name} pin {pin} is not the kit's rail"
         straps += region(shapes["rects"]) - region(rails)
 
-    # The obstruction covers the kit's own and the straps, and keeps the Metal1 space from the signal pins
+    # The obstruction covers the kit's own and the straps, and near a signal pin it is the kit's own
     obstruction = region(ours["obs"])
     assert (region(kit["obs"]) + straps - obstruction).is_empty()
     assert (obstruction & signal).is_empty()
-    assert ((obstruction - region(kit["obs"])) & signal.sized(179)).is_empty()
+    assert ((obstruction - region(kit["obs"]) - straps) & signal.sized(469)).is_empty()
 
 
 @pytest.mark.parametrize(
@@ -187,7 +187,7 @@ def test_output_is_deterministic(kit_cell, tmp_path):
     first = run_lef(gds.name, netlist, "first.lef", cell=MUX, cwd=tmp_path)
     second = run_lef(gds.name, netlist, "second.lef", cell=MUX, cwd=tmp_path)
     assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
-    assert first.stdout.strip() == f"writing LEF for {MUX}: 6 pins, 15 OBS rectangles"
+    assert first.stdout.strip() == f"writing LEF for {MUX}: 6 pins, 29 OBS rectangles"
 
     data = (tmp_path / "first.lef").read_bytes()
     assert data == (tmp_path / "second.lef").read_bytes()
@@ -466,15 +466,15 @@ def test_metal2_is_one_solid_run_with_a_landing_at_a(case_cell, band_template, t
     assert result.returncode == 0, result.stderr
     text = out.read_text()
 
-    # Metal2 from 0.4 to 1.8 um over the height between the bands, less the landing
-    run = db.Region(db.Box(400, 355, 1800, 3425))
-    landing = db.Box(660, 555, 1350, 3195)
+    # Metal2 from edge to edge over the height between the bands, less a landing at each pin
+    run = db.Region(db.Box(0, 355, 3840, 3425))
+    landings = db.Region(db.Box(660, 555, 1350, 3195)) + db.Region(db.Box(2760, 555, 3450, 3195))
     obs = region(metal2_obs(text))
     print("Metal2 OBS", obs.merged())
-    assert (obs ^ (run - db.Region(landing))).is_empty()
+    assert (obs ^ (run - landings)).is_empty()
     assert "  # Metal2 obstruction channels: none\n" in text
     assert "  # Metal2 obstruction landing A 0.66 0.555 1.35 3.195\n" in text
-    assert "landing Y" not in text
+    assert "  # Metal2 obstruction landing Y 2.76 0.555 3.45 3.195\n" in text
     assert "space 0.24 um" in result.stdout and "band 0.355 um" in result.stdout
 
     # Metal1 pins and their order are as before
@@ -736,7 +736,7 @@ def strip_metal2(text, keep=()):
 
 
 @pytest.mark.parametrize("cell, line", [
-    ("weft_pdice_lat_1", "gaps: weft_pdice_lat_1: 6 Metal2 OBS rectangles over 0.12 0.355 71.995 3.425 um, "
+    ("weft_pdice_lat_1", "gaps: weft_pdice_lat_1: 9 Metal2 OBS rectangles over 0 0.355 72.48 3.425 um, "
                          "4 landings, channels none"),
     ("weft_ckmux2_2", "gaps: weft_ckmux2_2: no Metal2 in the cell"),
 ])
@@ -908,12 +908,12 @@ def test_metal1_is_one_obstruction_less_the_signal_pins(case_cell, band_template
     assert result.returncode == 0, result.stderr
     text = out.read_text()
 
-    # Between the rails from A to Y, less each signal pin with 0.18 um around it
+    # Between the rails from A to Y, less a ring of 0.18 + 0.29 um around each signal pin
     pin_a = db.Box(900, 1200, 1110, 2400)
     inner = db.Box(1240, 2530, 1400, 2700)
     expected = db.Region(db.Box(900, 220, 3210, 3560))
     for pin in (pin_a, db.Box(3000, 1200, 3210, 2400)):
-        expected -= db.Region(pin).sized(180)
+        expected -= db.Region(pin).sized(470)
     expected += db.Region(inner)
     obstruction = region(metal1_obs(text))
     print("Metal1 obstruction", metal1_obs(text))
@@ -964,11 +964,15 @@ def test_rails_from_a_bad_template_fail(rails, message, case_cell, tmp_path):
     assert message in result.stderr
 
 
-def test_metal1_space_from_the_tech_lef(tmp_path):
-    assert lef.metal1_space() == Decimal("0.18")
+def test_metal1_rules_from_the_tech_lef(tmp_path):
+    assert lef.metal1_rules() == {"space": Decimal("0.18"), "pad": Decimal("0.29")}
     garbled = tmp_path / "tech.lef"
     garbled.write_text("LAYER Metal1\n  WIDTH 0.16 ;\nEND Metal1\n")
     with pytest.raises(lef.LefError, match="Metal1 has no SPACINGTABLE"):
-        lef.metal1_space(garbled)
+        lef.metal1_rules(garbled)
+    no_via = tmp_path / "no_via.lef"
+    no_via.write_text("LAYER Metal1\n  SPACINGTABLE\n  PARALLELRUNLENGTH 0.00\n  WIDTH 0.00 0.18 ;\nEND Metal1\n")
+    with pytest.raises(lef.LefError, match="no single-cut Via1"):
+        lef.metal1_rules(no_via)
     with pytest.raises(lef.LefError):
-        lef.metal1_space(tmp_path / "absent.lef")
+        lef.metal1_rules(tmp_path / "absent.lef")

@@ -237,8 +237,8 @@ def read_rails(path=None):
     return values
 
 
-def metal1_space(path=None):
-    """Least Metal1 space of the tech LEF, the first entry of its spacing table."""
+def metal1_rules(path=None):
+    """Least Metal1 space, the first entry of its spacing table, and the longest Metal1 pad of a single-cut Via1."""
     path = Path(path) if path else tech_lef_file()
     text = re.sub(r"#[^\n]*", "", read_text(path, "tech LEF"))
     block = re.search(r"^\s*LAYER\s+Metal1\s*$(.*?)^\s*END\s+Metal1\s*$", text, re.M | re.S)
@@ -247,7 +247,10 @@ def metal1_space(path=None):
     table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH\s+[^;]*?WIDTH\s+\S+\s+(\S+)", block[1])
     if not table:
         raise LefError(f"tech LEF {path}: Metal1 has no SPACINGTABLE PARALLELRUNLENGTH")
-    return decimal(table[1], "Metal1 space")
+    pads = [max(via["Metal1"]) for via in single_cut_vias(text, "Via1") if set(via) == {"Metal1", "Via1", "Metal2"}]
+    if not pads:
+        raise LefError(f"tech LEF {path} has no single-cut Via1 via")
+    return {"space": decimal(table[1], "Metal1 space"), "pad": max(pads)}
 
 
 def read_pininfo(path, cell_name):
@@ -584,8 +587,12 @@ def metal2_obstruction(metal2, pins, size, units, rules, band, channels):
     }
 
 
-def metal1_obstruction(metal, pins, size, units, rails, space):
-    """Solid Metal1 obstruction between the rails, less each signal pin with its space around it.
+def metal1_obstruction(metal, pins, size, units, rails, rules):
+    """Solid Metal1 obstruction between the rails, less a ring around each signal pin.
+
+    The ring is a Via1 pad and the Metal1 space wide, and the cell's own
+    Metal1 inside it stays in the obstruction as drawn, so that the router
+    sees the same shapes near a pin as in an abstract of exact shapes.
 
     Power pins keep only their rails, and the straps that join the devices
     to them go under the obstruction, because the router never reaches a
@@ -595,7 +602,7 @@ def metal1_obstruction(metal, pins, size, units, rails, space):
     half = units.dbu(Decimal(str(rails["width"])) / 2)
     centres = {name: units.dbu(Decimal(str(rails[key]))) for name, key in (("VSS", "vss_y"), ("VDD", "vdd_y"))}
     bands = {name: db.Box(0, centre - half, width, centre + half) for name, centre in centres.items()}
-    clearance = units.dbu(space)
+    clearance = units.dbu(rules["space"] + rules["pad"])
 
     # keep each power pin to its rail
     signal, pinned = db.Region(), db.Region()
@@ -724,7 +731,7 @@ def build_abstract(gds, cell_name, netlist, layers=None, channels=(), template_p
         )
 
     obstructions = metal1_obstruction(metal_region, pins, (width, height), units, read_rails(template_path),
-                                      metal1_space(tech_lef))
+                                      metal1_rules(tech_lef))
     return {
         "cell": cell_name,
         "width": width,
