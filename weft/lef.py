@@ -957,6 +957,8 @@ def read_macros(path):
                 )
             macros.append(macro)
             macro = None
+        elif keyword == "SIZE" and len(words) == 5 and words[2] == "BY" and words[4] == ";":
+            macro["size"] = (lef_length(words[1], where), lef_length(words[3], where))
         elif keyword in MACRO_STATEMENTS and words[-1] == ";":
             pass
         else:
@@ -1085,6 +1087,71 @@ def report_gaps(result):
         lines.append(f"gaps: {name}: opening {number(Decimal(opening['across']) / 2000)} um across at "
                      f"{show(opening['box'])} um is wider than a {pitch} um Metal2 track")
     return lines
+
+
+def read_tracks(path, layer="Metal2"):
+    """Offset and pitch across the cell of one layer's tracks, from the platform's make_tracks file, in half nanometres."""
+    text = read_text(path, "tracks file")
+    found = re.findall(rf"^\s*make_tracks\s+{layer}\s+(.*)$", text, re.M)
+    if len(found) != 1:
+        raise LefError(f"tracks file {path} has {len(found)} make_tracks lines for {layer}, not one")
+    words = found[0].split()
+    options = dict(zip(words[::2], words[1::2]))
+    if len(words) % 2 or "-x_offset" not in options or "-x_pitch" not in options:
+        raise LefError(f"tracks file {path}: cannot read the {layer} line '{found[0].strip()}'")
+    offset, pitch = (lef_length(options[key], f"{path}, {layer}") for key in ("-x_offset", "-x_pitch"))
+    if pitch <= 0:
+        raise LefError(f"tracks file {path}: {layer} pitch {options['-x_pitch']} is not positive")
+    return offset, pitch
+
+
+def mirrored(box, width):
+    return db.Box(width - box.right, box.bottom, width - box.left, box.top)
+
+
+def edge_tracks(macro, rules, pitch, step):
+    """Vertical Metal2 tracks over the cell that pass within a space of its obstruction without entering it.
+
+    Every placement offset of the track grid on a step is tried, with the cell
+    as drawn and mirrored in x. A track inside a landing or channel where it
+    passes the obstruction is left out, because those openings are meant for a
+    via or a crossing. Returns (orientation, offset, track x, obstruction box,
+    gap, space) in half nanometres, the offset from the cell's left edge to the
+    first track at or right of it.
+    """
+    if "size" not in macro:
+        raise LefError(f"macro {macro['name']} has no SIZE")
+    width = macro["size"][0]
+    half = lef_length(str(rules["wire"]["width"]), "Metal2 wire") // 2
+    found = []
+    for orient in ("N", "FN"):
+        flip = (lambda box: mirrored(box, width)) if orient == "FN" else (lambda box: box)
+        boxes = [flip(box) for box in macro["metal2"]]
+        openings = [flip(box) for _, box in macro["landings"]]
+        openings += [db.Box(left, min(box.bottom for box in boxes), right, max(box.top for box in boxes))
+                     for left, right in (macro["channels"] or [])
+                     for left, right in [(width - right, width - left) if orient == "FN" else (left, right)]] if boxes else []
+        for offset in range(0, pitch, step):
+            for track in range(offset, width + 1, pitch):
+                # Heights where the wire runs inside the obstruction or in an opening
+                covered = db.Region()
+                for box in boxes:
+                    if box.left - half < track < box.right + half:
+                        covered.insert(db.Box(0, box.bottom, 1, box.top))
+                for opening in openings:
+                    if opening.left <= track <= opening.right:
+                        covered.insert(db.Box(0, opening.bottom, 1, opening.top))
+
+                # A box within a space of the wire where the wire is free
+                for box in boxes:
+                    if box.left - half < track < box.right + half:
+                        continue
+                    gap = box.left - (track + half) if track < box.left else track - half - box.right
+                    space = lef_length(str(spacing(rules, Decimal(max(min(box.width(), box.height()), 2 * half)) / 2000,
+                                                   Decimal(box.height()) / 2000)), "Metal2 space")
+                    if gap < space and not (db.Region(db.Box(0, box.bottom, 1, box.top)) - covered).is_empty():
+                        found.append((orient, offset, track, box, gap, space))
+    return found
 
 
 def gaps_main(argv):
