@@ -172,7 +172,7 @@ The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of th
 | fs | 10 of 10 | 1.69 ns | 0 of 10 |
 | tt, -40 C | 5 of 10 | 3.05 ns | 0 of 10 |
 
-At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past the limit. The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same figures within 0.01 ns. The window around the drawn width, made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` on the schematic as committed (3630 runs):
+At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past the limit. The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same figures within 0.01 ns. The window around the drawn width was made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` (3630 runs) on the schematic of commit a4672db, before the four local clock inverters and the C-element order N2, N10, N4, N8, N6. It has not been made again on the present schematic, which is listed:
 
 | corner | lowest passing Wp (um) | highest passing Wp (um) | margin below | margin above |
 |---|---|---|---|---|
@@ -190,14 +190,16 @@ The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and
 
 The contention bench strikes two nodes at once with 150 fC each, 2 ns into hold, reads the latch 5 ns later and follows it for 20 ns more to give the recovery time. A run that recovers after the 5 ns read counts as blocked. 150 fC takes every storage node across VDD/2 (a run in which a struck node stays on its side is reported as not upset and fails the bench). The bench runs all 105 pairs, or one pair of each of the 21 DNU classes, which are the orbits of the 105 pairs under the five rotations of the ring (the only automorphisms of the CCE and C-element graph), together with the paper's pairs of Section 3.2. Every pair runs at both data values.
 
-Made with `python benches/sizing/contention.py --pairs all --loads shared=10,inner=3` (840 runs) on the schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6; it was not run again on the present schematic:
+Made with `python benches/sizing/contention.py --pairs all --loads shared=10,inner=3` (840 runs) on the present schematic (2026-12-21, schematic of commit 393c656):
 
 | corner | recovered | blocked | flipped | slowest recovery |
 |---|---|---|---|---|
-| tt | 210 | 0 | 0 | 1.95 ns ({N2, N11}, D = 0) |
+| tt | 210 | 0 | 0 | 1.95 ns ({N4, N12}, D = 0) |
 | ss | 210 | 0 | 0 | 2.09 ns ({N2, N11}, D = 1) |
 | sf | 210 | 0 | 0 | 2.52 ns ({N2, N11}, D = 1) |
-| fs | 210 | 0 | 0 | 2.30 ns ({N2, N11}, D = 0) |
+| fs | 210 | 0 | 0 | 2.29 ns ({N4, N12}, D = 0) |
+
+The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same outcome, with the slowest recovery within 0.01 ns at tt, ss and sf and 0.01 ns faster at fs.
 
 With the first sizes (CCEs at L = 0.13 um, Wp:Wn = 0.41:0.15) the bench's ratio sweep found no Wp:Wn that recovered every pair at all four corners: sf recovered only up to 2.5 and fs only from 2.7, and 45 runs with D = 1 stayed blocked at sf with one whole stage wrong. That is the limit that the stability bench above explains, and the reason the CCEs now have longer gates.
 
@@ -304,4 +306,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF, and the stability and contention benches have not been run again on the present schematic; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
