@@ -199,7 +199,7 @@ Measurements on the redrawn P-DICE moved the register bank to the flow's own Mak
      - One P-DICE placement costs about 41 s of one core in pin access, the bank holds sixteen at distinct track offsets and the flow runs pin access twice, so the bank cannot route in its 5 minutes on 2 cores even with a cost 2 times the kit block's.
      - high
      - Each cell's pin access is held to at most 3 s of one core per placement in ``make pinaccess``, and the whole bank is measured on 2 cores before its budget is fixed.
-     - ``make pinaccess`` does not report the pin-access time of a placement yet, and the bank, whose step time is to be measured, is not built.
+     - ``make pinaccess`` reports the pin-access CPU time of every placement against a block of the two kit cells alone. With the cell's Metal1 and Metal2 written as solid obstructions, a P-DICE placement costs 1.3 to 1.4 s of one core, against 36 to 42 s with the abstract of commit 393c656 (run of 2026-12-21). Not built yet: the register bank, whose step time is to be measured.
    * - 24
      - CI would build the bank before the views of a cell that it must contain, so the landing that adds a cell stops on a missing GDS.
      - high

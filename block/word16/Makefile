@@ -28,6 +28,10 @@ UTILIZATION ?= 75
 export PLACE_DENSITY_LB_ADDON ?= 0.20
 export DRT_END_ITERATION ?= 64
 
+# MIRROR=1 mirrors every P-DICE latch in x after placement
+export MIRROR ?= 0
+REPORT ?= $(HERE)/report.md
+
 OPENROAD ?= openroad
 KLAYOUT ?= klayout
 PYTHON ?= $(if $(wildcard $(ROOT)/.venv/bin/python),$(ROOT)/.venv/bin/python,python3)
@@ -45,7 +49,7 @@ weft: $(OUT)/weft/drc.log
 kit: $(OUT)/kit/drc.log
 
 report: $(OUT)/weft/drc.log $(OUT)/kit/drc.log $(HERE)/report.py
-	$(PYTHON) $(HERE)/report.py --out $(HERE)/report.md $(OUT)/weft $(OUT)/kit
+	$(PYTHON) $(HERE)/report.py --out $(REPORT) $(OUT)/weft $(OUT)/kit
 
 # Place and route
 $(OUT)/weft/word16.def: $(HERE)/word16.v $(FLOW_DEPS)

@@ -2,7 +2,7 @@
 
 foreach name {DESIGN NETLIST WEFT_LEFS RESULTS FLOORPLAN PLATFORM_DIR TECH_LEF SC_LEF PLACE_SITE CORE_MARGIN
               IO_PLACER_H IO_PLACER_V FASTROUTE_TCL TAPCELL_TCL PDN_TCL FILL_CELLS MIN_ROUTING_LAYER
-              MAX_ROUTING_LAYER PLACE_DENSITY_LB_ADDON DRT_END_ITERATION} {
+              MAX_ROUTING_LAYER PLACE_DENSITY_LB_ADDON DRT_END_ITERATION MIRROR} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "word16: $name is not set"
     exit 2
@@ -120,6 +120,22 @@ set_placement_padding -global -left 0 -right 0
 detailed_placement
 improve_placement
 optimize_mirroring
+
+# With MIRROR=1 every P-DICE latch is mirrored in x where it stands, which puts its D and CK end on the right
+set mirrored 0
+if {$::env(MIRROR)} {
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "weft_pdice_lat_1"} {
+      continue
+    }
+    set box [$inst getBBox]
+    set flipped [dict get {R0 MY MX R180 MY R0 R180 MX} [$inst getOrient]]
+    $inst setOrient $flipped
+    $inst setLocation [$box xMin] [$box yMin]
+    incr mirrored
+  }
+  progress "mirrored $mirrored latches in x"
+}
 check_placement -verbose
 
 # Route
@@ -164,6 +180,7 @@ foreach {name box} [list die [$block getDieArea] core $core] {
     [expr {[$box yMin] / double($dbu)}] [expr {[$box xMax] / double($dbu)}] [expr {[$box yMax] / double($dbu)}]]
 }
 puts $file "threads [cpu_count]"
+puts $file "mirrored $mirrored"
 puts $file "cells $cells"
 puts $file "fills $fills"
 puts $file [format "cell_area %.3f" $cell_area]

@@ -17,7 +17,7 @@ STRIPE_DISTANCE = 1.4
 ROOT = Path(__file__).resolve().parents[2]
 
 SUMMARY_NUMBERS = {
-    "threads": int, "cells": int, "fills": int, "violations": int, "cell_area": float, "core_area": float,
+    "threads": int, "mirrored": int, "cells": int, "fills": int, "violations": int, "cell_area": float, "core_area": float,
     "density": float, "global_route_seconds": float, "detailed_route_seconds": float,
 }
 SUMMARY_BOXES = ("die", "core")
@@ -343,6 +343,7 @@ def report(blocks, state):
         row("", names),
         row("---", ["---"] * len(blocks)),
         row("cells (fill cells)", each(lambda b: f"{b['summary']['cells']} ({b['summary']['fills']})")),
+        row("latches mirrored in x", each(lambda b: str(b["summary"]["mirrored"]))),
         row("utilisation", each(lambda b: f"{100 * b['summary']['cell_area'] / b['summary']['core_area']:.1f} %")),
         row("DRT violations at the end", each(lambda b: str(b["route"]["violations"]))),
         row("DRT iterations", each(lambda b: str(b["route"]["iterations"]))),

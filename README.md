@@ -68,7 +68,7 @@ The summary also gives the CPU time of `pin_access` in each block, read from the
 
 The platform's `pdn.tcl` drops a Metal1 to TopMetal1 via stack onto both rails wherever a TopMetal1 stripe crosses them. The stripes are 2.2 um wide, and VDD and VSS stripes lie 37.8 um apart, so any cell wider than that always has a stack over it, at an x that the placer chooses. `make template` builds that grid with OpenROAD on a small floorplan, measures the Metal2 pad of the stacks (1.84 by 0.29 um on the rail centre line) and adds the Metal2 space from the platform's tech LEF. The result, a band of 0.355 um on either side of each rail centre line, is written to `template/sg13g2_row.json` under `power_grid`. No cell may put Metal2 or Via1 inside the band at any x. `python -m weft.band` and `tests/test_band.py` check every drawn cell's GDS against it, and `make pdngrid` runs the kit DRC on a block in which every drawn cell sits under both stripes, in both orientations and at several offsets. The P-DICE layout script reads the band from the template and limits its router's Metal2 to the rows between the two bands.
 
-Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin and refuses Via2 and any layer above Metal2, and `python -m weft.lef gaps` checks that the obstruction has no other opening wider than a Metal2 track. The LEF of a cell without Metal2 carries the comment `# No Metal2 in the cell` in its macro. The gap check fails a macro that has neither this comment nor a channels comment, because such a LEF may have lost its obstruction, and it fails on any line it cannot read.
+Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a cell's Metal2 as one solid obstruction from band to band and from one cell edge to the other, with a landing at each signal pin, and refuses Via2 and any layer above Metal2. `python -m weft.lef gaps` checks that the obstruction has no other opening wider than a Metal2 track, and `tests/test_lef_edge.py` that no Metal2 track over a cell passes within a space of it without entering it, at any offset of the platform's track grid. The cell's Metal1 is written the same way, as a solid obstruction between the rails less a ring of one Via1 pad and the Metal1 space around each signal pin, inside which the cell's own Metal1 stays as drawn, and each power pin is its rail alone. This keeps pin access cheap: a P-DICE placement costs 1.3 to 1.4 s of one core in `pin_access`, against 36 to 42 s with every wire in the abstract (`make pinaccess` of 2026-12-21). The LEF of a cell without Metal2 carries the comment `# No Metal2 in the cell` in its macro. The gap check fails a macro that has neither this comment nor a channels comment, because such a LEF may have lost its obstruction, and it fails on any line it cannot read.
 
 ## Routed block
 

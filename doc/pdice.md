@@ -106,25 +106,48 @@ The extracted netlist puts this wiring capacitance on the storage nodes. `make w
 
 The floorplan before this one, with the transmission gates at the left end and Metal3 trunks, gave 10.60 to 22.66 fF on the shared nodes. Four shared nodes still carry more than the 10 fF that the sizing assumes: N3, N5 and N9 join two stages with another stage between them in the fold, and N1 joins the first two tiles over their whole width. The five C-element inputs N2, N4, N6, N8 and N10 carry 3.22 to 3.76 fF against 3 fF, the only inner nodes over it. No run has separated the cause. Each of the nine nodes is a row of `signoff/pending`. `tests/test_wiring.py` checks the sums on a small case against hand sums, with a coupling capacitor between two storage nodes counted on both, a shared node at 10.00 fF that passes and one at 10.01 fF that fails, an inner node at 3.00 fF that passes and one at 3.01 fF that fails, two nodes over the limit in both orders, X without a limit, listed misses, stale rows, and garbled, missing and unextracted netlists and pending lists, which must fail. As a second measurement it charges each node of the case with 1 uA in ngspice, with every other net held at 0 V, and the capacitance from the slope agrees with the sum within 2 %.
 
-### Power grid and routed block
+### Power grid
 
 The platform's `pdn.tcl` drops a via stack from Metal1 to TopMetal1 onto both rails wherever a TopMetal1 stripe crosses them, and a cell of this width always lies under one. `make template` measures the stack's Metal2 pad (1.84 by 0.29 um on the rail centre line) from a grid that OpenROAD builds with that file, and writes a band of 0.355 um on either side of each rail centre line into the row template, in which no cell may put Metal2 or Via1. This layout keeps to it: the band test passes, and the cell has no Via2 or any layer above Metal2. `make pdngrid` places every drawn cell in N and FS under both stripes, shifted by three sites at a time so that the stack pads cover the whole cell (228 instances), and the kit DRC without density finds no error in its 862 rules (run of 2026-12-20). On the floorplan before this one it found 1018 errors, all in this cell (M2.a 12, M2.b 104, M3.b 690 and V2.b 212), where its Metal2 inside the band and its Metal3 and Via2 met the stacks.
 
-The LEF writes the cell's Metal2 as one solid obstruction from band to band with a landing at each signal pin, 6 rectangles with 4 landings, and `python -m weft.lef gaps` finds no opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
+### Abstract
 
-`block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.9 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die (run of 2026-12-20 at commit bf8e826):
+`make lef` writes the cell's Metal1 and Metal2 as solid obstructions, so that the router and its pin access see a few large shapes instead of every wire. The abstract of this cell holds 42 rectangles, against 520 in the one of commit 393c656, which gave every Metal1 wire as an obstruction rectangle of its own.
 
-| | 16 × weft_pdice_lat_1 | 16 × sg13g2_dlhq_1 |
-|---|---|---|
-| utilisation | 74.9 % | 15.6 % |
-| DRT violations at the end | 0 after 20 iterations | 0 after 20 iterations |
-| kit DRC errors without density | 0 | 0 |
-| wirelength | 1354 um | 1536 um |
-| Metal4 wirelength | 195 um | 0 um |
-| global route with pin access | 389.4 s | 7.4 s |
-| detailed route | 731.8 s | 87.6 s |
+Each power pin is its rail alone. The straps that join the devices to the rails lie under the Metal1 obstruction, because the router never connects to a power pin inside the cell. The Metal1 obstruction covers the cell between the rails, from its first to its last Metal1, less a ring around each signal pin one Via1 pad (0.29 um) and the Metal1 space (0.18 um) wide, both read from the platform's tech LEF. Within that ring the cell's own Metal1 stays in the obstruction as drawn, so the router sees the same shapes near a pin as in an abstract of exact shapes. `make pinaccess` finds as many access points on every pin of both WEFT cells and of their kit neighbours as it did with exact shapes. A ring of only the Metal1 space cost pin S of weft_ckmux2_2 one of its five access points, which is why the ring is a pad wider. This cell has 18 Metal1 obstruction rectangles.
 
-The block of latches on the floorplan before this one had 16 M3.b errors at the VDD stripe's via stacks, 1883 um of wire and 660 um of it on Metal4. The route times of this run are not comparable with the kit block's: it ran on two cores shared with the sizing benches, and its pin access took most of the global route time.
+The Metal2 obstruction runs from band to band and from one cell edge to the other, with a landing at each signal pin, 9 rectangles with 4 landings, and `python -m weft.lef gaps` finds no other opening wider than a Metal2 track. Pin Q runs up to 0.42 um below the VDD rail centre and its only clear landing lies next to the band, so its landing opens up to the band rather than leave a strip of obstruction narrower than a wire; `tests/test_lef.py` has that case. No channel is kept for crossing, so the router cannot cross the cell on Metal2 between the bands.
+
+The obstruction reaches both cell edges because of the track grid. Metal2 tracks are 0.42 um apart against the 0.48 um site, so the grid meets the cell at any offset. An obstruction that stops short of the edge, as the one of commit 393c656 did by 0.12 um on the left and 0.485 um on the right, leaves a track over the cell at some offsets that passes within the Metal2 space of the obstruction without entering it, which the router takes as free and cannot use. With the obstruction up to the edge, every Metal2 track over the cell either enters the obstruction or keeps its space from it, except inside a landing. `tests/test_lef_edge.py` checks this for every committed LEF at every offset on the 5 nm grid, with the track pitch of the platform's `make_tracks.tcl`, the wire width and spacing table of its tech LEF, and the cell as drawn and mirrored in x. It fails on the abstract of commit 393c656 (kept as a case) in both orientations. A track beside the cell, outside its edge, keeps its space from the obstruction as it would from any abutting cell whose Metal2 reaches its edge, and it is not checked.
+
+The cost of pin access is a benchmark figure of `make pinaccess`: the CPU seconds of OpenROAD's `pin_access` in the block that holds the cell between its two kit neighbours, less those of a block that holds the two kit cells alone. The target is at most 3 s of one core per placement, so that the register bank can route sixteen of these latches at distinct track offsets in its CI budget. Made with `make pinaccess` on 2026-12-21 on a machine shared with the sizing benches:
+
+| abstract | orientation | block (s) | kit cells alone (s) | own cost (s) | own cost against the kit cells alone |
+|---|---|---|---|---|---|
+| commit 393c656, every wire | N | 37.49 | 1.13 | 36.36 | 32 times |
+| commit 393c656, every wire | FS | 44.23 | 1.92 | 42.31 | 22 times |
+| solid obstructions | N | 2.61 | 1.32 | 1.29 | 1.0 times |
+| solid obstructions | FS | 3.39 | 1.96 | 1.43 | 0.7 times |
+
+Each P-DICE placement now costs 1.3 to 1.4 s of one core in pin access, within the 3 s target, against 36 to 42 s before. The clock mux costs 0.1 to 0.3 s either way.
+
+### Routed block
+
+`block/word16/report.md` places and routes 16 of these latches with a weft_ckmux2_2 clock among kit cells at 74.9 % utilisation, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 on the same die. Made with `make -C block/word16` on 2026-12-21 at the commit of the abstract above, beside the run of 2026-12-20 on the abstract of commit bf8e826, which gave every wire:
+
+| | 16 × weft_pdice_lat_1, solid obstructions | 16 × weft_pdice_lat_1, every wire | 16 × sg13g2_dlhq_1 |
+|---|---|---|---|
+| utilisation | 74.9 % | 74.9 % | 12.6 % |
+| DRT violations at the end | 0 after 19 iterations | 0 after 20 iterations | 0 after 2 iterations |
+| kit DRC errors without density | 0 | 0 | 0 |
+| wirelength | 1343 um | 1354 um | 1644 um |
+| Metal4 wirelength | 216 um | 195 um | 0 um |
+| global route with pin access | 4.1 s | 389.4 s | 6.2 s |
+| detailed route | 93.5 s | 731.8 s | 6.8 s |
+
+The solid obstructions cut pin access and global route from 389.4 s to 4.1 s and detailed route from 731.8 s to 93.5 s, at the same wirelength within 1 %. Both runs shared the machine with the sizing benches, so their times are not comparable with the kit block's to better than a factor of about 2. The kit block of the run of 2026-12-20 gave 15.6 % utilisation, 1536 um of wire and 20 iterations on the same die, and the cause of the difference in its utilisation was not looked into.
+
+The block of latches on the floorplan before this one had 16 M3.b errors at the VDD stripe's via stacks, 1883 um of wire and 660 um of it on Metal4.
 
 ### Floorplan trials
 
