@@ -128,10 +128,12 @@ if {$::env(MIRROR)} {
     if {[[$inst getMaster] getName] ne "weft_pdice_lat_1"} {
       continue
     }
+    # Take the corner as numbers, because the box follows the instance
     set box [$inst getBBox]
-    set flipped [dict get {R0 MY MX R180 MY R0 R180 MX} [$inst getOrient]]
-    $inst setOrient $flipped
-    $inst setLocation [$box xMin] [$box yMin]
+    set x [$box xMin]
+    set y [$box yMin]
+    $inst setOrient [dict get {R0 MY MX R180 MY R0 R180 MX} [$inst getOrient]]
+    $inst setLocation $x $y
     incr mirrored
   }
   progress "mirrored $mirrored latches in x"
