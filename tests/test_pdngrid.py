@@ -248,7 +248,7 @@ import sys
 from pathlib import Path
 
 parser = argparse.ArgumentParser()
-for option in ("--path", "--topcell", "--run_dir", "--mp"):
+for option in ("--path", "--topcell", "--run_dir", "--mp", "--density_thr"):
     parser.add_argument(option)
 parser.add_argument("--no_density", action="store_true")
 args = parser.parse_args()

@@ -610,8 +610,10 @@ def run_drc(runner, gds, folder, workers, python=sys.executable):
     for stale in [*folder.glob("*.lyrdb"), *folder.glob(table_pattern)]:
         stale.unlink()
 
+    # Run each table on one thread, because --mp already runs the tables side by side; with every
+    # table on every core, KLayout 0.30.8 crashed in the clean-up of a deep-mode table (exit 11)
     command = [python, str(runner), f"--path={gds}", f"--topcell={DESIGN}", f"--run_dir={folder}",
-               "--no_density", f"--mp={workers}"]
+               "--no_density", f"--mp={workers}", "--density_thr=1"]
     progress("running " + " ".join(command[1:]))
     start = time.monotonic()
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -89,7 +89,7 @@ $(OUT)/weft/drc.log: DESIGN := word16
 $(OUT)/kit/drc.log: DESIGN := word16_kit
 $(OUT)/%/drc.log: $(OUT)/%/block.gds
 	rm -rf $(@D)/drc
-	status=0; $(PYTHON) $(DRC) --path=$< --topcell=$(DESIGN) --run_dir=$(@D)/drc --mp=$(JOBS) --no_density \
+	status=0; $(PYTHON) $(DRC) --path=$< --topcell=$(DESIGN) --run_dir=$(@D)/drc --mp=$(JOBS) --density_thr=1 --no_density \
 	  2>&1 | tee $@.part || status=$$?; \
 	if [ $$status -gt 1 ]; then echo "kit DRC failed with exit $$status, see $@.part"; exit 1; fi
 	mv $@.part $@
