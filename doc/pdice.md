@@ -147,6 +147,18 @@ Each P-DICE placement now costs 1.3 to 1.4 s of one core in pin access, within t
 
 The solid obstructions cut pin access and global route from 389.4 s to 4.1 s and detailed route from 731.8 s to 93.5 s, at the same wirelength within 1 %. Both runs shared the machine with the sizing benches, so their times are not comparable with the kit block's to better than a factor of about 2. The kit block of the run of 2026-12-20 gave 15.6 % utilisation, 1536 um of wire and 20 iterations on the same die, and the cause of the difference in its utilisation was not looked into.
 
+With `MIRROR=1` the block mirrors every latch in x after placement, which turns its D and CK end towards the other neighbour. A block run outside the project in that arrangement had kept two Metal2 spacing violations at the left edge of a latch for 29 iterations. Made with `make -C block/word16 MIRROR=1 OUT=build/word16_mirrored REPORT=build/word16_mirrored/report.md` on 2026-12-21, and again with `WEFT_LEFS` set to the abstracts of commit 393c656:
+
+| 16 mirrored latches | solid obstructions | every wire (393c656) |
+|---|---|---|
+| DRT violations at the end | 0 after 24 iterations | 0 after 24 iterations |
+| kit DRC errors without density | 0 | 0 |
+| wirelength | 3612 um | 3608 um |
+| global route with pin access | 4.6 s | 157.2 s |
+| detailed route | 127.1 s | 423.3 s |
+
+The violations that lasted longest in both runs lie between the nets q[8] and q[0] and a VDD via stack on Metal3 at x = 112.88 um, near the die edge and away from every WEFT cell. A Metal2 spacing violation between the clock net and a latch's obstruction appeared in both and was gone by the 10th iteration. This block does not reproduce the edge case, so the edge rule rests on the geometric test above.
+
 The block of latches on the floorplan before this one had 16 M3.b errors at the VDD stripe's via stacks, 1883 um of wire and 660 um of it on Metal4.
 
 ### Floorplan trials
