@@ -417,6 +417,7 @@ class Job:
     digest: object = None
     seed: int = 1
     mismatch: bool = False
+    usage: dict = dataclasses.field(default_factory=dict)
 
 
 def run_jobs(jobs, root, workers=None):
@@ -447,7 +448,7 @@ def run_jobs(jobs, root, workers=None):
             deck.write_text(job.deck)
             try:
                 values = spice.run(deck, job.corner, job.netlists, folder, job.required, waves=job.waves,
-                                   announce=False, seed=job.seed, mismatch=job.mismatch)
+                                   announce=False, seed=job.seed, mismatch=job.mismatch, usage=job.usage)
                 # Waveforms are read in the worker, before its next run overwrites them
                 if job.digest is not None:
                     values = job.digest(values, spice.read_waves(folder) if job.waves else None)

@@ -141,10 +141,41 @@ def errors(text, failed):
     return kept
 
 
-def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS, announce=True, seed=1, mismatch=False):
+@dataclasses.dataclass
+class Finished:
+    returncode: int
+    stdout: str
+    stderr: str
+    cpu_seconds: float
+
+
+def ngspice(folder, environment):
+    """Run ngspice on run.sp in the folder, with the CPU time of its process.
+
+    The process is reaped with wait4, which gives its own resource usage;
+    its output goes to files first, so no pipe can fill while it runs.
+    """
+    out, err = folder / "ngspice.out", folder / "ngspice.err"
+    try:
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=stdout, stderr=stderr)
+            _, status, resources = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed or not on PATH") from None
+    finished = Finished(process.returncode, out.read_text(errors="replace"), err.read_text(errors="replace"),
+                        resources.ru_utime + resources.ru_stime)
+    out.unlink()
+    err.unlink()
+    return finished
+
+
+def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_POINTS, announce=True, seed=1, mismatch=False,
+        usage=None):
     """Run a deck at a corner in its own folder. Returns {figure: value} for every figure printed as a number.
 
     mismatch takes the kit's mismatch models, whose draws follow the seed.
+    A dict given as usage receives the CPU seconds of the ngspice process.
     """
     if isinstance(corner, str):
         if corner not in CORNERS:
@@ -171,10 +202,9 @@ def run(deck, corner, netlists, folder, required=(), waves=(), max_points=MAX_PO
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     if announce:
         progress(f"ngspice: {deck} at {corner.name} in {folder}")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not installed or not on PATH") from None
+    done = ngspice(folder, environment)
+    if usage is not None:
+        usage["cpu_seconds"] = done.cpu_seconds
     (folder / "run.log").write_text(done.stdout + done.stderr)
 
     # Judge the run
