@@ -128,11 +128,12 @@ def touch(path):
 
 
 def built_root(tmp_path, study):
-    """A project folder with the sizing benches and the file or folder of one study."""
+    """A project folder with the sizing benches, the studies built in the repository and one more study."""
     for path in pending.OWN_BENCHES.values():
         touch(tmp_path / path)
-    name = Path(FILE_STUDIES[study])
-    touch(tmp_path / name if name.suffix else tmp_path / name / "weft_ckmux2_2.md")
+    for name in {FILE_STUDIES[study]} | {path for path in FILE_STUDIES.values() if (ROOT / path).exists()}:
+        name = Path(name)
+        touch(tmp_path / name if name.suffix else tmp_path / name / "weft_ckmux2_2.md")
     return tmp_path
 
 
@@ -141,7 +142,8 @@ def test_built_study_must_leave_the_list(tmp_path, capsys, study):
     key = f"weft-plan:study:{study}"
     root = built_root(tmp_path / "project", study)
     print(f"{study} built, its row kept")
-    stale = write(tmp_path / "stale", without(COMMITTED, None))
+    kept = "" if key in COMMITTED else f"{key}  kept after the study was built\n"
+    stale = write(tmp_path / "stale", without(COMMITTED, None) + kept)
     assert check(stale, root) == 1
     assert capsys.readouterr().err.splitlines() == [f"weft.pending: {key} is built, so its row must go"]
 
