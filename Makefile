@@ -26,9 +26,15 @@ CELLS ?= $(ALL_CELLS)
 # Cells whose layout is drawn; a schematic comes first
 DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell)_layout.py),$(cell)))
 
+# Cells with Liberty timing, whose Verilog models carry specify delays
+LIBERTY_CELLS := weft_ckmux2_2
+TYPICAL_LIBERTY := build/lib/weft_typ_1p20V_25C.lib
+TIMED := $(filter $(CELLS),$(LIBERTY_CELLS))
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LEFS := $(DRAWN:%=build/lef/%.lef)
+MODELS := $(TIMED:%=build/verilog/%.v)
 
 # Sizing benches of the P-DICE latch; LOADS=none for the extracted netlist,
 # which carries its own wiring
@@ -38,7 +44,7 @@ LOADS ?= shared=10,inner=3
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts routes lef pinaccess pdngrid extract wiring signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
+.PHONY: all template netlists layouts routes lef verilog pinaccess pdngrid extract wiring signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
 
 all: signoff
 
@@ -85,6 +91,13 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice weft/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m weft.lef $< --cell $* --netlist build/netlist/$*.spice --out $@
 
+# Verilog models with specify delays from the typical Liberty
+verilog: $(MODELS)
+
+$(MODELS): build/verilog/%.v: cells/$$*/$$*.toml $(TYPICAL_LIBERTY) weft/verilog.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m weft.verilog --liberty $(TYPICAL_LIBERTY) --description $< --out $@
+
 # Router pin access of the committed LEF, each cell between kit cells
 pinaccess: $(DRAWN:%=lef/%.lef) weft/pinaccess.py weft/pinaccess.tcl
 	rm -rf build/pinaccess
@@ -111,9 +124,10 @@ signoff: template netlists layouts lef
 	$(SIGNOFF) run signoff/weft.toml
 
 # Rebuilt views over the committed ones
-views: build/template/sg13g2_row.json lef
+views: build/template/sg13g2_row.json lef verilog
 	cp build/template/sg13g2_row.json template/sg13g2_row.json
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+	for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # P-DICE sizing, one run folder per worker; RATIOS=2.5,3 sweeps the CCE ratio
 sizing: sizing-stability sizing-contention sizing-write sizing-function

@@ -40,12 +40,13 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make layouts` | runs every layout script under KLayout into `build/gds/` |
 | `make routes` | routes the cells whose layout script uses the maze router and writes their committed `.routes` files; run it after a placement change |
 | `make lef` | writes LEF from the GDS into `build/lef/` |
+| `make verilog` | writes a Verilog model of each cell in `LIBERTY_CELLS` (now weft_ckmux2_2) into `build/verilog/`, with the body from its description `cells/<cell>/<cell>.toml` and a specify block from `build/lib/weft_typ_1p20V_25C.lib`, whose delays and limits are the table entries at the second value of each index |
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
 | `make wiring` | sums the extracted wiring on each storage node of the P-DICE from `build/extracted/` and fails on a node over the load that the sizing benches assume (10 fF on a shared node, 3 fF on any other storage node) unless the node has a row in `signoff/pending`; a listed node within its limit fails too, so that its row goes |
 | `make signoff` | `signoff run signoff/weft.toml` |
-| `make views` | copies the rebuilt template and LEF over the committed ones |
+| `make views` | copies the rebuilt template, LEF and Verilog models over the committed ones |
 | `make sizing-stability` | every one-stage-wrong state of the P-DICE latch in hold at tt, ss, sf, fs and tt at -40 C, with its recovery time; the bench's `--sweep` and `--mismatch` find the CCE width window and its margin in mismatch sigma |
 | `make sizing-contention` | double-node upsets of the P-DICE latch at tt, ss, sf and fs with their recovery times; `RATIOS=2.5,3` sweeps the CCE width ratio |
 | `make sizing-write` | writes of both values into the P-DICE latch at four corners, with the strength margin of the transmission gates and D driver |
