@@ -44,7 +44,7 @@ LOADS ?= shared=10,inner=3
 JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all template netlists layouts routes lef verilog pinaccess pdngrid extract wiring signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
+.PHONY: all template netlists layouts routes lef liberty verilog pinaccess pdngrid extract wiring signoff signoff-run views test check clean sizing sizing-contention sizing-write sizing-function sizing-stability
 
 all: signoff
 
@@ -92,6 +92,16 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice weft/lef.py
 	$(PYTHON) -m weft.lef $< --cell $* --netlist build/netlist/$*.spice --out $@
 
 # Verilog models with specify delays from the typical Liberty
+# Liberty of the characterised cells, one library per corner, from the extracted netlists
+LIBERTY := build/lib/weft_typ_1p20V_25C.lib build/lib/weft_slow_1p08V_125C.lib
+
+liberty: $(LIBERTY)
+
+$(LIBERTY) &: $(LIBERTY_CELLS:%=build/extracted/%.spice) $(foreach cell,$(LIBERTY_CELLS),cells/$(cell)/$(cell).toml) $(LIBERTY_CELLS:%=lef/%.lef) \
+    $(wildcard weft/characterise/*.py weft/characterise/decks/*.j2) weft/spice.py weft/sizing.py
+	rm -rf build/lib
+	$(PYTHON) -m weft.characterise $(LIBERTY_CELLS) --corners typ,slow -j $(JOBS) --out build/lib
+
 verilog: $(MODELS)
 
 $(MODELS): build/verilog/%.v: cells/$$*/$$*.toml $(TYPICAL_LIBERTY) weft/verilog.py
@@ -124,9 +134,11 @@ signoff: template netlists layouts lef
 	$(SIGNOFF) run signoff/weft.toml
 
 # Rebuilt views over the committed ones
-views: build/template/sg13g2_row.json lef verilog
+views: build/template/sg13g2_row.json lef liberty verilog
 	cp build/template/sg13g2_row.json template/sg13g2_row.json
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+	mkdir -p lib
+	cp $(LIBERTY) lib/
 	for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # P-DICE sizing, one run folder per worker; RATIOS=2.5,3 sweeps the CCE ratio
@@ -152,7 +164,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs; each step is timed and the first failure stops it
-CHECK_STEPS := test template netlists layouts lef pinaccess pdngrid extract wiring signoff-run
+CHECK_STEPS := test template netlists layouts lef pinaccess pdngrid extract wiring liberty verilog signoff-run
 
 check:
 	@for step in $(CHECK_STEPS); do \

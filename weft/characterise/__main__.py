@@ -35,12 +35,13 @@ def kit_template(library):
     raise CharacteriseError("the kit's Liberty has no TIMING_DELAY table template")
 
 
-def area(cell_name):
-    """Area in um2 from the cell's committed LEF."""
-    macros = lef.read_macros(Path("lef") / f"{cell_name}.lef")
+def area(cell_name, path=None):
+    """Area in um2 from the cell's LEF, by default the committed one."""
+    path = Path(path) if path else Path("lef") / f"{cell_name}.lef"
+    macros = lef.read_macros(path)
     macro = next((macro for macro in macros if macro["name"] == cell_name), None)
     if macro is None or "size" not in macro:
-        raise CharacteriseError(f"lef/{cell_name}.lef has no SIZE for {cell_name}")
+        raise CharacteriseError(f"{path} has no SIZE for {cell_name}")
     width, height = macro["size"]
     return number(width * height / 4e6)
 
@@ -53,7 +54,7 @@ def rounded(rows):
     return [[number(value) for value in row] for row in rows]
 
 
-def cell_entry(cell, runs, results, slews, loads, vdd):
+def cell_entry(cell, runs, results, slews, loads, vdd, lef_path=None):
     """The Liberty cell of one characterised cell at one corner."""
     outputs = []
     passive = {}
@@ -82,7 +83,7 @@ def cell_entry(cell, runs, results, slews, loads, vdd):
                        "passive": [{"when": group["when"], "rise_power": [number(value) for value in group["rise_power"]],
                                     "fall_power": [number(value) for value in group["fall_power"]]}
                                    for group in passive.get(pin, [])]})
-    return {"name": cell.name, "area": area(cell.name), "slews": [number(value) for value in slews],
+    return {"name": cell.name, "area": area(cell.name, lef_path), "slews": [number(value) for value in slews],
             "loads": [number(value) for value in loads], "leakage_mean": number(sum(leakage.values()) / len(leakage)),
             "leakage": [(condition, number(value)) for condition, value in leakage.items()],
             "outputs": outputs, "inputs": inputs}
@@ -96,6 +97,8 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--description", help="a description file for a single cell in place of cells/CELL/CELL.toml")
+    parser.add_argument("--lef", help="a LEF with the single cell's SIZE in place of lef/CELL.lef")
     parser.add_argument("--slews", type=int, default=None, help="use only the first N input slews of the grid, for tests")
     parser.add_argument("--loads", type=int, default=None, help="use only the first N loads of the grid, for tests")
     args = parser.parse_args(argv)
@@ -107,7 +110,9 @@ def main(argv=None):
             raise CharacteriseError(f"unknown corner {unknown[0]}; known are {', '.join(tables.CORNERS)}")
         library = kit_library()
         header_slews, header_loads = kit_template(library)
-        descriptions = [read(Path("cells") / name / f"{name}.toml") for name in args.cells]
+        if (args.description or args.lef) and len(args.cells) != 1:
+            raise CharacteriseError("--description and --lef serve a single cell")
+        descriptions = [read(args.description or Path("cells") / name / f"{name}.toml") for name in args.cells]
         for name, cell in zip(args.cells, descriptions):
             if cell.name != name:
                 raise CharacteriseError(f"{cell.source} describes {cell.name}, not {name}")
@@ -127,7 +132,7 @@ def main(argv=None):
                                 f"{devices} devices, grid of {len(slews)} slews by {len(loads)} loads")
                 results, seconds = tables.run_all(cell, corner, runs, netlist, out / "runs" / corner / cell.name,
                                                   args.jobs, cap=len(runs))
-                entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd))
+                entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd, args.lef))
                 cost = seconds / devices / simulated * 1e3 if devices and simulated else 0.0
                 report.append(f"{cell.name} {corner} {len(runs)} {seconds:.1f} {simulated:.0f} {devices} {cost:.3f}")
                 tables.progress(f"{cell.name} at {corner}: {len(runs)} runs, {seconds:.1f} CPU seconds")
