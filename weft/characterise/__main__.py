@@ -117,7 +117,7 @@ def main(argv=None):
             if cell.name != name:
                 raise CharacteriseError(f"{cell.source} describes {cell.name}, not {name}")
 
-        report = ["cell corner runs cpu_seconds simulated_ns devices cost_per_device_ns_ms"]
+        report = ["cell corner runs cpu_seconds simulated_ns devices device_ns cost_per_device_ns_ms"]
         for corner in corners:
             corner_spec = spice.CORNERS[corner]
             entries = []
@@ -128,13 +128,15 @@ def main(argv=None):
                 netlist = Path(args.netlists) / f"{cell.name}.spice"
                 devices = len(DEVICE.findall(netlist.read_text())) if netlist.is_file() else 0
                 simulated = sum(run.stop_ns for run in runs)
+                device_ns = sum(run.stop_ns * len(run.meta["copies"]) * devices for run in runs)
                 tables.progress(f"{cell.name} at {corner}: plan of {len(runs)} runs, {simulated:.0f} ns simulated, "
                                 f"{devices} devices, grid of {len(slews)} slews by {len(loads)} loads")
                 results, seconds = tables.run_all(cell, corner, runs, netlist, out / "runs" / corner / cell.name,
                                                   args.jobs, cap=len(runs))
                 entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd, args.lef))
-                cost = seconds / devices / simulated * 1e3 if devices and simulated else 0.0
-                report.append(f"{cell.name} {corner} {len(runs)} {seconds:.1f} {simulated:.0f} {devices} {cost:.3f}")
+                # The cost counts every copy of the cell in a run, since each adds its devices to the matrix
+                cost = seconds / device_ns * 1e3 if device_ns else 0.0
+                report.append(f"{cell.name} {corner} {len(runs)} {seconds:.1f} {simulated:.0f} {devices} {device_ns:.0f} {cost:.4f}")
                 tables.progress(f"{cell.name} at {corner}: {len(runs)} runs, {seconds:.1f} CPU seconds")
 
             # Write the library of the corner

@@ -52,9 +52,10 @@ def kit_grid(library, kit_cell, drive):
 
     The least load stays as it is, as it does between the kit's own drives.
     """
-    cell = library.get_group("cell", kit_cell)
-    if cell is None:
-        raise CharacteriseError(f"the kit's Liberty has no cell {kit_cell}")
+    found = library.get_groups("cell", kit_cell)
+    if len(found) != 1:
+        raise CharacteriseError(f"the kit's Liberty has no cell {kit_cell}" if not found else f"the kit's Liberty has {kit_cell} twice")
+    cell = found[0]
     tables = [timing.get_group("cell_rise") for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")]
     tables = [table for table in tables if table is not None]
     if not tables:
@@ -142,7 +143,7 @@ def arc_runs(cell, output, slews, loads):
 
 def capacitance_run(cell, slews, loads):
     """One run with a copy of the cell per input pin, each ramped on its own with the other inputs low."""
-    slew = slews[1]
+    slew = slews[min(1, len(slews) - 1)]
     ramp, rise, fall, stop = edges(slew)
     copies = []
     for pin in cell.inputs:

@@ -6,7 +6,7 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 
 | cell | function | pins | area | state |
 |---|---|---|---|---|
-| weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; not characterised |
+| weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; characterised at typ and slow, and passes the liberty, logic and arcs checks of sign-off at both |
 | weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing, and five other storage nodes 3.2 to 3.8 fF against 3 fF (listed); sized on the schematic by the stability, contention, write and function benches; on the extracted netlist every double upset recovers within 2.54 ns at tt, ss, sf and fs, and the cold corner misses the 3 ns stability limit (listed); over its 72-site goal; not characterised |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
@@ -44,9 +44,10 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
+| `make liberty` | characterises the cells of `LIBERTY_CELLS` on their extracted netlists with ngspice into `build/lib/weft_typ_1p20V_25C.lib` and `build/lib/weft_slow_1p08V_125C.lib`, with the runs and CPU seconds of each cell and corner in `build/lib/runs.txt` |
 | `make wiring` | sums the extracted wiring on each storage node of the P-DICE from `build/extracted/` and fails on a node over the load that the sizing benches assume (10 fF on a shared node, 3 fF on any other storage node) unless the node has a row in `signoff/pending`; a listed node within its limit fails too, so that its row goes |
 | `make signoff` | `signoff run signoff/weft.toml` |
-| `make views` | copies the rebuilt template, LEF and Verilog models over the committed ones |
+| `make views` | copies the rebuilt template, LEF, Liberty and Verilog models over the committed ones |
 | `make sizing-stability` | every one-stage-wrong state of the P-DICE latch in hold at tt, ss, sf, fs and tt at -40 C, with its recovery time; the bench's `--sweep` and `--mismatch` find the CCE width window and its margin in mismatch sigma |
 | `make sizing-contention` | double-node upsets of the P-DICE latch at tt, ss, sf and fs with their recovery times; `RATIOS=2.5,3` sweeps the CCE width ratio |
 | `make sizing-write` | writes of both values into the P-DICE latch at four corners, with the strength margin of the transmission gates and D driver |
@@ -74,6 +75,12 @@ Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a c
 ## Routed block
 
 `block/word16/` holds a 16-bit latch word for a routed trial of the cells among kit cells: 16 weft_pdice_lat_1 clocked by a weft_ckmux2_2, with kit buffers on the inputs and kit AND gates on the outputs, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 for comparison. `make -C block/word16` places and routes both with OpenROAD on the ihp-sg13g2 platform's own files and `pdn.tcl`, at about 75 % utilisation for the WEFT block and on the same die for the kit block, streams the merged GDS as the flow does, runs the kit DRC without density and writes `block/word16/report.md`. It reads `lef/` and `build/gds/`, so run `make layouts` first. OpenROAD links the cells from their LEF alone because WEFT has no Liberty yet, so no timing is run. The block is not part of CI.
+
+## Characterisation
+
+`make liberty` runs `python -m weft.characterise` on the netlist that `signoff extract` writes for each cell, the same netlist that sign-off simulates again. Each cell has a description beside its schematic, `cells/<cell>/<cell>.toml`, that gives its kind, nearest kit cell, drive, pins and output functions, so nothing in the characteriser is written for one cell. The index grid is the nearest kit cell's 7 input slews by 7 loads, with the loads scaled by drive except the least. An input edge is a straight ramp from 0 to 100 % of VDD whose 20 to 80 % time is the slew, delays are taken at 50 % and slews from 20 to 80 %, and the Liberty header states this.
+
+The decks are jinja2 templates in `weft/characterise/decks/`. One ngspice run covers one input pin, one side state and one slew, with a copy of the cell on its own supply for each load, so the mux needs 44 runs per corner. Every side state that makes the output follow an input is run. An input whose side states all give one sense gets one arc, whose delay at each point is that of the slowest side state; an input of both senses, such as S of the mux, gets one arc per side state under its `when` and a non-unate arc that is the slowest of them, as in the kit's own Liberty. Internal energy is the supply energy of each output edge less leakage and, for a rising output, the load's CV2. Input capacitance is the charge drawn over each input edge, leakage is read in every input state, and an input gets passive energy in the side states that leave the output still. Runs use a 20 ps maximum step with a truncation tolerance of 0.05, which keeps delays within 1 ps and slews within 2 ps of a 1 ps step (`tests/test_characterise.py`). The characteriser prints each cell's run plan before it starts and stops at the first run beyond it, or at any failed measurement, crashed run or missing netlist, naming the cell, corner and deck. The runs go through the workers in a fixed order, so the Liberty does not depend on `JOBS`.
 
 ## Sign-off
 
