@@ -49,7 +49,7 @@ First review
      - Characterising ten cells at two corners with full searches takes 35 to 58 min on 2 cores against a 20 min step, and CI runs over 60 min.
      - high
      - Coarser time steps checked once against a fine run, shared decks, bounded searches, a run cap per cell and corner, measured run counts and CPU time, and step times recorded with each landing.
-     - ``doc/ci_budget.md`` holds the step times of this landing, measured by ``make check`` on 2 cores. The characteriser's run report is not built yet.
+     - The characteriser runs a 20 ps maximum step, checked against a 1 ps step in ``tests/test_characterise.py``, puts one copy of the cell per load in each run and writes the runs and CPU seconds of each cell and corner into ``build/lib/runs.txt``. The clock mux takes 44 runs per corner and 286 CPU seconds for both corners. ``doc/ci_budget.md`` estimates the ten cells at about 28 minutes on 2 cores, past the 20-minute Liberty step.
    * - 8
      - ``qcrit_pdice`` in CI needs 660 runs and most of the sign-off step.
      - high
@@ -119,7 +119,7 @@ The plan was reviewed again after it changed (the pending-list prefix, the clock
      - The P-DICE latch needs about 190 characterisation runs per corner against a cap of 160, and ten cells come to about 32 minutes against the 20-minute Liberty step. An estimate taken from the clock mux would show the budget met.
      - high
      - Each cell's run cap comes from a run plan that the characteriser prints, each edge gets the simulated time its rule needs, and the budget is estimated per device and simulated ns from the P-DICE latch and re-split if it passes 20 minutes.
-     - Not built yet: the characteriser and its run report (``weft-plan:study:characterise``). ``doc/ci_budget.md`` records the measured step times of each landing.
+     - The characteriser prints each cell's run plan before it starts and stops at the first run beyond it (``tests/test_characterise.py`` has a cell just past its cap), and ``doc/ci_budget.md`` estimates the library from the cost per device and simulated ns measured on the clock mux (1.46 to 1.86 ms of CPU, run of 2026-12-21) with the latch at 90 devices and about 200 runs per corner, not from the mux alone. The estimate passes the 20-minute step. Not built yet: the latch and clock gate searches, whose plans will replace the estimate.
    * - 14
      - ``make pinaccess`` with unconnected pins finds nothing, because OpenROAD's pin access skips a pin with no net, so the first A0 of weft_ckmux2_2 would pass.
      - high
@@ -134,7 +134,7 @@ The plan was reviewed again after it changed (the pending-list prefix, the clock
      - A search that starts from whichever neighbouring point finished first can take another path at another ``-j``, and one differing decision moves a hold time beyond what ``[[rebuilt]]`` allows.
      - medium
      - Grid points are searched in a fixed order, each from earlier results only.
-     - Not built yet: the characteriser and its test at ``-j 1`` and ``-j 2``, and ``[[rebuilt]]`` on the Liberty files.
+     - The runs go through the workers in a fixed order and each table is made from its own runs only, ``tests/test_characterise.py`` characterises the clock mux at ``-j 1`` and ``-j 2`` and compares the two Liberty files byte for byte, and ``[[rebuilt]]`` compares the committed Liberty with a fresh build. Not built yet: the setup and hold searches, which must keep the same order.
    * - 17
      - No floorplan of five equal tiles closes the P-DICE ring with equal wires, so "the first pair of each class" may always strike the strongest pair and never the weakest.
      - medium

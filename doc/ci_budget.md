@@ -93,3 +93,16 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at the com
 | total | 60 min | 10 min 8 s |
 
 The install and unit test step passed its 4 minutes, so it now has 5, and the step with the power grid has 9, both taken from the sign-off step, which has used at most 75 s so far. `make pdngrid` places 184 instances, each cell in N and FS under both stripes and shifted by three sites at a time, and most of its time is the one run of the kit DRC on that block.
+
+## Liberty of weft_ckmux2_2
+
+`make liberty` characterises the clock mux at typ and slow. Made with `taskset -c 0,1 make liberty JOBS=2` on 2026-12-21, on two cores of the 8-core machine while other simulations ran on the rest, so the wall-clock time is an upper bound:
+
+| corner | runs | CPU seconds | simulated ns | device ns | CPU ms per device and ns |
+|---|---|---|---|---|---|
+| typ | 44 | 159.8 | 680 | 85964 | 1.86 |
+| slow | 44 | 125.6 | 680 | 85964 | 1.46 |
+
+The step took 2 min 29 s of wall-clock time for both corners. Device ns counts every copy of the cell in a run, because a run holds one copy per load: it is the sum over the runs of copies, devices and simulated time.
+
+The other nine cells cannot be taken from the mux, which has 16 devices and no searches. Each latch and clock gate will need its delay tables (about 14 runs with 7 copies and some 15 ns each) and its setup, hold and pulse-width searches (about 200 runs of one copy and some 8 ns each), which gives roughly 3,100 device ns per device and corner. With the devices of each cell (the P-DICE latch 90, weft_icgdice_1 about 36, weft_cgdice_lat_1 32, weft_dice_lat_1 28, weft_icgtp_4 26, weft_icgtp_2 24, weft_dlhq_4 22, weft_dlhq_2 20, and the two clock muxes at about 86,000 device ns each), the library comes to about 1.0 million device ns per corner and 2.0 million for both, or about 3,400 CPU seconds at 1.66 ms per device and ns. That is about 28 minutes on 2 cores, past the 20 minutes of the Liberty step, and the P-DICE latch alone would take about 8 of them. The estimate is redone from the latch's own run plan when the latch is characterised.
