@@ -1,7 +1,9 @@
-# Stand-in description of the kit's sg13g2_mux2_2 for the Verilog model tests
+# Stand-in description of the kit's sg13g2_mux2_2 for the Verilog model tests and the characteriser
 
 cell = "sg13g2_mux2_2"
 kind = "combinational"
+kit_cell = "sg13g2_mux2_2"
+drive = 2
 
 # Pins in subcircuit order, supplies left out
 [pins.X]
