@@ -117,3 +117,87 @@ Each data input drives one data pmos (1.08 um) and one data nmos (0.58 um), agai
 | sg13g2_mux2_2 | 3.52 | 3.34 |
 
 These come from the bench runs above, and `cap_a1_ff` agrees with `cap_a0_ff` to within 0.01 fF in both cells. The bench counts the whole charge of the edge, including the Miller charge of the data devices, so it reads higher than a Liberty pin capacitance. The kit's Liberty libraries give 2.77 fF (sg13g2_stdcell at typ, 1.20 V and 25 C) and 2.60 fF (at slow, 1.08 V and 125 C) for pin A0 of sg13g2_mux2_2. Scaled by the same ratio, A0 of weft_ckmux2_2 comes to about 2.6 fF at typ and 2.4 fF at slow. This is an estimate until the cell has its own Liberty.
+
+## Against the kit
+
+These tables set weft_ckmux2_2 beside sg13g2_mux2_2 at an input slew of 100 ps and a load of 20 fF. Every figure is read from a Liberty file, the WEFT one from `lib/` and the kit's from its own sg13g2_stdcell libraries. Timing and energy are interpolated bilinearly between the four nearest table points, as static timing does, and the tool refuses a point outside the table rather than extrapolate. The energy is rise_power plus fall_power of the A0 internal power group of X, that is the internal energy of one full A0 cycle without the charge of the load. They were made on 2026-12-21 with
+
+```
+python -m weft.compare lib/weft_typ_1p20V_25C.lib weft_ckmux2_2 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_mux2_2
+python -m weft.compare lib/weft_slow_1p08V_125C.lib weft_ckmux2_2 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_mux2_2
+```
+
+The difference is WEFT less the kit, in % of the kit.
+
+| figure | unit | WEFT typ | kit typ | difference (%) | WEFT slow | kit slow | difference (%) |
+|---|---|---|---|---|---|---|---|
+| A0 to X delay, X rise | ps | 163.09 | 161.36 | +1.1 | 244.95 | 232.90 | +5.2 |
+| A0 to X delay, X fall | ps | 164.44 | 188.56 | -12.8 | 243.79 | 272.17 | -10.4 |
+| X rise transition from A0 | ps | 61.30 | 59.57 | +2.9 | 96.39 | 91.21 | +5.7 |
+| X fall transition from A0 | ps | 55.54 | 62.60 | -11.3 | 89.58 | 98.47 | -9.0 |
+| S to X delay, X rise, arc without when | ps | 240.80 | 160.65 | +49.9 | 369.97 | 236.19 | +56.6 |
+| S to X delay, X fall, arc without when | ps | 244.79 | 194.52 | +25.8 | 370.52 | 285.58 | +29.7 |
+| S to X delay, X rise, slowest arc | ps | 240.80 | 194.21 | +24.0 | 369.97 | 290.31 | +27.4 |
+| S to X delay, X fall, slowest arc | ps | 244.79 | 226.96 | +7.9 | 370.52 | 340.25 | +8.9 |
+| internal energy per A0 cycle | fJ | 22.26 | 25.14 | -11.5 | 18.02 | 19.04 | -5.4 |
+| A0 capacitance | fF | 3.06 | 2.77 | +10.5 | 2.98 | 2.60 | +14.8 |
+| A1 capacitance | fF | 2.13 | 2.88 | -26.0 | 2.08 | 2.70 | -23.0 |
+| S capacitance | fF | 2.59 | 5.04 | -48.7 | 2.48 | 4.63 | -46.5 |
+| leakage (cell_leakage_power) | pW | 293.25 | 309.29 | -5.2 | 1568.55 | 1363.34 | +15.1 |
+| area | um2 | 21.77 | 19.96 | +9.1 | 21.77 | 19.96 | +9.1 |
+
+The S to X arc without when is the default arc of each file, and the two files do not fill it alike. The WEFT characteriser writes the slowest side state into it, which is !A0*A1 (S and X rising together) at this point. The kit's default arc is an exact copy of its (!A0 * A1) arc at both corners, while its (A0 * !A1) arc is slower by 34 ps (X rise) and 32 ps (X fall) at typ. Compare the slowest-arc rows, which take the greatest delay over every S arc in both files.
+
+### Bias of the method
+
+The kit's Liberty comes from the kit's own extraction and characterisation. The WEFT files are made by the WEFT characteriser from the netlist of `signoff extract`, which sets `pre_layout=0` on every device and adds the wiring capacitance. To measure what this difference of method alone does, the kit's sg13g2_mux2_2 was extracted and characterised in the same way as weft_ckmux2_2 and compared with the kit's file, on 2026-12-21:
+
+```
+signoff extract signoff/weft.toml sg13g2_mux2_2
+python -m weft.characterise sg13g2_mux2_2 --description tests/cases/kit_sg13g2_mux2_2.toml --lef build/kit_lef/sg13g2_mux2_2.lef --corners typ,slow -j 2 --out build/kit_lib
+python -m weft.compare build/kit_lib/weft_typ_1p20V_25C.lib sg13g2_mux2_2 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_mux2_2
+python -m weft.compare lib/weft_typ_1p20V_25C.lib weft_ckmux2_2 build/kit_lib/weft_typ_1p20V_25C.lib sg13g2_mux2_2
+```
+
+and likewise at slow. The characteriser reads the cell area through the WEFT LEF reader, which refuses the kit's whole LEF. `build/kit_lef/sg13g2_mux2_2.lef` therefore holds the kit's macro of sg13g2_mux2_2 alone, with the line `# No Metal2 in the cell` that the reader asks for (the cell has no Metal2). It was cut from the kit's LEF with
+
+```
+{ echo "VERSION 5.7 ;"; sed -n '/^MACRO sg13g2_mux2_2$/,/^END sg13g2_mux2_2$/p' $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | sed 's/^END sg13g2_mux2_2$/  # No Metal2 in the cell\nEND sg13g2_mux2_2/'; echo "END LIBRARY"; } > build/kit_lef/sg13g2_mux2_2.lef
+```
+
+The bias is the kit's mux as characterised here less the kit's file, in % of the kit's file, with the difference in the unit of the figure. The last two columns are WEFT less the kit's mux with both characterised here, in %.
+
+| figure | bias at typ | bias at slow | one method, typ (%) | one method, slow (%) |
+|---|---|---|---|---|
+| A0 to X delay, X rise | -10.8 % (-17.4 ps) | -9.4 % (-21.8 ps) | +13.3 | +16.0 |
+| A0 to X delay, X fall | -9.0 % (-17.1 ps) | -6.8 % (-18.4 ps) | -4.1 | -3.9 |
+| X rise transition from A0 | -3.3 % (-2.0 ps) | -1.7 % (-1.5 ps) | +6.5 | +7.5 |
+| X fall transition from A0 | -9.7 % (-6.1 ps) | -6.9 % (-6.8 ps) | -1.7 | -2.3 |
+| S to X delay, X rise, arc without when | +16.7 % (+26.9 ps) | +19.4 % (+45.9 ps) | +28.4 | +31.2 |
+| S to X delay, X fall, arc without when | +11.7 % (+22.8 ps) | +14.7 % (+41.9 ps) | +12.6 | +13.1 |
+| S to X delay, X rise, slowest arc | -3.4 % (-6.7 ps) | -2.8 % (-8.3 ps) | +28.4 | +31.2 |
+| S to X delay, X fall, slowest arc | -4.2 % (-9.6 ps) | -3.8 % (-12.8 ps) | +12.6 | +13.1 |
+| internal energy per A0 cycle | -11.5 % (-2.90 fJ) | -5.7 % (-1.08 fJ) | +0.1 | +0.3 |
+| A0 capacitance | +9.7 % (+0.27 fF) | +13.2 % (+0.34 fF) | +0.7 | +1.4 |
+| A1 capacitance | -13.7 % (-0.39 fF) | -9.9 % (-0.27 fF) | -14.3 | -14.5 |
+| S capacitance | -8.7 % (-0.44 fF) | -4.8 % (-0.22 fF) | -43.8 | -43.8 |
+| leakage (cell_leakage_power) | -21.1 % (-65.3 pW) | -1.7 % (-22.7 pW) | +20.2 | +17.0 |
+| area | 0 | 0 | +9.1 | +9.1 |
+
+The method reads the kit's mux 7 to 11 % faster from A0 and 3 to 4 % faster on the slowest S arcs than the kit's own file does. The S rows without when mix that bias with a choice of side state, because the characterised kit mux puts its slowest side state there and the kit's file its faster one.
+
+### What the tables show
+
+The WEFT mux wins on the falling edge of X from A0. It is 24 ps (12.8 %) faster than the kit's file at typ and 28 ps (10.4 %) at slow, while its rising edge is within 2 ps at typ and 12 ps slower at slow. This is the balance it was sized for, with the rise and fall delays 1.35 ps apart at typ against 27.2 ps in the kit's file. The bias accounts for about 70 % of the gain on the falling edge at typ and 65 % at slow. With both cells characterised here, the falling edge is only 4 % faster and the rising edge 13 % (typ) to 16 % (slow) slower. The mean of the two edges is 6 % (typ) and 3 % (slow) below the kit's file, but 4 % and 5 % above the kit's mux characterised here, so the WEFT mux buys its balance mostly by slowing the rise.
+
+The WEFT mux loses on the select path. Over the slowest arcs it takes 1.24 (X rise) and 1.08 (X fall) times the kit's S to X delay at typ, and 1.27 and 1.09 at slow. The bias runs the other way here, so with both cells characterised here the ratios grow to 1.28 and 1.13 at typ and 1.31 and 1.13 at slow. Both slowest WEFT arcs have A0 low and A1 high. There the enable device that must turn on (XN1E when S rises, XP0E when S falls) takes SP, which S reaches through two inverters. A measurement made outside this project once gave this arc as 246 ps against the kit's 153 ps at typ, and the worst S arc as 1.14 to 1.19 times the kit's. The tables here give the arc as 240.80 ps against 160.65 ps in the kit's file, a ratio of 1.50, but that kit figure is its faster side state. Against the kit's slowest arc the ratio is 1.24 for X rising and 1.08 for X falling, and neither lies between 1.14 and 1.19.
+
+The energy per A0 cycle is 11.5 % lower than the kit's file at typ and 5.4 % lower at slow, which the bias explains entirely. With one method both muxes need the same energy to within 0.3 %. The S input loads its driver with about half the kit's capacitance, because S drives only the select inverter SA. A0 reads 10 to 15 % higher than the kit's file, nearly all of it bias, and A1 reads 23 to 26 % lower (14 % lower with one method). Note that the characteriser ramps each input with the other inputs low. A0 is then the selected input and its figure includes the charge of the switching stage, while A1 is deselected and does not, so the two figures differ although the cell treats both inputs alike. The leakage is 5 % lower than the kit's file at typ and 15 % higher at slow, but 17 to 20 % higher with one method. The WEFT mux has 16 devices against the kit's 14. The cell is one site wider than the kit's mux, 9.1 % more area.
+
+Two second calculations back the tables. OpenSTA 3.1.0 `report_dcalc` on the kit's typ file, with an input transition of 0.1 ns and a load of 0.02 pF, gives the A0 delays and transitions and both slowest S delays within 0.005 ps of the tool, and the comparison tests hold those figures. The skew bench run on the extracted kit netlist at typ,
+
+```
+python -m weft.spice benches/skew_ckmux2_2.sp --corner typ --netlist build/extracted/sg13g2_mux2_2.spice --netlist tests/cases/kit_mux2_2_as_weft_ckmux2_2.spice --run build/spice/kit_extracted_typ
+```
+
+gives the A0 to X delays as 149.15 ps (X rise) and 177.52 ps (X fall) and `cap_a0_ff` as 3.05 fF, against 143.95 ps, 171.50 ps and 3.04 fF in the kit's mux as characterised here. The bench reads the delays 3.6 % (rise) and 3.5 % (fall) higher, although it holds A1 low and the Liberty takes the slower of the two A1 states. A quadratic through the first three loads of each table reads 1.6 ps (rise) and 2.9 ps (fall) more than the bilinear value at 20 fF, so part of the difference is the interpolation between 1 fF and 46.8 fF. The rest is not explained here.
