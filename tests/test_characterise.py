@@ -214,3 +214,23 @@ def test_unknown_corner_and_cell_fail(tmp_path, monkeypatch, capsys):
     assert "unknown corner nokit" in capsys.readouterr().err
     assert characterise.main(["weft_nocell_1", "--corners", "typ", "--out", str(tmp_path)]) == 1
     assert "no cell description" in capsys.readouterr().err
+
+
+def test_area_is_read_from_the_kit_lef_too(tmp_path):
+    kit_lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    assert characterise.area("sg13g2_mux2_2", kit_lef) == "19.9584"
+    assert characterise.area("weft_ckmux2_2") == "21.7728"
+    with pytest.raises(cellmod.CharacteriseError, match="no SIZE"):
+        characterise.area("nokit_mux2_2", kit_lef)
+    with pytest.raises(cellmod.CharacteriseError, match="no LEF"):
+        characterise.area("weft_ckmux2_2", tmp_path / "none.lef")
+
+
+def test_capacitance_is_the_mean_over_side_states(mux):
+    run = tables.capacitance_run(mux, [0.0186, 0.0966], [0.001])
+    pins = [copy["pin"] for copy in run.meta["copies"]]
+    assert pins == ["A0"] * 4 + ["A1"] * 4 + ["S"] * 4
+    values = {f"charge_{edge}_{index}": -(index + 1) * 1.2e-15 for index in range(12) for edge in ("rise", "fall")}
+    found = tables.capacitances(run, values, 1.2)
+    assert found["A0"]["mean"] == pytest.approx(2.5e-3)
+    assert found["S"]["rise"] == pytest.approx(10.5e-3)

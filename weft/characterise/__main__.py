@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from weft import lef, spice
+from weft import spice
 from weft.characterise import tables
 from weft.characterise.cell import CharacteriseError, read, when
 from weft.characterise.tables import number
@@ -36,14 +36,16 @@ def kit_template(library):
 
 
 def area(cell_name, path=None):
-    """Area in um2 from the cell's LEF, by default the committed one."""
+    """Area in um2 from the SIZE of the cell's macro in a LEF, by default the committed one."""
     path = Path(path) if path else Path("lef") / f"{cell_name}.lef"
-    macros = lef.read_macros(path)
-    macro = next((macro for macro in macros if macro["name"] == cell_name), None)
-    if macro is None or "size" not in macro:
+    if not path.is_file():
+        raise CharacteriseError(f"no LEF {path} for the area of {cell_name}")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}\s*$",
+                      path.read_text(errors="replace"), re.M | re.S)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1], re.M) if macro else None
+    if not size:
         raise CharacteriseError(f"{path} has no SIZE for {cell_name}")
-    width, height = macro["size"]
-    return number(width * height / 4e6)
+    return number(float(size[1]) * float(size[2]))
 
 
 def sdf_condition(side):
@@ -54,7 +56,7 @@ def rounded(rows):
     return [[number(value) for value in row] for row in rows]
 
 
-def cell_entry(cell, runs, results, slews, loads, vdd, lef_path=None):
+def cell_entry(cell, runs, results, slews, loads, vdd, cell_area):
     """The Liberty cell of one characterised cell at one corner."""
     outputs = []
     passive = {}
@@ -83,7 +85,7 @@ def cell_entry(cell, runs, results, slews, loads, vdd, lef_path=None):
                        "passive": [{"when": group["when"], "rise_power": [number(value) for value in group["rise_power"]],
                                     "fall_power": [number(value) for value in group["fall_power"]]}
                                    for group in passive.get(pin, [])]})
-    return {"name": cell.name, "area": area(cell.name, lef_path), "slews": [number(value) for value in slews],
+    return {"name": cell.name, "area": cell_area, "slews": [number(value) for value in slews],
             "loads": [number(value) for value in loads], "leakage_mean": number(sum(leakage.values()) / len(leakage)),
             "leakage": [(condition, number(value)) for condition, value in leakage.items()],
             "outputs": outputs, "inputs": inputs}
@@ -116,6 +118,7 @@ def main(argv=None):
         for name, cell in zip(args.cells, descriptions):
             if cell.name != name:
                 raise CharacteriseError(f"{cell.source} describes {cell.name}, not {name}")
+        areas = {cell.name: area(cell.name, args.lef) for cell in descriptions}
 
         report = ["cell corner runs cpu_seconds simulated_ns devices device_ns cost_per_device_ns_ms"]
         for corner in corners:
@@ -133,7 +136,7 @@ def main(argv=None):
                                 f"{devices} devices, grid of {len(slews)} slews by {len(loads)} loads")
                 results, seconds = tables.run_all(cell, corner, runs, netlist, out / "runs" / corner / cell.name,
                                                   args.jobs, cap=len(runs))
-                entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd, args.lef))
+                entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd, areas[cell.name]))
                 # The cost counts every copy of the cell in a run, since each adds its devices to the matrix
                 cost = seconds / device_ns * 1e3 if device_ns else 0.0
                 report.append(f"{cell.name} {corner} {len(runs)} {seconds:.1f} {simulated:.0f} {devices} {device_ns:.0f} {cost:.4f}")
@@ -150,7 +153,7 @@ def main(argv=None):
             path.write_text(text)
             tables.progress(f"wrote {path}")
         (out / "runs.txt").write_text("\n".join(report) + "\n")
-    except (CharacteriseError, lef.LefError, OSError) as error:
+    except (CharacteriseError, OSError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -142,15 +142,20 @@ def arc_runs(cell, output, slews, loads):
 
 
 def capacitance_run(cell, slews, loads):
-    """One run with a copy of the cell per input pin, each ramped on its own with the other inputs low."""
+    """One run with a copy of the cell per input pin and side state, each ramped on its own.
+
+    Every side state is run, because a data input that is selected draws the
+    charge of the stage it switches and one that is not selected does not.
+    """
     slew = slews[min(1, len(slews) - 1)]
     ramp, rise, fall, stop = edges(slew)
     copies = []
     for pin in cell.inputs:
-        index = len(copies)
-        nets = {name: "low" for name in cell.inputs} | {pin: f"in{index}"}
-        nets |= {name: f"{name}{index}" for name in cell.outputs}
-        copies.append({"index": index, "ports": ports(cell, nets), "pin": pin, "outputs": cell.outputs})
+        for side in cell.states([name for name in cell.inputs if name != pin]):
+            index = len(copies)
+            nets = {name: "high" if side[name] else "low" for name in side} | {pin: f"in{index}"}
+            nets |= {name: f"{name}{index}" for name in cell.outputs}
+            copies.append({"index": index, "ports": ports(cell, nets), "pin": pin, "outputs": cell.outputs})
     deck = TEMPLATES.get_template("capacitance.sp.j2").render(
         cell=cell.name, slew=number(slew), ramp=number(ramp), rise_at=number(rise), fall_at=number(fall),
         stop=number(stop), step=STEP, copies=copies, load=number(loads[0]))
@@ -321,13 +326,17 @@ def passive_groups(passive, slews):
 
 
 def capacitances(run, values, vdd):
-    """Rise and fall capacitance (pF) of each input, from the charge over each edge."""
-    found = {}
+    """Rise and fall capacitance (pF) of each input, from the charge over each edge, the mean over its side states."""
+    charges = {}
     for copy in run.meta["copies"]:
         index = copy["index"]
-        rise = abs(values[f"charge_rise_{index}"]) / vdd * 1e12
-        fall = abs(values[f"charge_fall_{index}"]) / vdd * 1e12
-        found[copy["pin"]] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+        edges = charges.setdefault(copy["pin"], {"rise": [], "fall": []})
+        edges["rise"].append(abs(values[f"charge_rise_{index}"]) / vdd * 1e12)
+        edges["fall"].append(abs(values[f"charge_fall_{index}"]) / vdd * 1e12)
+    found = {}
+    for pin, edges in charges.items():
+        rise, fall = (sum(edges[edge]) / len(edges[edge]) for edge in ("rise", "fall"))
+        found[pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
     return found
 
 
