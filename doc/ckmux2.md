@@ -116,7 +116,7 @@ Each data input drives one data pmos (1.08 um) and one data nmos (0.58 um), agai
 | weft_ckmux2_2 | 3.31 | 3.14 |
 | sg13g2_mux2_2 | 3.52 | 3.34 |
 
-These come from the bench runs above, and `cap_a1_ff` agrees with `cap_a0_ff` to within 0.01 fF in both cells. The bench counts the whole charge of the edge, including the Miller charge of the data devices, so it reads higher than a Liberty pin capacitance. The kit's Liberty libraries give 2.77 fF (sg13g2_stdcell at typ, 1.20 V and 25 C) and 2.60 fF (at slow, 1.08 V and 125 C) for pin A0 of sg13g2_mux2_2. Scaled by the same ratio, A0 of weft_ckmux2_2 comes to about 2.6 fF at typ and 2.4 fF at slow. This is an estimate until the cell has its own Liberty.
+These come from the bench runs above, and `cap_a1_ff` agrees with `cap_a0_ff` to within 0.01 fF in both cells. The bench counts the whole charge of the edge, including the Miller charge of the data devices, so it reads higher than a Liberty pin capacitance. The kit's Liberty libraries give 2.77 fF (sg13g2_stdcell at typ, 1.20 V and 25 C) and 2.60 fF (at slow, 1.08 V and 125 C) for pin A0 of sg13g2_mux2_2. The cell's own Liberty gives A0 2.57 fF at typ and 2.51 fF at slow, the mean over the side states of the other inputs (Against the kit below).
 
 ## Against the kit
 
@@ -140,8 +140,8 @@ The difference is WEFT less the kit, in % of the kit.
 | S to X delay, X rise, slowest arc | ps | 240.80 | 194.21 | +24.0 | 369.97 | 290.31 | +27.4 |
 | S to X delay, X fall, slowest arc | ps | 244.79 | 226.96 | +7.9 | 370.52 | 340.25 | +8.9 |
 | internal energy per A0 cycle | fJ | 22.26 | 25.14 | -11.5 | 18.02 | 19.04 | -5.4 |
-| A0 capacitance | fF | 3.06 | 2.77 | +10.5 | 2.98 | 2.60 | +14.8 |
-| A1 capacitance | fF | 2.13 | 2.88 | -26.0 | 2.08 | 2.70 | -23.0 |
+| A0 capacitance | fF | 2.57 | 2.77 | -7.3 | 2.51 | 2.60 | -3.5 |
+| A1 capacitance | fF | 2.69 | 2.88 | -6.6 | 2.63 | 2.70 | -2.8 |
 | S capacitance | fF | 2.59 | 5.04 | -48.7 | 2.48 | 4.63 | -46.5 |
 | leakage (cell_leakage_power) | pW | 293.25 | 309.29 | -5.2 | 1568.55 | 1363.34 | +15.1 |
 | area | um2 | 21.77 | 19.96 | +9.1 | 21.77 | 19.96 | +9.1 |
@@ -154,16 +154,12 @@ The kit's Liberty comes from the kit's own extraction and characterisation. The 
 
 ```
 signoff extract signoff/weft.toml sg13g2_mux2_2
-python -m weft.characterise sg13g2_mux2_2 --description tests/cases/kit_sg13g2_mux2_2.toml --lef build/kit_lef/sg13g2_mux2_2.lef --corners typ,slow -j 2 --out build/kit_lib
+python -m weft.characterise sg13g2_mux2_2 --description tests/cases/kit_sg13g2_mux2_2.toml --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --corners typ,slow -j 4 --out build/kit_lib
 python -m weft.compare build/kit_lib/weft_typ_1p20V_25C.lib sg13g2_mux2_2 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_mux2_2
 python -m weft.compare lib/weft_typ_1p20V_25C.lib weft_ckmux2_2 build/kit_lib/weft_typ_1p20V_25C.lib sg13g2_mux2_2
 ```
 
-and likewise at slow. The characteriser reads the cell area through the WEFT LEF reader, which refuses the kit's whole LEF. `build/kit_lef/sg13g2_mux2_2.lef` therefore holds the kit's macro of sg13g2_mux2_2 alone, with the line `# No Metal2 in the cell` that the reader asks for (the cell has no Metal2). It was cut from the kit's LEF with
-
-```
-{ echo "VERSION 5.7 ;"; sed -n '/^MACRO sg13g2_mux2_2$/,/^END sg13g2_mux2_2$/p' $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | sed 's/^END sg13g2_mux2_2$/  # No Metal2 in the cell\nEND sg13g2_mux2_2/'; echo "END LIBRARY"; } > build/kit_lef/sg13g2_mux2_2.lef
-```
+and likewise at slow. The capacitance rows were made again after the characteriser took the mean over side states, with the same commands.
 
 The bias is the kit's mux as characterised here less the kit's file, in % of the kit's file, with the difference in the unit of the figure. The last two columns are WEFT less the kit's mux with both characterised here, in %.
 
@@ -178,9 +174,9 @@ The bias is the kit's mux as characterised here less the kit's file, in % of the
 | S to X delay, X rise, slowest arc | -3.4 % (-6.7 ps) | -2.8 % (-8.3 ps) | +28.4 | +31.2 |
 | S to X delay, X fall, slowest arc | -4.2 % (-9.6 ps) | -3.8 % (-12.8 ps) | +12.6 | +13.1 |
 | internal energy per A0 cycle | -11.5 % (-2.90 fJ) | -5.7 % (-1.08 fJ) | +0.1 | +0.3 |
-| A0 capacitance | +9.7 % (+0.27 fF) | +13.2 % (+0.34 fF) | +0.7 | +1.4 |
-| A1 capacitance | -13.7 % (-0.39 fF) | -9.9 % (-0.27 fF) | -14.3 | -14.5 |
-| S capacitance | -8.7 % (-0.44 fF) | -4.8 % (-0.22 fF) | -43.8 | -43.8 |
+| A0 capacitance | -9.8 % (-0.27 fF) | -6.7 % (-0.17 fF) | +2.7 | +3.4 |
+| A1 capacitance | +14.8 % (+0.43 fF) | +19.2 % (+0.52 fF) | -18.7 | -18.5 |
+| S capacitance | -6.4 % (-0.32 fF) | -2.4 % (-0.11 fF) | -45.2 | -45.2 |
 | leakage (cell_leakage_power) | -21.1 % (-65.3 pW) | -1.7 % (-22.7 pW) | +20.2 | +17.0 |
 | area | 0 | 0 | +9.1 | +9.1 |
 
@@ -192,7 +188,7 @@ The WEFT mux wins on the falling edge of X from A0. It is 24 ps (12.8 %) faster 
 
 The WEFT mux loses on the select path. Over the slowest arcs it takes 1.24 (X rise) and 1.08 (X fall) times the kit's S to X delay at typ, and 1.27 and 1.09 at slow. The bias runs the other way here, so with both cells characterised here the ratios grow to 1.28 and 1.13 at typ and 1.31 and 1.13 at slow. Both slowest WEFT arcs have A0 low and A1 high. There the enable device that must turn on (XN1E when S rises, XP0E when S falls) takes SP, which S reaches through two inverters. A measurement made outside this project once gave this arc as 246 ps against the kit's 153 ps at typ, and the worst S arc as 1.14 to 1.19 times the kit's. The tables here give the arc as 240.80 ps against 160.65 ps in the kit's file, a ratio of 1.50, but that kit figure is its faster side state. Against the kit's slowest arc the ratio is 1.24 for X rising and 1.08 for X falling, and neither lies between 1.14 and 1.19.
 
-The energy per A0 cycle is 11.5 % lower than the kit's file at typ and 5.4 % lower at slow, which the bias explains entirely. With one method both muxes need the same energy to within 0.3 %. The S input loads its driver with about half the kit's capacitance, because S drives only the select inverter SA. A0 reads 10 to 15 % higher than the kit's file, nearly all of it bias, and A1 reads 23 to 26 % lower (14 % lower with one method). Note that the characteriser ramps each input with the other inputs low. A0 is then the selected input and its figure includes the charge of the switching stage, while A1 is deselected and does not, so the two figures differ although the cell treats both inputs alike. The leakage is 5 % lower than the kit's file at typ and 15 % higher at slow, but 17 to 20 % higher with one method. The WEFT mux has 16 devices against the kit's 14. The cell is one site wider than the kit's mux, 9.1 % more area.
+The energy per A0 cycle is 11.5 % lower than the kit's file at typ and 5.4 % lower at slow, which the bias explains entirely. With one method both muxes need the same energy to within 0.3 %. The S input loads its driver with about half the kit's capacitance, because S drives only the select inverter SA. A0 and A1 read 3 to 7 % below the kit's file and within 0.12 fF of each other. The characteriser takes each input's capacitance as the mean over every side state of the other inputs, because a selected data input draws the charge of the stage it switches and a deselected one does not. The kit's mux characterised here reads A1 0.8 fF above A0, so with one method WEFT's A1 is 19 % below the kit's. The leakage is 5 % lower than the kit's file at typ and 15 % higher at slow, but 17 to 20 % higher with one method. The WEFT mux has 16 devices against the kit's 14. The cell is one site wider than the kit's mux, 9.1 % more area.
 
 Two second calculations back the tables. OpenSTA 3.1.0 `report_dcalc` on the kit's typ file, with an input transition of 0.1 ns and a load of 0.02 pF, gives the A0 delays and transitions and both slowest S delays within 0.005 ps of the tool, and the comparison tests hold those figures. The skew bench run on the extracted kit netlist at typ,
 
