@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from weft import spice
-from weft.characterise import tables
+from weft.characterise import latch, tables
 from weft.characterise.cell import CharacteriseError, read, when
 from weft.characterise.tables import number
 
@@ -33,6 +33,14 @@ def kit_template(library):
             loads = [float(word) for word in str(group["index_2"]).strip('[]" ').split(",")]
             return slews, loads
     raise CharacteriseError("the kit's Liberty has no TIMING_DELAY table template")
+
+
+def kit_constraint_template(library):
+    """Slews of the kit's constraint table template."""
+    for group in library.get_groups("lu_table_template"):
+        if str(group.args[0]).startswith("CONSTRAINT"):
+            return [float(word) for word in str(group["index_1"]).strip('[]" ').split(",")]
+    raise CharacteriseError("the kit's Liberty has no CONSTRAINT table template")
 
 
 def area(cell_name, path=None):
@@ -91,6 +99,49 @@ def cell_entry(cell, runs, results, slews, loads, vdd, cell_area):
             "outputs": outputs, "inputs": inputs}
 
 
+def latch_entry(cell, found, slews, loads, cell_area):
+    """The Liberty cell of a latch at one corner, in the manner of the kit's sg13g2_dlhq_1."""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    output = cell.outputs[0]
+    timing = []
+    for pin, kind, sense, timing_type in ((data, "data", "positive_unate", "combinational"),
+                                          (enable, "clock", "non_unate", "rising_edge")):
+        tables_ = found[kind]
+        timing.append({"pin": pin, "when": None, "sense": sense, "type": timing_type,
+                       "cell_rise": rounded(tables_["delay"]["rise"]), "rise_transition": rounded(tables_["slew"]["rise"]),
+                       "cell_fall": rounded(tables_["delay"]["fall"]), "fall_transition": rounded(tables_["slew"]["fall"]),
+                       "rise_power": rounded(tables_["energy"]["rise"]), "fall_power": rounded(tables_["energy"]["fall"])})
+    grid = found["grid"]
+    constraints = found["constraints"]
+
+    def table(kind, edge):
+        return rounded([[constraints[(kind, edge, data_index, clock_index)] for clock_index in range(len(grid))]
+                        for data_index in range(len(grid))])
+
+    checks = [{"type": f"{kind}_falling", "rise_constraint": table(kind, "rise"), "fall_constraint": table(kind, "fall")}
+              for kind in ("hold", "setup")]
+    width = [max(constraints[("width", edge, 0, index)] for edge in ("rise", "fall")) for index in range(len(grid))]
+    passive = [{"when": f"{data}*{output}" if value else f"!{data}*!{output}",
+                "rise_power": [number(found["passive"][(value, index)][0]) for index in range(len(slews))],
+                "fall_power": [number(found["passive"][(value, index)][1]) for index in range(len(slews))]}
+               for value in (0, 1)]
+    capacitance = found["capacitance"]
+    leakage = found["leakage"]
+
+    def pin_entry(name, **extra):
+        return {"name": name, "capacitance": number(capacitance[name]["mean"]),
+                "rise_capacitance": number(capacitance[name]["rise"]),
+                "fall_capacitance": number(capacitance[name]["fall"])} | extra
+
+    return {"name": cell.name, "area": cell_area, "slews": [number(value) for value in slews],
+            "loads": [number(value) for value in loads], "leakage_mean": number(sum(leakage.values()) / len(leakage)),
+            "leakage": [(condition, number(value)) for condition, value in leakage.items()],
+            "outputs": [{"name": output, "function": cell.latch["state"], "timing": timing}],
+            "inputs": [pin_entry(data, checks=checks, related=enable, passive=[]),
+                       pin_entry(enable, clock=True, width=[number(value) for value in width], passive=passive)],
+            "grid": [number(value) for value in grid], "latch": cell.latch}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weft.characterise",
                                      description="Characterise cells with ngspice into one Liberty file per corner.")
@@ -112,6 +163,7 @@ def main(argv=None):
             raise CharacteriseError(f"unknown corner {unknown[0]}; known are {', '.join(tables.CORNERS)}")
         library = kit_library()
         header_slews, header_loads = kit_template(library)
+        header_constraint = kit_constraint_template(library)
         if (args.description or args.lef) and len(args.cells) != 1:
             raise CharacteriseError("--description and --lef serve a single cell")
         descriptions = [read(args.description or Path("cells") / name / f"{name}.toml") for name in args.cells]
@@ -127,15 +179,27 @@ def main(argv=None):
             for cell in descriptions:
                 slews, loads = tables.kit_grid(library, cell.kit_cell, cell.drive)
                 slews, loads = slews[:args.slews], loads[:args.loads]
-                runs = tables.plan(cell, slews, loads)
                 netlist = Path(args.netlists) / f"{cell.name}.spice"
                 devices = len(DEVICE.findall(netlist.read_text())) if netlist.is_file() else 0
+                folder = out / "runs" / corner / cell.name
+                if cell.kind == "latch":
+                    if not netlist.is_file():
+                        raise CharacteriseError(f"{cell.name} at {corner}: no netlist {netlist}; run make extract")
+                    found, used, seconds, device_ns = latch.characterise(
+                        cell, corner, slews, loads, latch.kit_constraint(library, cell.kit_cell), netlist, folder,
+                        args.jobs, devices)
+                    entries.append(latch_entry(cell, found, slews, loads, areas[cell.name]))
+                    cost = seconds / device_ns * 1e3 if device_ns else 0.0
+                    report.append(f"{cell.name} {corner} {used} {seconds:.1f} {device_ns / devices:.0f} {devices} "
+                                  f"{device_ns:.0f} {cost:.4f}")
+                    tables.progress(f"{cell.name} at {corner}: {used} runs, {seconds:.1f} CPU seconds")
+                    continue
+                runs = tables.plan(cell, slews, loads)
                 simulated = sum(run.stop_ns for run in runs)
                 device_ns = sum(run.stop_ns * len(run.meta["copies"]) * devices for run in runs)
                 tables.progress(f"{cell.name} at {corner}: plan of {len(runs)} runs, {simulated:.0f} ns simulated, "
                                 f"{devices} devices, grid of {len(slews)} slews by {len(loads)} loads")
-                results, seconds = tables.run_all(cell, corner, runs, netlist, out / "runs" / corner / cell.name,
-                                                  args.jobs, cap=len(runs))
+                results, seconds = tables.run_all(cell, corner, runs, netlist, folder, args.jobs, cap=len(runs))
                 entries.append(cell_entry(cell, runs, results, slews, loads, corner_spec.vdd, areas[cell.name]))
                 # The cost counts every copy of the cell in a run, since each adds its devices to the matrix
                 cost = seconds / device_ns * 1e3 if device_ns else 0.0
@@ -147,7 +211,7 @@ def main(argv=None):
                 generated=GENERATED, library=tables.CORNERS[corner], temperature=number(corner_spec.temp),
                 voltage=number(corner_spec.vdd), max_slew=number(header_slews[-1]),
                 slews=[number(value) for value in header_slews], loads=[number(value) for value in header_loads],
-                cells=entries)
+                grid=[number(value) for value in latch.constraint_slews(header_constraint)], cells=entries)
             path = out / f"{tables.CORNERS[corner]}.lib"
             out.mkdir(parents=True, exist_ok=True)
             path.write_text(text)

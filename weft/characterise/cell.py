@@ -147,7 +147,26 @@ class Cell:
                 unknown = sorted(pins_of(tree) - set(self.inputs))
                 raise CharacteriseError(f"{source}: the function of {name} names {', '.join(unknown)}, which is not an input")
             self.functions[name] = tree
-        self.storage = list(data.get("latch", {}).get("storage", []))
+        self.latch = None
+        if self.kind == "latch":
+            latch = data.get("latch")
+            if not isinstance(latch, dict):
+                raise CharacteriseError(f"{source}: a latch needs a [latch] table")
+            for key in ("enable", "data_in", "state", "storage"):
+                if key not in latch:
+                    raise CharacteriseError(f"{source}: [latch] has no {key}")
+            if latch["enable"] not in self.inputs or latch["data_in"] not in self.inputs or len(self.inputs) != 2:
+                raise CharacteriseError(f"{source}: a latch has exactly its enable and data inputs")
+            if len(self.outputs) != 1 or self.pins[self.outputs[0]]["function"] != latch["state"]:
+                raise CharacteriseError(f"{source}: a latch has one output whose function is its state {latch['state']}")
+            storage = latch["storage"]
+            if not isinstance(storage, dict) or not storage:
+                raise CharacteriseError(f"{source}: [latch.storage] must name each storage node with D or !D")
+            for node, value in storage.items():
+                if value not in ("D", "!D"):
+                    raise CharacteriseError(f"{source}: storage node {node} holds {value!r}, not D or !D")
+            self.latch = {"enable": latch["enable"], "data_in": latch["data_in"], "state": latch["state"],
+                          "storage": dict(storage)}
 
     def output_value(self, output, values):
         return evaluate(self.functions[output], values)

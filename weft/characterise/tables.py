@@ -56,8 +56,8 @@ def kit_grid(library, kit_cell, drive):
     if len(found) != 1:
         raise CharacteriseError(f"the kit's Liberty has no cell {kit_cell}" if not found else f"the kit's Liberty has {kit_cell} twice")
     cell = found[0]
-    tables = [timing.get_group("cell_rise") for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")]
-    tables = [table for table in tables if table is not None]
+    tables = [group for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")
+              for group in timing.get_groups("cell_rise")]
     if not tables:
         raise CharacteriseError(f"{kit_cell} has no cell_rise table in the kit's Liberty")
     slews = [float(word) for word in str(tables[0]["index_1"]).strip('[]" ').split(",")]
@@ -155,7 +155,7 @@ def capacitance_run(cell, slews, loads):
             index = len(copies)
             nets = {name: "high" if side[name] else "low" for name in side} | {pin: f"in{index}"}
             nets |= {name: f"{name}{index}" for name in cell.outputs}
-            copies.append({"index": index, "ports": ports(cell, nets), "pin": pin, "outputs": cell.outputs})
+            copies.append({"index": index, "ports": ports(cell, nets), "pin": pin, "outputs": cell.outputs, "ic": ""})
     deck = TEMPLATES.get_template("capacitance.sp.j2").render(
         cell=cell.name, slew=number(slew), ramp=number(ramp), rise_at=number(rise), fall_at=number(fall),
         stop=number(stop), step=STEP, copies=copies, load=number(loads[0]))
@@ -170,7 +170,7 @@ def leakage_run(cell):
         index = len(copies)
         nets = {name: "high" if state[name] else "low" for name in cell.inputs}
         nets |= {name: f"{name}{index}" for name in cell.outputs}
-        copies.append({"index": index, "ports": ports(cell, nets), "state": state})
+        copies.append({"index": index, "ports": ports(cell, nets), "state": state, "ic": ""})
     deck = TEMPLATES.get_template("leakage.sp.j2").render(
         cell=cell.name, copies=copies, stop=number(LEAKAGE_NS), settle=number(LEAKAGE_NS / 2), step=STEP)
     return Run("leakage", f"{cell.name} leakage", deck, [f"current_{copy['index']}" for copy in copies], LEAKAGE_NS,
