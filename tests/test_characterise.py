@@ -30,14 +30,8 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """The clock mux as signoff extract writes it, made in a scratch copy of the build."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
-    extracted = ROOT / "build/extracted/weft_ckmux2_2.spice"
-    if not extracted.is_file():
-        pytest.fail("no build/extracted/weft_ckmux2_2.spice; run make extract")
-    return extracted
+def netlist(extracted_mux):
+    return extracted_mux
 
 
 def write(path, text):
@@ -199,7 +193,7 @@ def test_liberty_does_not_depend_on_the_workers(netlist, tmp_path, monkeypatch):
     for workers in (1, 2):
         out = tmp_path / f"j{workers}"
         status = characterise.main(["weft_ckmux2_2", "--corners", "typ", "--slews", "2", "--loads", "2",
-                                    "-j", str(workers), "--out", str(out)])
+                                    "--netlists", str(netlist.parent), "-j", str(workers), "--out", str(out)])
         assert status == 0
         texts.append((out / "weft_typ_1p20V_25C.lib").read_text())
         assert "weft_ckmux2_2 typ" in (out / "runs.txt").read_text()
