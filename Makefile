@@ -27,7 +27,7 @@ CELLS ?= $(ALL_CELLS)
 DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell)_layout.py),$(cell)))
 
 # Cells with Liberty timing, whose Verilog models carry specify delays
-LIBERTY_CELLS := weft_ckmux2_2
+LIBERTY_CELLS := weft_ckmux2_2 weft_pdice_lat_1
 TYPICAL_LIBERTY := build/lib/weft_typ_1p20V_25C.lib
 TIMED := $(filter $(CELLS),$(LIBERTY_CELLS))
 

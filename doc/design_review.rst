@@ -34,7 +34,7 @@ First review
      - The rule "output within 10 % of the nominal delay" passes P-DICE setup points 100 ps too early, because the sixth transmission gate writes X before the ring flips.
      - high
      - A setup or hold point passes only if the output and every storage node still hold the new value 2 ns after the closing edge, for every latch and clock gate.
-     - Not built yet: the characteriser and its unit test on that case.
+     - The latch characteriser reads Q and every storage node of the cell's description 2 ns after the closing edge. ``tests/test_latch_rule.py`` runs the extracted P-DICE latch 100 ps before its setup for D rising (166 ps) and D falling (383 ps) at typ: the rule fails both points, which Q alone would pass. A hold trial must also keep Q from crossing VDD/2, as sign-off asks, because data that moves while the enable is open reaches Q through the open latch. Not built yet: the clock gates, to which the rule will apply too.
    * - 5
      - A clock gate whose GCLK NAND reads one DICE node gives a full-swing GCLK pulse after a 40 fC strike, while the node itself recovers.
      - high
@@ -79,7 +79,7 @@ First review
 Cases raised from the plan and the specification
 -------------------------------------------------
 
-These cases were raised by reading the plan. Neither has been simulated yet, because the characteriser that they concern is not built. Their rules are written here so that the characteriser is built with them, and each stands as a row of ``signoff/pending`` until a test covers it.
+These cases were raised by reading the plan. Their rules are written here so that the characteriser is built with them, and each stands as a row of ``signoff/pending`` until a test covers it. Case 2 is covered by the latch characteriser, and case 1 waits for the clock gates.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ These cases were raised by reading the plan. Neither has been simulated yet, bec
      - A setup or hold search that starts 32 ps from its neighbour's result can miss a limit that moved by more, converge on a bracket end and return a failing value.
      - high
      - Each bisection needs one passing and one failing end before it starts, widens the bracket until both exist, fails the characterisation if they are not found, and has a run cap that leaves room for this.
-     - Not built yet (``weft-plan:case:bracket-ends``).
+     - Every search starts from both ends of its bracket, widens it by doubling at most six times until one end passes and the other fails, and stops the characterisation with the point named otherwise; the run cap holds both ends, the five bisection steps and a reserve of four trials for every search. ``tests/test_latch_search.py`` finds a limit 83 ps on either side of the point before and fails on a cell with no end within the widenings.
 
 Review of the plan change
 -------------------------
@@ -129,7 +129,7 @@ The plan was reviewed again after it changed (the pending-list prefix, the clock
      - A CK pulse that lets the sixth transmission gate write X but not the ring gives Q right and then wrong after the close, so a pulse-width rule that reads Q alone states a width about 100 ps too short.
      - high
      - Pulse-width points pass only if Q and every named storage node hold 2 ns after the closing edge.
-     - Not built yet: the characteriser and its unit test with the short-pulse case.
+     - ``tests/test_latch_rule.py`` runs the extracted P-DICE latch with a CK pulse 100 ps shorter than its least width with D low (394 ps at the first CK slew, typ): the rule fails it, while Q alone would pass it.
    * - 16
      - A search that starts from whichever neighbouring point finished first can take another path at another ``-j``, and one differing decision moves a hold time beyond what ``[[rebuilt]]`` allows.
      - medium

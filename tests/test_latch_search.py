@@ -65,13 +65,28 @@ def test_pulse_search_starts_at_its_floor():
 
 
 def test_searches_follow_a_fixed_order_from_earlier_points_only():
-    found = latch.searches(("setup",), {"setup": ("rise",)}, {"setup": [1, 2, 3]}, [1, 2, 3])
-    assert [(search.data_slew, search.clock_slew) for search in found] == [(d, c) for d in range(3) for c in range(3)]
-    assert found[0].after is None
-    assert found[1].after is found[0] and found[3].after is found[0] and found[4].after is found[3]
-    assert found[8].after is found[6] and found[6].after is found[0]
+    found = latch.searches([1, 2, 3], [1, 2, 3])
+    assert len(found) == 2 * 9 + 2 * 9 + 2 * 3
+    setups = {(search.edge, search.data_slew, search.clock_slew): search for search in found if search.kind == "setup"}
+    assert setups[("rise", 0, 0)].after is None and not setups[("rise", 0, 0)].terms
+    assert setups[("rise", 2, 0)].after is setups[("rise", 1, 0)]
+    assert setups[("rise", 0, 2)].after is setups[("rise", 0, 1)]
+    assert [sign for sign, _ in setups[("fall", 2, 1)].terms] == [1, 1, -1]
+    holds = [search for search in found if search.kind == "hold"]
+    assert all(hold.terms == ((-1, setups[(hold.edge, hold.data_slew, hold.clock_slew)]),) for hold in holds)
     for index, search in enumerate(found):
-        assert search.after is None or found.index(search.after) < index
+        earlier = [search.after] if search.after is not None else [term for _, term in search.terms]
+        assert all(found.index(term) < index for term in earlier)
+
+
+def test_centres_from_earlier_results():
+    row, column, first = (latch.Search("setup", "rise", 0, 0, result=value) for value in (360, -44, 166))
+    search = latch.Search("setup", "rise", 1, 1, terms=((1, row), (1, column), (-1, first)))
+    assert search.ready() and search.centre() == 150
+    hold = latch.Search("hold", "rise", 0, 0, terms=((-1, first),))
+    assert hold.centre() == -166
+    waiting = latch.Search("hold", "rise", 0, 0, terms=((-1, latch.Search("setup", "rise", 0, 0)),))
+    assert not waiting.ready()
 
 
 def test_plan_holds_both_ends_the_steps_and_the_reserve():

@@ -39,7 +39,7 @@ MEASURE_FAILED = (
     re.compile(r"^\s*(\w+)\s*=\s*failed\s*$", re.I),
 )
 ERROR = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small")
-TRAN = re.compile(r"^[ \t]*\.tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+))?(?:[ \t]+(\S+))?", re.I | re.M)
+TRAN = re.compile(r"^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+))?(?:[ \t]+(\S+))?", re.I | re.M)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 

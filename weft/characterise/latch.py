@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import os
 
 from weft import sizing, spice
 from weft.characterise.cell import CharacteriseError
@@ -177,6 +178,7 @@ class Search:
     data_slew: int
     clock_slew: int
     after: object = None
+    terms: tuple = ()
     low: int = None
     high: int = None
     width: int = BRACKET_PS
@@ -191,12 +193,21 @@ class Search:
         return f"{self.kind} of {self.edge} at slews {self.data_slew}, {self.clock_slew}"
 
     def ready(self):
-        return self.result is None and (self.after is None or self.after.result is not None)
+        before = [self.after] if self.after is not None else [search for _, search in self.terms]
+        return self.result is None and all(search.result is not None for search in before)
+
+    def centre(self):
+        """The bracket's centre: the point before, a sum of earlier results, or the start value."""
+        if self.after is not None:
+            return self.after.result
+        if self.terms:
+            return sum(sign * search.result for sign, search in self.terms)
+        return START_PS[self.kind]
 
     def trials(self):
         """Values to run next, the two ends first and then one at a time."""
         if self.low is None:
-            centre = self.after.result if self.after is not None else START_PS[self.kind]
+            centre = self.centre()
             # A pulse cannot be shorter than the enable's ramp, so its search starts there at the least
             if self.floor is not None:
                 centre = max(centre, self.floor + BRACKET_PS // 2)
@@ -241,23 +252,39 @@ class Search:
             self.feed({})
 
 
-def searches(kinds, data_edges, data_slews, clock_slews):
-    """Every search in the fixed order, each after an earlier point of the same constraint.
+def searches(data_slews, clock_slews):
+    """Every search in the fixed order, each from results earlier in that order.
 
-    A point starts from the point of its data slew at the first clock slew,
-    and those points start from the first point of all. A grid then needs
-    three waves of searches, each of which runs side by side.
+    Setup points along the first data slew and the first clock slew start
+    from the point before them; every other setup point from the sum of the
+    points of its row and column less the first point. A hold point starts
+    from the inverse of the setup point of the same edge and slews, since
+    data that moves just before the close is captured and just after it is
+    not. Pulse widths start from the point of the clock slew before.
     """
     found = []
-    for kind in kinds:
-        for edge in data_edges[kind]:
-            grid = {}
-            for data_index in range(len(data_slews[kind])):
-                for clock_index in range(len(clock_slews)):
-                    before = grid.get((data_index, 0)) if clock_index else grid.get((0, 0))
-                    search = Search(kind, edge, data_index, clock_index, after=before)
-                    grid[(data_index, clock_index)] = search
-                    found.append(search)
+    setups = {}
+    for edge in ("rise", "fall"):
+        for data_index in range(len(data_slews)):
+            for clock_index in range(len(clock_slews)):
+                search = Search("setup", edge, data_index, clock_index)
+                if data_index and clock_index:
+                    search.terms = ((1, setups[(edge, data_index, 0)]), (1, setups[(edge, 0, clock_index)]),
+                                    (-1, setups[(edge, 0, 0)]))
+                elif data_index or clock_index:
+                    search.after = setups[(edge, data_index - 1, 0)] if data_index else setups[(edge, 0, clock_index - 1)]
+                setups[(edge, data_index, clock_index)] = search
+                found.append(search)
+    for edge in ("rise", "fall"):
+        for data_index in range(len(data_slews)):
+            for clock_index in range(len(clock_slews)):
+                found.append(Search("hold", edge, data_index, clock_index,
+                                    terms=((-1, setups[(edge, data_index, clock_index)]),)))
+    for edge in ("rise", "fall"):
+        before = None
+        for clock_index in range(len(clock_slews)):
+            before = Search("width", edge, 0, clock_index, after=before)
+            found.append(before)
     return found
 
 
@@ -265,8 +292,8 @@ def searches(kinds, data_edges, data_slews, clock_slews):
 
 NOMINAL_PS = 3000
 
-# Trials that share one run, a fixed count so that the results do not depend on the workers
-CHUNK = 4
+# Most trials that share one ngspice process
+BATCH = 8
 
 
 def pwl(points):
@@ -287,27 +314,28 @@ def trial(cell, search, value_ps, data_slews, clock_slews):
         data_slew = data_slews[search.data_slew]
         data_ramp = ramp_ns(data_slew)
         old = 1 - new
+        # Both edges start after the lead, the earlier of them right at its end
         if search.kind == "setup":
             # Data moves to the new value before the enable closes
-            close_mid = LEAD_NS + data_ramp + max(value, 0) + clock_ramp
+            close_mid = LEAD_NS + max(value + data_ramp / 2, clock_ramp / 2)
             data_mid = close_mid - value
             cause, expected = "data", new
         else:
             # Data moves away from the captured value after the enable closes
-            close_mid = LEAD_NS + data_ramp + max(-value, 0) + clock_ramp
+            close_mid = LEAD_NS + max(-value + data_ramp / 2, clock_ramp / 2)
             data_mid = close_mid + value
             cause, expected = "ck", old
-        data_points = pwl([(0, old), (data_mid - data_ramp / 2, old), (data_mid + data_ramp / 2, new)])
-        clock_points = pwl([(0, 1), (close_mid - clock_ramp / 2, 1), (close_mid + clock_ramp / 2, 0)])
+        data_points = [(0, old), (data_mid - data_ramp / 2, old), (data_mid + data_ramp / 2, new)]
+        clock_points = [(0, 1), (close_mid - clock_ramp / 2, 1), (close_mid + clock_ramp / 2, 0)]
         title = (f"{search.kind} of D {search.edge} at {value_ps} ps, D slew {number(data_slew)} ns, "
                  f"{enable} slew {number(clock_slew)} ns")
     else:
         # The enable opens on the inverse of D and closes after the pulse
         open_mid = LEAD_NS + clock_ramp
         close_mid = open_mid + value
-        data_points = pwl([(0, new)])
-        clock_points = pwl([(0, 0), (open_mid - clock_ramp / 2, 0), (open_mid + clock_ramp / 2, 1),
-                            (close_mid - clock_ramp / 2, 1), (close_mid + clock_ramp / 2, 0)])
+        data_points = [(0, new)]
+        clock_points = [(0, 0), (open_mid - clock_ramp / 2, 0), (open_mid + clock_ramp / 2, 1),
+                        (close_mid - clock_ramp / 2, 1), (close_mid + clock_ramp / 2, 0)]
         stored = 1 - new
         cause, expected = "ck", new
         title = f"{enable} high for {value_ps} ps with D at {new}, {enable} slew {number(clock_slew)} ns"
@@ -317,32 +345,52 @@ def trial(cell, search, value_ps, data_slews, clock_slews):
             "read_at": close_mid + clock_ramp / 2 + HOLD_AFTER_NS}
 
 
-def trial_runs(cell, trials, load, kind="trial"):
-    """Runs of CHUNK trials each, in the order given."""
+def vector(points, vdd):
+    """A PWL source's points as numbers, for alter."""
+    return " ".join(f"{time * 1e-9:.6g} {level * vdd:.6g}" for time, level in points)
+
+
+def trial_runs(cell, trials, load, vdd, kind="trial", workers=1):
+    """Runs of trials, one analysis after another in one ngspice process, spread over the workers.
+
+    Trials that start from a stored value share a run only with trials that
+    start from the same one, since the value is set by .ic for the whole run.
+    Each analysis starts from its own operating point, so a trial gives the
+    same figures whichever trials share its run, and the split may follow
+    the number of workers (tests/test_latch_rule.py compares them).
+    """
     enable, data = cell.latch["enable"], cell.latch["data_in"]
     output = cell.outputs[0]
     nodes = [node.lower() for node in cell.latch["storage"]]
+    groups = {}
+    for entry in trials:
+        groups.setdefault(entry["stored"], []).append(entry)
     runs = []
-    for start in range(0, len(trials), CHUNK):
-        chunk = [dict(entry, index=index) for index, entry in enumerate(trials[start:start + CHUNK])]
-        for entry in chunk:
-            index = entry["index"]
-            entry["ports"] = ports(cell, {enable: f"ck{index}", data: f"data{index}", output: f"out{index}"})
-            entry["ic"] = initial_conditions(cell, index, entry["stored"]) if entry["stored"] is not None else ""
-        stop = max(entry["read_at"] for entry in chunk) + 0.1
-        deck = TEMPLATES.get_template("trial.sp.j2").render(
-            cell=cell.name, title=chunk[0]["title"] + (f" and {len(chunk) - 1} more" if len(chunk) > 1 else ""),
-            trials=chunk, nodes=nodes, load=number(load), trtol=TRTOL, stop=number(stop), step=STEP)
-        required = [f"{name}_{entry['index']}" for entry in chunk
-                    for name in [f"final_{node}" for node in nodes] + ["final_out", "cause"]]
-        if kind == "nominal":
-            required += [f"effect_{entry['index']}" for entry in chunk]
-        runs.append(Run(kind, f"{cell.name} {chunk[0]['title']}" + (f" and {len(chunk) - 1} more" if len(chunk) > 1 else ""),
-                        deck, required, stop, {"copies": chunk}))
+    for stored, members in groups.items():
+        size = max(1, min(BATCH, math.ceil(len(members) / max(1, workers))))
+        for start in range(0, len(members), size):
+            batch = []
+            for index, entry in enumerate(members[start:start + size]):
+                batch.append(dict(entry, index=index, stop=number(entry["read_at"] + 0.1), read_at=number(entry["read_at"]),
+                                  data_vector=vector(entry["data_points"], vdd),
+                                  clock_vector=vector(entry["clock_points"], vdd)))
+            title = batch[0]["title"] + (f" and {len(batch) - 1} more" if len(batch) > 1 else "")
+            deck = TEMPLATES.get_template("trial.sp.j2").render(
+                cell=cell.name, title=title, first={"data_points": pwl(batch[0]["data_points"]),
+                                                    "clock_points": pwl(batch[0]["clock_points"])},
+                ports=ports(cell, {enable: "ck", data: "data", output: "out"}), load=number(load),
+                ic=initial_conditions(cell, 0, stored) if stored is not None else "", trtol=TRTOL, trials=batch,
+                nodes=nodes, step=STEP, half=number(vdd / 2))
+            required = [f"{name}_{entry['index']}" for entry in batch
+                        for name in [f"final_{node}" for node in nodes] + ["final_out", "cause"]]
+            if kind == "nominal":
+                required += [f"effect_{entry['index']}" for entry in batch]
+            runs.append(Run(kind, f"{cell.name} {title}", deck, required,
+                            sum(entry["read_at"] + 0.1 for entry in members[start:start + size]), {"copies": batch}))
     return runs
 
 
-def nominal_runs(cell, data_slews, clock_slews, load):
+def nominal_runs(cell, data_slews, clock_slews, load, vdd, workers=1):
     """D to Q with the enable open long before it closes, and the enable to Q with a long pulse, for the pushout rule."""
     trials = []
     for edge in ("rise", "fall"):
@@ -352,7 +400,7 @@ def nominal_runs(cell, data_slews, clock_slews, load):
         for index in range(len(clock_slews)):
             entry = trial(cell, Search("width", edge, 0, index), NOMINAL_PS, data_slews, clock_slews)
             trials.append(entry | {"key": ("width", edge, index)})
-    return trial_runs(cell, trials, load, kind="nominal")
+    return trial_runs(cell, trials, load, vdd, kind="nominal", workers=workers)
 
 
 def nominal_delays(runs, results):
@@ -372,8 +420,9 @@ def judge(entry, values, nominal, vdd):
     final = {name: values[f"final_{name}_{index}"] for name in entry["expected"]}
     if not held(final, entry["expected"], vdd):
         return False
+    # Data that moves while the enable is still open must not carry Q across VDD/2 either
     if entry["search"].kind == "hold":
-        return True
+        return values.get(f"effect_{index}") is None
     effect = values.get(f"effect_{index}")
     if effect is None:
         return False
@@ -381,7 +430,7 @@ def judge(entry, values, nominal, vdd):
 
 
 def run_searches(cell, corner, all_searches, data_slews, clock_slews, load, nominal, netlist, folder, workers, cap, tally):
-    """Run every search in rounds; each round runs the next trials of every search that is ready, CHUNK to a run.
+    """Run every search in rounds; each round runs the next trials of every search that is ready, BATCH to a run.
 
     Stops before the trials pass the cap. Adds the runs, trials, CPU seconds and simulated ns to the tally.
     """
@@ -398,7 +447,7 @@ def run_searches(cell, corner, all_searches, data_slews, clock_slews, load, nomi
                     outcomes.setdefault(id(search), (search, {}))[1][value] = False
                     continue
                 trials.append(trial(cell, search, value, data_slews, clock_slews))
-        runs = trial_runs(cell, trials, load)
+        runs = trial_runs(cell, trials, load, vdd, workers=workers or os.cpu_count() or 1)
         tally["trials"] += len(trials)
         tally["runs"] += len(runs)
         if tally["trials"] > cap:
@@ -410,7 +459,7 @@ def run_searches(cell, corner, all_searches, data_slews, clock_slews, load, nomi
         except (sizing.SizingError, spice.SpiceError) as error:
             raise CharacteriseError(f"{cell.name} at {corner}: {error}") from None
         tally["seconds"] += sum(job.usage["cpu_seconds"] for job in jobs)
-        tally["simulated_ns"] += sum(run.stop_ns * len(run.meta["copies"]) for run in runs)
+        tally["simulated_ns"] += sum(run.stop_ns for run in runs)
         for run, values in zip(runs, results):
             for entry in run.meta["copies"]:
                 search = entry["search"]
@@ -502,19 +551,23 @@ def characterise(cell, corner, slews, loads, kit_slews, netlist, folder, workers
     load = loads[0]
     fixed = data_runs(cell, slews, loads) + clock_runs(cell, slews, loads)
     fixed += [capacitance_run(cell, slews, loads), leakage_run(cell)]
-    fixed += nominal_runs(cell, grid, grid, load)
-    edges = {kind: ("rise", "fall") for kind in ("setup", "hold", "width")}
-    all_searches = searches(("setup", "hold", "width"), edges, {"setup": grid, "hold": grid, "width": [None]}, grid)
+    fixed += nominal_runs(cell, grid, grid, load, vdd, workers or os.cpu_count() or 1)
+    all_searches = searches(grid, grid)
     for search in all_searches:
         if search.kind == "width":
             search.floor = math.ceil(ramp_ns(grid[search.clock_slew]) * 1e3)
     cap = plan_size(len(all_searches))
     progress(f"{cell.name} at {corner}: plan of {len(fixed)} runs and {len(all_searches)} searches of at most "
-             f"{cap} trials, {CHUNK} to a run")
+             f"{cap} trials, up to {BATCH} to a run")
 
     # Delay tables, capacitance, leakage and the nominal delays
     results, seconds = run_all(cell, corner, fixed, netlist, folder, workers, cap=len(fixed))
     nominal = nominal_delays(fixed, results)
+
+    # Data that moves less than one D to Q delay before the close carries Q across VDD/2, so a hold starts there at the least
+    for search in all_searches:
+        if search.kind == "hold":
+            search.floor = -math.floor(nominal[("setup", search.edge, search.data_slew)] * 1e12) - BRACKET_PS // 2
     data_tables, _ = delay_tables(fixed, results, "data", slews, loads, vdd)
     clock_tables, passive = delay_tables(fixed, results, "clock", slews, loads, vdd)
     by_kind = {run.kind: values for run, values in zip(fixed, results) if run.kind in ("capacitance", "leakage")}
@@ -528,7 +581,8 @@ def characterise(cell, corner, slews, loads, kit_slews, netlist, folder, workers
     constraints = {(search.kind, search.edge, search.data_slew, search.clock_slew): search.result * 1e-3
                    for search in all_searches}
     progress(f"{cell.name} at {corner}: {tally['trials']} trials in {tally['runs']} runs for {len(all_searches)} searches")
-    device_ns = (sum(run.stop_ns * len(run.meta["copies"]) for run in fixed) + tally["simulated_ns"]) * devices
+    device_ns = (sum(run.stop_ns * (1 if run.kind == "nominal" else len(run.meta["copies"])) for run in fixed)
+                 + tally["simulated_ns"]) * devices
     found = {"data": data_tables, "clock": clock_tables, "passive": passive, "capacitance": capacitance,
              "leakage": leakage, "constraints": constraints, "grid": grid}
     return found, len(fixed) + tally["runs"], tally["seconds"], device_ns

@@ -40,7 +40,7 @@ The Makefile is the only entry point, and each target writes into its own folder
 | `make layouts` | runs every layout script under KLayout into `build/gds/` |
 | `make routes` | routes the cells whose layout script uses the maze router and writes their committed `.routes` files; run it after a placement change |
 | `make lef` | writes LEF from the GDS into `build/lef/` |
-| `make verilog` | writes a Verilog model of each cell in `LIBERTY_CELLS` (now weft_ckmux2_2) into `build/verilog/`, with the body from its description `cells/<cell>/<cell>.toml` and a specify block from `build/lib/weft_typ_1p20V_25C.lib`, whose delays and limits are the table entries at the second value of each index |
+| `make verilog` | writes a Verilog model of each cell in `LIBERTY_CELLS` (now weft_ckmux2_2 and weft_pdice_lat_1) into `build/verilog/`, with the body from its description `cells/<cell>/<cell>.toml` and a specify block from `build/lib/weft_typ_1p20V_25C.lib`, whose delays and limits are the table entries at the second value of each index |
 | `make pinaccess` | places each cell of `lef/` between sg13g2_dlhq_1 and sg13g2_mux2_2 with OpenROAD, in N and FS, and fails if a signal pin has no access point |
 | `make pdngrid` | places every drawn cell in N and FS under a VDD and a VSS stripe of the platform's power grid in one block, streams it with the kit GDS and runs the kit DRC without density once |
 | `make extract` | runs `signoff extract signoff/weft.toml` into `build/extracted/` |
@@ -74,13 +74,15 @@ Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a c
 
 ## Routed block
 
-`block/word16/` holds a 16-bit latch word for a routed trial of the cells among kit cells: 16 weft_pdice_lat_1 clocked by a weft_ckmux2_2, with kit buffers on the inputs and kit AND gates on the outputs, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 for comparison. `make -C block/word16` places and routes both with OpenROAD on the ihp-sg13g2 platform's own files and `pdn.tcl`, at about 75 % utilisation for the WEFT block and on the same die for the kit block, streams the merged GDS as the flow does, runs the kit DRC without density and writes `block/word16/report.md`. It reads `lef/` and `build/gds/`, so run `make layouts` first. OpenROAD links the cells from their LEF alone because WEFT has no Liberty yet, so no timing is run. The block is not part of CI.
+`block/word16/` holds a 16-bit latch word for a routed trial of the cells among kit cells: 16 weft_pdice_lat_1 clocked by a weft_ckmux2_2, with kit buffers on the inputs and kit AND gates on the outputs, and the same block with sg13g2_dlhq_1 and sg13g2_mux2_2 for comparison. `make -C block/word16` places and routes both with OpenROAD on the ihp-sg13g2 platform's own files and `pdn.tcl`, at about 75 % utilisation for the WEFT block and on the same die for the kit block, streams the merged GDS as the flow does, runs the kit DRC without density and writes `block/word16/report.md`. It reads `lef/` and `build/gds/`, so run `make layouts` first. OpenROAD links the cells from their LEF alone, so no timing is run. The block is not part of CI.
 
 ## Characterisation
 
 `make liberty` runs `python -m weft.characterise` on the netlist that `signoff extract` writes for each cell, the same netlist that sign-off simulates again. Each cell has a description beside its schematic, `cells/<cell>/<cell>.toml`, that gives its kind, nearest kit cell, drive, pins and output functions, so nothing in the characteriser is written for one cell. The index grid is the nearest kit cell's 7 input slews by 7 loads, with the loads scaled by drive except the least. An input edge is a straight ramp from 0 to 100 % of VDD whose 20 to 80 % time is the slew, delays are taken at 50 % and slews from 20 to 80 %, and the Liberty header states this.
 
 The decks are jinja2 templates in `weft/characterise/decks/`. One ngspice run covers one input pin, one side state and one slew, with a copy of the cell on its own supply for each load, so the mux needs 44 runs per corner. Every side state that makes the output follow an input is run. An input whose side states all give one sense gets one arc, whose delay at each point is that of the slowest side state; an input of both senses, such as S of the mux, gets one arc per side state under its `when` and a non-unate arc that is the slowest of them, as in the kit's own Liberty. Internal energy is the supply energy of each output edge less leakage and, for a rising output, the load's CV2. Input capacitance is the charge drawn over each input edge, leakage is read in every input state, and an input gets passive energy in the side states that leave the output still. Runs use a 20 ps maximum step with a truncation tolerance of 0.05, which keeps delays within 1 ps and slews within 2 ps of a 1 ps step (`tests/test_characterise.py`). The characteriser prints each cell's run plan before it starts and stops at the first run beyond it, or at any failed measurement, crashed run or missing netlist, naming the cell, corner and deck. The runs go through the workers in a fixed order, so the Liberty does not depend on `JOBS`.
+
+A latch gets its D to Q arc with the enable open, its enable to Q arc on the opening edge, setup and hold of D against the closing edge on a 3 by 3 grid of D and enable slews (the kit's first, second and last constraint slews), the least high pulse of the enable, and the `latch` group of the kit's sg13g2_dlhq_1. The cell's description names every storage node and the value it holds, and a setup, hold or pulse-width trial passes only if every one of them and Q hold the right value 2 ns after the enable closes. A setup or pulse-width trial must also bring Q to its new value within 10 % of the nominal delay, and a hold trial must not carry Q across VDD/2, because data that moves while the enable is still open reaches Q through the open latch. Each search is a bisection to 1 ps from a 32 ps bracket around a result earlier in a fixed order: setup points start from the point before them in their row or column or from the sum of both less the first point, hold points from the inverse of their setup point, and pulse widths from the clock slew before. The bracket is widened by doubling, at most six times, until one end passes and the other fails, and the characterisation stops with the point named if it cannot find both. A pulse shorter than the enable's ramp never reaches VDD and counts as failing without a run. Trials of one round run eight to an ngspice process, one analysis after another, which saves the process's start-up for each.
 
 ## Sign-off
 
