@@ -72,8 +72,10 @@ def test_searches_follow_a_fixed_order_from_earlier_points_only():
     assert setups[("rise", 2, 0)].after is setups[("rise", 1, 0)]
     assert setups[("rise", 0, 2)].after is setups[("rise", 0, 1)]
     assert [sign for sign, _ in setups[("fall", 2, 1)].terms] == [1, 1, -1]
-    holds = [search for search in found if search.kind == "hold"]
-    assert all(hold.terms == ((-1, setups[(hold.edge, hold.data_slew, hold.clock_slew)]),) for hold in holds)
+    holds = {(search.edge, search.data_slew, search.clock_slew): search for search in found if search.kind == "hold"}
+    assert holds[("rise", 0, 0)].terms == ((-1, setups[("rise", 0, 0)]),)
+    assert holds[("fall", 1, 0)].terms == ((1, holds[("fall", 0, 0)]), (-1, setups[("fall", 1, 0)]), (1, setups[("fall", 0, 0)]))
+    assert [sign for sign, _ in holds[("rise", 2, 2)].terms] == [1, 1, -1]
     for index, search in enumerate(found):
         earlier = [search.after] if search.after is not None else [term for _, term in search.terms]
         assert all(found.index(term) < index for term in earlier)

@@ -255,31 +255,36 @@ class Search:
 def searches(data_slews, clock_slews):
     """Every search in the fixed order, each from results earlier in that order.
 
-    Setup points along the first data slew and the first clock slew start
-    from the point before them; every other setup point from the sum of the
-    points of its row and column less the first point. A hold point starts
-    from the inverse of the setup point of the same edge and slews, since
-    data that moves just before the close is captured and just after it is
-    not. Pulse widths start from the point of the clock slew before.
+    The first setup point starts from the start value, and the first hold
+    point from the inverse of it, since data that moves just before the close
+    is captured and just after it is not. Points along the first data slew
+    and the first clock slew start from the point before them, a hold point
+    shifted against the setup as its own setup moved. Every other point
+    starts from the sum of the points of its row and column less the first
+    point. Pulse widths start from the clock slew before.
     """
     found = []
-    setups = {}
-    for edge in ("rise", "fall"):
-        for data_index in range(len(data_slews)):
-            for clock_index in range(len(clock_slews)):
-                search = Search("setup", edge, data_index, clock_index)
-                if data_index and clock_index:
-                    search.terms = ((1, setups[(edge, data_index, 0)]), (1, setups[(edge, 0, clock_index)]),
-                                    (-1, setups[(edge, 0, 0)]))
-                elif data_index or clock_index:
-                    search.after = setups[(edge, data_index - 1, 0)] if data_index else setups[(edge, 0, clock_index - 1)]
-                setups[(edge, data_index, clock_index)] = search
-                found.append(search)
-    for edge in ("rise", "fall"):
-        for data_index in range(len(data_slews)):
-            for clock_index in range(len(clock_slews)):
-                found.append(Search("hold", edge, data_index, clock_index,
-                                    terms=((-1, setups[(edge, data_index, clock_index)]),)))
+    grids = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for data_index in range(len(data_slews)):
+                for clock_index in range(len(clock_slews)):
+                    search = Search(kind, edge, data_index, clock_index)
+                    mine = {key[2:]: value for key, value in grids.items() if key[:2] == (kind, edge)}
+                    before = (data_index - 1, 0) if data_index else (0, clock_index - 1)
+                    if data_index and clock_index:
+                        search.terms = ((1, mine[(data_index, 0)]), (1, mine[(0, clock_index)]), (-1, mine[(0, 0)]))
+                    elif kind == "setup" and (data_index or clock_index):
+                        search.after = mine[before]
+                    elif kind == "hold":
+                        setups = {key[2:]: value for key, value in grids.items() if key[:2] == ("setup", edge)}
+                        if data_index or clock_index:
+                            search.terms = ((1, mine[before]), (-1, setups[(data_index, clock_index)]),
+                                            (1, setups[before]))
+                        else:
+                            search.terms = ((-1, setups[(0, 0)]),)
+                    grids[(kind, edge, data_index, clock_index)] = search
+                    found.append(search)
     for edge in ("rise", "fall"):
         before = None
         for clock_index in range(len(clock_slews)):

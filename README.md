@@ -82,7 +82,7 @@ Both drawn cells keep to the band and pass `make pdngrid`. `make lef` writes a c
 
 The decks are jinja2 templates in `weft/characterise/decks/`. One ngspice run covers one input pin, one side state and one slew, with a copy of the cell on its own supply for each load, so the mux needs 44 runs per corner. Every side state that makes the output follow an input is run. An input whose side states all give one sense gets one arc, whose delay at each point is that of the slowest side state; an input of both senses, such as S of the mux, gets one arc per side state under its `when` and a non-unate arc that is the slowest of them, as in the kit's own Liberty. Internal energy is the supply energy of each output edge less leakage and, for a rising output, the load's CV2. Input capacitance is the charge drawn over each input edge, leakage is read in every input state, and an input gets passive energy in the side states that leave the output still. Runs use a 20 ps maximum step with a truncation tolerance of 0.05, which keeps delays within 1 ps and slews within 2 ps of a 1 ps step (`tests/test_characterise.py`). The characteriser prints each cell's run plan before it starts and stops at the first run beyond it, or at any failed measurement, crashed run or missing netlist, naming the cell, corner and deck. The runs go through the workers in a fixed order, so the Liberty does not depend on `JOBS`.
 
-A latch gets its D to Q arc with the enable open, its enable to Q arc on the opening edge, setup and hold of D against the closing edge on a 3 by 3 grid of D and enable slews (the kit's first, second and last constraint slews), the least high pulse of the enable, and the `latch` group of the kit's sg13g2_dlhq_1. The cell's description names every storage node and the value it holds, and a setup, hold or pulse-width trial passes only if every one of them and Q hold the right value 2 ns after the enable closes. A setup or pulse-width trial must also bring Q to its new value within 10 % of the nominal delay, and a hold trial must not carry Q across VDD/2, because data that moves while the enable is still open reaches Q through the open latch. Each search is a bisection to 1 ps from a 32 ps bracket around a result earlier in a fixed order: setup points start from the point before them in their row or column or from the sum of both less the first point, hold points from the inverse of their setup point, and pulse widths from the clock slew before. The bracket is widened by doubling, at most six times, until one end passes and the other fails, and the characterisation stops with the point named if it cannot find both. A pulse shorter than the enable's ramp never reaches VDD and counts as failing without a run. Trials of one round run eight to an ngspice process, one analysis after another, which saves the process's start-up for each.
+A latch gets its D to Q arc with the enable open, its enable to Q arc on the opening edge, setup and hold of D against the closing edge on a 3 by 3 grid of D and enable slews (the kit's first, second and last constraint slews), the least high pulse of the enable, and the `latch` group of the kit's sg13g2_dlhq_1. The cell's description names every storage node and the value it holds, and a setup, hold or pulse-width trial passes only if every one of them and Q hold the right value 2 ns after the enable closes. A setup or pulse-width trial must also bring Q to its new value within 10 % of the nominal delay, and a hold trial must not carry Q across VDD/2, because data that moves while the enable is still open reaches Q through the open latch. Each search is a bisection to 1 ps from a 32 ps bracket around a result earlier in a fixed order: points along the first data slew and the first clock slew start from the point before them, every other point from the sum of the points of its row and column less the first point, the first hold point from the inverse of the first setup point, and pulse widths from the clock slew before. The bracket is widened by doubling, at most six times, until one end passes and the other fails, and the characterisation stops with the point named if it cannot find both. A pulse shorter than the enable's ramp never reaches VDD and counts as failing without a run. The trials of one round are spread over the workers, up to eight to an ngspice process as one analysis after another, which saves the process's start-up for each, and every deck uses the KLU solver.
 
 ## Sign-off
 
