@@ -311,3 +311,358 @@ def test_kit_grid_point_reads_the_table_entry():
     assert found["A0 to X delay, X rise"] == pytest.approx(205.887, abs=1e-6)
     found, _ = figures_of(KIT_LIBERTY.read_text(), slew=96.6, load=1.0, cell="sg13g2_mux2_2")
     assert found["A0 to X delay, X fall"] == pytest.approx(150.593, abs=1e-6)
+
+
+# Made-up latch: delays on the 2 by 2 grid above, constraints 3 by 3 and the pulse width at slews 0.06, 0.08 and
+# 0.12 ns, passive power at 0.05 and 0.15 ns
+STEPS = "0.06, 0.08, 0.12"
+LATCH_ARCS = {"D": {"cell_rise": ((0.20, 0.24), (0.22, 0.30)), "cell_fall": ((0.18, 0.22), (0.20, 0.24))},
+              "CK": {"cell_rise": ((0.26, 0.30), (0.28, 0.32)), "cell_fall": ((0.15, 0.19), (0.17, 0.25))}}
+CONSTRAINTS = {
+    "setup": {"rise_constraint": ((0.05, 0.04, 0.02), (0.07, 0.06, 0.03), (0.11, 0.09, 0.05)),
+              "fall_constraint": ((0.08, 0.09, 0.12), (0.10, 0.11, 0.14), (0.12, 0.13, 0.18))},
+    "hold": {"rise_constraint": ((-0.02, 0.00, 0.04), (-0.03, -0.01, 0.02), (-0.05, -0.03, 0.01)),
+             "fall_constraint": ((0.01, 0.03, 0.06), (0.00, 0.02, 0.05), (-0.02, 0.01, 0.03))},
+}
+WIDTH = (0.30, 0.34, 0.46)
+PASSIVE = {"D*Q": {"rise_power": (0.020, 0.030), "fall_power": (0.040, 0.050)},
+           "!D*!Q": {"rise_power": (0.006, 0.010), "fall_power": (0.011, 0.015)},
+           "": {"rise_power": (0.020, 0.030), "fall_power": (0.040, 0.050)}}
+LATCH_GROUP = 'latch (IQ,IQN) { data_in : "D"; enable : "CK"; }'
+
+
+def scaled(rows, factor):
+    if isinstance(rows, tuple):
+        return tuple(scaled(row, factor) for row in rows)
+    return rows * factor
+
+
+def latch_text(arcs=None, constraints=None, passive=None, latch=LATCH_GROUP, factor=1, header=None, template="constraint_3x3"):
+    """A small latch Liberty in ns, pF and nW, or in ps, fF and pW with factor 1000."""
+    arcs = LATCH_ARCS if arcs is None else arcs
+    constraints = CONSTRAINTS if constraints is None else constraints
+    passive = PASSIVE if passive is None else passive
+    header = header if header is not None else (
+        'time_unit : "1ns"; voltage_unit : "1V"; leakage_power_unit : "1nW"; capacitive_load_unit (1,pf);')
+    slews, loads = (SLEWS, LOADS) if factor == 1 else ("50, 150", "10, 30")
+    steps = STEPS if factor == 1 else "60, 80, 120"
+    passive_slews = SLEWS if factor == 1 else "50, 150"
+
+    def delay(name, rows):
+        return (f'{name} (delay_2x2) {{ index_1 ("{slews}"); index_2 ("{loads}"); '
+                f'values ({values(scaled(rows, factor))}); }}\n')
+
+    sense = {"D": "timing_sense : positive_unate; timing_type : combinational;",
+             "CK": "timing_sense : non_unate; timing_type : rising_edge;"}
+    output = "".join(f'timing () {{ related_pin : "{pin}"; {sense[pin]}\n'
+                     + "".join(delay(name, rows) for name, rows in tables.items()) + "}\n"
+                     for pin, tables in arcs.items())
+    checks = "".join(f'timing () {{ related_pin : "CK"; timing_type : {kind}_falling;\n'
+                     + "".join(f"{name} ({template}) {{ values ({values(scaled(rows, factor))}); }}\n"
+                               for name, rows in tables.items()) + "}\n"
+                     for kind, tables in constraints.items())
+    power = ""
+    for when, tables in passive.items():
+        condition = f'when : "{when}"; ' if when else ""
+        power += (f"internal_power () {{ {condition}"
+                  + "".join(f'{name} (passive_2) {{ values ("{", ".join(str(value) for value in scaled(rows, factor))}"); }} '
+                            for name, rows in tables.items()) + "}\n")
+    width = ", ".join(str(value * factor) for value in WIDTH)
+    return (f"library (made_latch) {{\n{header}\n"
+            "lu_table_template (delay_2x2) { variable_1 : input_net_transition; "
+            f'variable_2 : total_output_net_capacitance; index_1 ("{slews}"); index_2 ("{loads}"); }}\n'
+            "lu_table_template (constraint_3x3) { variable_1 : constrained_pin_transition; "
+            f'variable_2 : related_pin_transition; index_1 ("{steps}"); index_2 ("{steps}"); }}\n'
+            "lu_table_template (swapped_3x3) { variable_1 : related_pin_transition; "
+            f'variable_2 : constrained_pin_transition; index_1 ("{steps}"); index_2 ("{steps}"); }}\n'
+            f'lu_table_template (width_3) {{ variable_1 : constrained_pin_transition; index_1 ("{steps}"); }}\n'
+            f'power_lut_template (passive_2) {{ variable_1 : input_transition_time; index_1 ("{passive_slews}"); }}\n'
+            f"cell (made_lat_1) {{\narea : 273.974; cell_leakage_power : {3.2 * factor:g};\n"
+            f'pin (Q) {{ direction : output; function : "IQ";\n{output}}}\n'
+            f"pin (D) {{ direction : input; capacitance : {0.0025 * factor:g};\n{checks}}}\n"
+            f"pin (CK) {{ clock : true; direction : input; capacitance : {0.0049 * factor:g};\n"
+            f'timing () {{ related_pin : "CK"; timing_type : min_pulse_width; rise_constraint (width_3) {{ values ("{width}"); }} }}\n'
+            f"{power}}}\n{latch}\n}}\n}}\n")
+
+
+def latch_figures(text, slew=100.0, load=20.0):
+    return figures_of(text, slew, load, cell="made_lat_1")
+
+
+def latch_fails(text, match, slew=100.0):
+    with pytest.raises(compare.CompareError, match=match) as error:
+        compare.figures(parse_liberty(text), "made_lat_1", slew, 20.0)
+    print(f"refused: {error.value}")
+
+
+def setup_group(text):
+    cell = compare.find_cell(parse_liberty(text), "made_lat_1")
+    return compare.only_timing(compare.pins(cell)["D"], "CK", "setup_falling", "made_lat_1 pin D")
+
+
+# Latch figures
+
+def test_latch_figures_by_hand():
+    found, notes = latch_figures(latch_text())
+    assert notes == ["data D, enable CK, output Q"]
+    assert len(found) == 14
+
+    # At 0.1 ns and 0.02 pF every delay is the mean of its four entries
+    assert found["data to output delay, output rise"] == pytest.approx(240.0)
+    assert found["data to output delay, output fall"] == pytest.approx(210.0)
+    assert found["enable to output delay, output rise"] == pytest.approx(290.0)
+    assert found["enable to output delay, output fall"] == pytest.approx(190.0)
+
+    # 0.1 ns lies half way between 0.08 and 0.12 on both constraint axes, so each is the mean of the lower right block
+    # setup rise (0.06 + 0.03 + 0.09 + 0.05) / 4, fall (0.11 + 0.14 + 0.13 + 0.18) / 4
+    # hold rise (-0.01 + 0.02 - 0.03 + 0.01) / 4, fall (0.02 + 0.05 + 0.01 + 0.03) / 4
+    assert found["setup, data rise"] == pytest.approx(57.5)
+    assert found["setup, data fall"] == pytest.approx(140.0)
+    assert found["hold, data rise"] == pytest.approx(-2.5)
+    assert found["hold, data fall"] == pytest.approx(27.5)
+    assert found["least high pulse width of enable"] == pytest.approx(400.0)
+
+    # The when !D*!Q gives rise 0.008 pJ and fall 0.013 pJ at 0.1 ns, not the 70 fJ of D*Q or of the group without when
+    assert found["data capacitance"] == pytest.approx(2.5)
+    assert found["enable capacitance"] == pytest.approx(4.9)
+    assert found["clock energy per enable cycle, data and output low"] == pytest.approx(21.0)
+    assert found["leakage (cell_leakage_power)"] == pytest.approx(3200.0)
+    assert found["area"] == pytest.approx(273.974)
+
+
+def test_latch_between_points_off_centre():
+    found, _ = latch_figures(latch_text(), slew=90.0)
+
+    # A quarter of the way from 0.08 to 0.12 ns on both axes
+    # setup rise: 0.06 * 0.75 + 0.03 * 0.25 = 0.0525, 0.09 * 0.75 + 0.05 * 0.25 = 0.08, 0.0525 * 0.75 + 0.08 * 0.25
+    # setup fall: 0.11 * 0.75 + 0.14 * 0.25 = 0.1175, 0.13 * 0.75 + 0.18 * 0.25 = 0.1425, 0.1175 * 0.75 + 0.1425 * 0.25
+    assert found["setup, data rise"] == pytest.approx(59.375)
+    assert found["setup, data fall"] == pytest.approx(123.75)
+    assert found["least high pulse width of enable"] == pytest.approx(370.0)
+
+    # 0.4 of the way from 0.05 to 0.15 ns: rise 0.0076 pJ and fall 0.0126 pJ
+    assert found["clock energy per enable cycle, data and output low"] == pytest.approx(20.2)
+
+    # Delay rows at load middle: 0.22 * 0.6 + 0.26 * 0.4
+    assert found["data to output delay, output rise"] == pytest.approx(236.0)
+
+
+@pytest.mark.parametrize("slew, expected", [
+    (80.0, {"setup, data rise": 60.0, "setup, data fall": 110.0, "hold, data rise": -10.0, "hold, data fall": 20.0,
+            "least high pulse width of enable": 340.0}),
+    (60.0, {"setup, data rise": 50.0, "setup, data fall": 80.0, "hold, data rise": -20.0, "hold, data fall": 10.0,
+            "least high pulse width of enable": 300.0}),
+    (120.0, {"setup, data rise": 50.0, "setup, data fall": 180.0, "hold, data rise": 10.0, "hold, data fall": 30.0,
+             "least high pulse width of enable": 460.0}),
+])
+def test_latch_on_a_table_point(slew, expected):
+    found, _ = latch_figures(latch_text(), slew=slew)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=1e-9)
+
+
+@pytest.mark.parametrize("slew, shown", [(120.001, "0.120001"), (59.999, "0.059999")])
+def test_latch_slew_just_outside_the_constraint_table_fails(slew, shown):
+    # The delay and power tables reach from 0.05 to 0.15 ns, so only the constraints refuse
+    latch_fails(latch_text(), f"made_lat_1 setup of D rise_constraint: data slew {shown} lies outside the table.*"
+                "does not extrapolate", slew=slew)
+
+
+@pytest.mark.parametrize("template", ["constraint_3x3", "swapped_3x3"])
+def test_constraint_axes_with_unequal_slews_in_both_orders(template):
+    constraints = CONSTRAINTS
+    if template == "swapped_3x3":
+        constraints = {kind: {name: tuple(zip(*rows)) for name, rows in tables.items()}
+                       for kind, tables in CONSTRAINTS.items()}
+    text = latch_text(constraints=constraints, template=template)
+    group = setup_group(text)
+    library = parse_liberty(text)
+
+    # Data 0.07 ns, half way down the first two rows, and enable 0.09 ns, a quarter across the last two columns:
+    # 0.04 * 0.75 + 0.02 * 0.25 = 0.035, 0.06 * 0.75 + 0.03 * 0.25 = 0.0525, mean 0.04375
+    value = compare.constraint(library, group, "rise_constraint", 0.07, 0.09, "setup")
+    print(f"setup rise at data 0.07 ns and enable 0.09 ns: {value}")
+    assert value == pytest.approx(0.04375, abs=1e-12)
+
+    # Data 0.09 ns and enable 0.07 ns: (0.07 + 0.06) / 2 = 0.065, (0.11 + 0.09) / 2 = 0.10, 0.065 * 0.75 + 0.10 * 0.25
+    value = compare.constraint(library, group, "rise_constraint", 0.09, 0.07, "setup")
+    print(f"setup rise at data 0.09 ns and enable 0.07 ns: {value}")
+    assert value == pytest.approx(0.07375, abs=1e-12)
+
+
+def test_latch_units_in_ps_and_ff_give_the_same_figures():
+    header = 'time_unit : "1ps"; voltage_unit : "1V"; leakage_power_unit : "1pW"; capacitive_load_unit (1,ff);'
+    scaled_found, scaled_notes = latch_figures(latch_text(factor=1000, header=header))
+    found, notes = latch_figures(latch_text())
+    assert scaled_notes == notes and list(scaled_found) == list(found)
+    for name, value in found.items():
+        assert scaled_found[name] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+@pytest.mark.parametrize("spelling", ["!D*!Q", "(!Q & !D)", "D' * Q'"])
+def test_clock_energy_state_in_both_orders(order, spelling):
+    passive = {(spelling if when == "!D*!Q" else when): tables for when, tables in PASSIVE.items()}
+    if order == "reversed":
+        passive = dict(reversed(passive.items()))
+    found, _ = latch_figures(latch_text(passive=passive))
+    assert found["clock energy per enable cycle, data and output low"] == pytest.approx(21.0)
+
+
+# Missing and garbled latches
+
+def test_latch_without_latch_group_fails():
+    latch_fails(latch_text(latch=""),
+                "made_lat_1 has hold_falling, min_pulse_width, rising_edge, setup_falling arcs but no latch group")
+    latch_fails(latch_text(latch=LATCH_GROUP + LATCH_GROUP), "2 latch groups")
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_latch_without_setup_or_hold_fails(kind):
+    latch_fails(latch_text(constraints={name: tables for name, tables in CONSTRAINTS.items() if name != kind}),
+                f"pin D has 0 {kind}_falling timing groups from CK")
+    for edge in ("rise", "fall"):
+        tables = {name: rows for name, rows in CONSTRAINTS[kind].items() if name != f"{edge}_constraint"}
+        latch_fails(latch_text(constraints=CONSTRAINTS | {kind: tables}), f"{kind} of D has 0 {edge}_constraint tables")
+
+
+def test_latch_without_an_arc_width_or_power_fails():
+    latch_fails(latch_text(arcs={"CK": LATCH_ARCS["CK"]}), "0 combinational timing groups from D")
+    latch_fails(latch_text(arcs={"D": LATCH_ARCS["D"]}), "0 rising_edge timing groups from CK")
+    latch_fails(latch_text(arcs=LATCH_ARCS | {"D": {"cell_rise": LATCH_ARCS["D"]["cell_rise"]}}), "has 0 cell_fall tables")
+    latch_fails(latch_text().replace("timing_type : min_pulse_width;", "timing_type : minimum_period;"),
+                "0 min_pulse_width timing groups from CK")
+    latch_fails(latch_text(passive={when: tables for when, tables in PASSIVE.items() if when != "!D*!Q"}),
+                "0 internal_power groups under a when of !D\\*!Q")
+    latch_fails(latch_text(passive=PASSIVE | {"!Q*!D": PASSIVE["!D*!Q"]}), "2 internal_power groups under a when of !D\\*!Q")
+    latch_fails(latch_text(passive=PASSIVE | {"!D*!Q": {"rise_power": PASSIVE["!D*!Q"]["rise_power"]}}),
+                "under !D\\*!Q has 0 fall_power tables")
+    latch_fails(latch_text().replace("capacitance : 0.0049;", ""), "pin CK gives capacitance 0 times")
+
+
+@pytest.mark.parametrize("when", ["!D+!Q", "!(D*Q)", "!D*!D", "!D'*!Q", "!D*!Q*", "(!D*!Q)'"])
+def test_garbled_when_fails(when):
+    latch_fails(latch_text(passive=PASSIVE | {when: PASSIVE["!D*!Q"]}), "is not a product of pins")
+
+
+def test_latch_with_other_pins_or_senses_fails():
+    latch_fails(latch_text(latch='latch (IQ,IQN) { data_in : "D"; enable : "!CK"; }'), "transparent while the enable is high")
+    latch_fails(latch_text(latch='latch (IQ,IQN) { data_in : "D"; enable : "CK\'"; }'), "transparent while the enable is high")
+    latch_fails(latch_text(latch='latch (IQ,IQN) { data_in : "E"; enable : "CK"; }'), "data_in is 'E', not an input pin")
+    latch_fails(latch_text(latch='latch (IQ,IQN) { data_in : "D"; enable : "Q"; }'), "enable is 'Q', not an input pin")
+    latch_fails(latch_text(latch='latch (IQ,IQN) { enable : "CK"; }'), "latch gives data_in 0 times")
+    latch_fails(latch_text().replace('function : "IQ";', 'function : "IQN";'), "0 output pins whose function is IQ")
+    latch_fails(latch_text().replace("positive_unate", "negative_unate"), "arc from D is negative_unate, not positive_unate")
+    latch_fails(latch_text().replace("timing_type : rising_edge;", "timing_type : falling_edge;"),
+                "0 rising_edge timing groups from CK")
+    latch_fails(latch_text().replace("timing_type : setup_falling;", 'timing_type : setup_falling; when : "Q";'),
+                "setup_falling arc from CK holds a when")
+
+
+def test_garbled_latch_tables_fail():
+    latch_fails(latch_text().replace("variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;",
+                                     "variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;"),
+                "the axes are input_net_transition and total_output_net_capacitance, "
+                "not constrained_pin_transition and related_pin_transition")
+    square = values(CONSTRAINTS["setup"]["rise_constraint"])
+    latch_fails(latch_text().replace('rise_constraint (width_3) { values ("0.3, 0.34, 0.46"); }',
+                                     f"rise_constraint (constraint_3x3) {{ values ({square}); }}"),
+                "pulse width of CK rise_constraint: the table has 2 axes, not one")
+    latch_fails(latch_text().replace("(passive_2) { variable_1 : input_transition_time;",
+                                          "(passive_2) { variable_1 : constrained_pin_transition;"), "rise_power: the axis is constrained_pin_transition, "
+                "not input_transition_time")
+    latch_fails(latch_text().replace('"0.07, 0.06, 0.03"', '"0.07, 0.0x6, 0.03"'), "'0.0x6' is not a number")
+    latch_fails(latch_text().replace('"0.07, 0.06, 0.03"', '"0.07, 0.06"'), "values are not 3 by 3")
+    latch_fails(latch_text().replace('values ("0.3, 0.34, 0.46")', 'values ("0.3, 0.34")'), "values are not 1 by 3")
+
+
+def test_latch_pins_given_or_kinds_mixed_fail(tmp_path, capsys):
+    with pytest.raises(compare.CompareError, match="is a latch, whose pins come from its latch group"):
+        compare.figures(parse_liberty(latch_text()), "made_lat_1", 100.0, 20.0, data="D")
+
+    latch, mux = tmp_path / "latch.lib", tmp_path / "mux.lib"
+    latch.write_text(latch_text())
+    mux.write_text(made_up())
+    print("running the command on a latch and a mux")
+    assert compare.main([str(latch), "made_lat_1", str(mux), "made_mux2_2"]) == 1
+    assert "made_lat_1 (made_latch) is a latch and made_mux2_2 (made_up) is no latch" in capsys.readouterr().err
+    assert compare.main([str(latch), "made_lat_1", str(latch), "made_lat_1", "--data", "D"]) == 1
+    assert "whose pins come from its latch group" in capsys.readouterr().err
+
+
+# The kit's latch and the committed WEFT latch
+
+KIT_SLOW = KIT_LIBERTY.with_name("sg13g2_stdcell_slow_1p08V_125C.lib")
+WEFT_SLOW = ROOT / "lib" / "weft_slow_1p08V_125C.lib"
+
+
+def table_rows(out):
+    return {line.split(" | ")[0].strip("| "): line.split(" | ")[2:5] for line in out.splitlines()
+            if line.startswith("| ") and not line.startswith("| figure")}
+
+
+@pytest.mark.parametrize("kit", [KIT_LIBERTY, KIT_SLOW], ids=["typ", "slow"])
+def test_kit_latch_against_itself(kit, capsys):
+    if not kit.is_file():
+        pytest.fail(f"no kit Liberty at {kit}; PDK_ROOT must hold ihp-sg13g2")
+    print(f"comparing sg13g2_dlhq_1 in {kit} with itself")
+    assert compare.main([str(kit), "sg13g2_dlhq_1", str(kit), "sg13g2_dlhq_1"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "data slew and an enable slew of 100 ps each" in out
+    assert "sg13g2_dlhq_1 (" in out and ": data D, enable GATE, output Q." in out
+    rows = table_rows(out)
+    assert len(rows) == 14
+    for name, (left, right, difference) in rows.items():
+        assert left == right and float(difference) == 0.0
+
+
+def test_kit_latch_by_hand():
+    if not KIT_LIBERTY.is_file():
+        pytest.fail(f"no kit Liberty at {KIT_LIBERTY}; PDK_ROOT must hold ihp-sg13g2")
+    found, _ = figures_of(KIT_LIBERTY.read_text(), cell="sg13g2_dlhq_1")
+
+    # Delays: 0.1 ns lies 0.043928 of the way from 0.0966 to 0.174 ns and 0.02 pF 0.848214 from 0.001 to 0.0234 pF
+    # D to Q rise: 0.210095 + 0.066749 * 0.848214 = 0.266712, 0.231604 + 0.066806 * 0.848214 = 0.288270,
+    # 0.266712 + 0.021557 * 0.043928 = 0.267659 ns
+    # GATE to Q fall: 0.194937 + 0.056638 * 0.848214 = 0.242978, 0.216938 + 0.056626 * 0.848214 = 0.264969,
+    # 0.242978 + 0.021991 * 0.043928 = 0.243944 ns
+    assert found["data to output delay, output rise"] == pytest.approx(267.659, abs=0.002)
+    assert found["data to output delay, output fall"] == pytest.approx(238.502, abs=0.002)
+    assert found["enable to output delay, output rise"] == pytest.approx(241.772, abs=0.002)
+    assert found["enable to output delay, output fall"] == pytest.approx(243.944, abs=0.002)
+
+    # Constraints: 0.1 ns lies 0.163533 of the way from 0.0186 to 0.51636 ns on both axes
+    # setup rise: 0.102698 - 0.0150976 * 0.163533 = 0.100229, 0.214394 - 0.023409 * 0.163533 = 0.210566,
+    # 0.100229 + 0.110337 * 0.163533 = 0.118273 ns
+    # hold fall: -0.0366779 + 0.1162978 * 0.163533 = -0.017659, -0.147007 + 0.1215424 * 0.163533 = -0.127131,
+    # -0.017659 - 0.109472 * 0.163533 = -0.035562 ns
+    assert found["setup, data rise"] == pytest.approx(118.273, abs=0.002)
+    assert found["setup, data fall"] == pytest.approx(44.658, abs=0.002)
+    assert found["hold, data rise"] == pytest.approx(-108.567, abs=0.002)
+    assert found["hold, data fall"] == pytest.approx(-35.562, abs=0.002)
+
+    # Pulse width: 0.0798035 + 0.7722475 * 0.163533 = 0.206091 ns
+    assert found["least high pulse width of enable"] == pytest.approx(206.091, abs=0.002)
+
+    # Clock energy under (!D * !Q), 0.043928 of the way from 0.0966 to 0.174 ns:
+    # rise 0.00804969 - 0.00003012 * 0.043928 = 0.00804837 pJ, fall 0.0148754 + 0.0000507 * 0.043928 = 0.01487763 pJ
+    assert found["clock energy per enable cycle, data and output low"] == pytest.approx(22.926, abs=0.001)
+    assert found["data capacitance"] == pytest.approx(2.28262, abs=1e-6)
+    assert found["enable capacitance"] == pytest.approx(2.28336, abs=1e-6)
+    assert found["leakage (cell_leakage_power)"] == pytest.approx(368.537, abs=1e-6)
+    assert found["area"] == pytest.approx(30.8448, abs=1e-6)
+
+
+@pytest.mark.parametrize("weft, kit", [(WEFT_LIBERTY, KIT_LIBERTY), (WEFT_SLOW, KIT_SLOW)], ids=["typ", "slow"])
+def test_committed_latch_against_the_kit(weft, kit, capsys):
+    if not kit.is_file():
+        pytest.fail(f"no kit Liberty at {kit}; PDK_ROOT must hold ihp-sg13g2")
+    print(f"comparing weft_pdice_lat_1 in {weft} with sg13g2_dlhq_1 in {kit}")
+    assert compare.main([str(weft), "weft_pdice_lat_1", str(kit), "sg13g2_dlhq_1"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    rows = table_rows(out)
+    assert len(rows) == 14
+    assert ": data D, enable CK, output Q." in out
+    assert float(rows["area"][0]) == pytest.approx(151 * 0.48 * 3.78, abs=0.01)
