@@ -654,8 +654,23 @@ def test_kit_latch_by_hand():
     assert found["area"] == pytest.approx(30.8448, abs=1e-6)
 
 
-@pytest.mark.parametrize("weft, kit", [(WEFT_LIBERTY, KIT_LIBERTY), (WEFT_SLOW, KIT_SLOW)], ids=["typ", "slow"])
-def test_committed_latch_against_the_kit(weft, kit, capsys):
+# Hand values from the WEFT tables at 0.1 ns, 0.163533 of the way from 0.0186 to 0.51636 ns and 0.043928 of the
+# way from 0.0966 to 0.174 ns
+# typ setup fall: 0.383 + 0.071 * 0.163533 = 0.394611, 0.57 + 0.069 * 0.163533 = 0.581284,
+# 0.394611 + 0.186673 * 0.163533 = 0.425138 ns; pulse width 0.394 + 0.467 * 0.163533 = 0.470370 ns;
+# clock energy 0.0841611 - 0.0001556 * 0.043928 + 0.057029 - 0.0000259 * 0.043928 = 0.141182 pJ
+# slow setup fall: 0.584 + 0.047 * 0.163533 = 0.591686, 0.801 + 0.048 * 0.163533 = 0.808850,
+# 0.591686 + 0.217164 * 0.163533 = 0.627199 ns; pulse width 0.609 + 0.289 * 0.163533 = 0.656261 ns;
+# clock energy 0.0670951 - 0.0000782 * 0.043928 + 0.0458865 - 0.0000533 * 0.043928 = 0.112976 pJ
+WEFT_BY_HAND = {"typ": {"setup, data fall": 425.138, "least high pulse width of enable": 470.370,
+                        "clock energy per enable cycle, data and output low": 141.182},
+                "slow": {"setup, data fall": 627.199, "least high pulse width of enable": 656.261,
+                         "clock energy per enable cycle, data and output low": 112.976}}
+
+
+@pytest.mark.parametrize("weft, kit, corner", [(WEFT_LIBERTY, KIT_LIBERTY, "typ"), (WEFT_SLOW, KIT_SLOW, "slow")],
+                         ids=["typ", "slow"])
+def test_committed_latch_against_the_kit(weft, kit, corner, capsys):
     if not kit.is_file():
         pytest.fail(f"no kit Liberty at {kit}; PDK_ROOT must hold ihp-sg13g2")
     print(f"comparing weft_pdice_lat_1 in {weft} with sg13g2_dlhq_1 in {kit}")
@@ -666,3 +681,5 @@ def test_committed_latch_against_the_kit(weft, kit, capsys):
     assert len(rows) == 14
     assert ": data D, enable CK, output Q." in out
     assert float(rows["area"][0]) == pytest.approx(151 * 0.48 * 3.78, abs=0.01)
+    for name, value in WEFT_BY_HAND[corner].items():
+        assert float(rows[name][0]) == pytest.approx(value, abs=0.006)
