@@ -322,6 +322,43 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 | fs | 324 | 356 | 280 | 4.90 | 2.52 | 9 of 9 |
 
 Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
+
+## Timing against the kit
+
+This table sets weft_pdice_lat_1 beside the kit's sg13g2_dlhq_1 at an input slew of 100 ps and a load of 20 fF. The WEFT figures come from the Liberty files that `make liberty` wrote on 2026-12-21 (`lib/weft_typ_1p20V_25C.lib` and `lib/weft_slow_1p08V_125C.lib`), and the kit's from its own sg13g2_stdcell libraries at typ (1.20 V, 25 C) and slow (1.08 V, 125 C). The data pin is D in both cells, the enable is CK here and GATE in the kit, and the output is Q. The tool finds these pins from each cell's latch group.
+
+Delays are interpolated bilinearly between the four nearest table points, as static timing does. Setup and hold are those of the falling enable edge, which closes the latch, read at a D slew and an enable slew of 100 ps each in the 3 by 3 tables of WEFT and the 4 by 4 tables of the kit. The pulse width is the least high pulse of the enable. The clock energy is rise_power plus fall_power of the enable's passive internal power with D and Q low, the energy of one enable cycle while D holds still. That state is taken because it is the only one that the kit's files give (their group without `when` is a copy of it). The WEFT file also gives D and Q high, 132 fJ at typ by hand from its tables. The tool refuses a point outside a table rather than extrapolate. The figures were made on 2026-12-21 with
+
+```
+python -m weft.compare lib/weft_typ_1p20V_25C.lib weft_pdice_lat_1 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_dlhq_1
+python -m weft.compare lib/weft_slow_1p08V_125C.lib weft_pdice_lat_1 $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_dlhq_1
+```
+
+The difference is WEFT less the kit, in the unit of the figure.
+
+| figure | unit | WEFT typ | kit typ | difference | WEFT slow | kit slow | difference |
+|---|---|---|---|---|---|---|---|
+| data to output delay, output rise | ps | 351.53 | 267.66 | +83.87 | 555.01 | 402.68 | +152.32 |
+| data to output delay, output fall | ps | 372.08 | 238.50 | +133.58 | 569.55 | 360.37 | +209.18 |
+| enable to output delay, output rise | ps | 437.60 | 241.77 | +195.83 | 701.22 | 362.79 | +338.44 |
+| enable to output delay, output fall | ps | 313.30 | 243.94 | +69.35 | 494.00 | 371.78 | +122.22 |
+| setup, data rise | ps | 163.36 | 118.27 | +45.08 | 357.35 | 179.81 | +177.54 |
+| setup, data fall | ps | 425.14 | 44.66 | +380.48 | 627.20 | 74.20 | +553.00 |
+| hold, data rise | ps | -25.38 | -108.57 | +83.18 | -67.35 | -164.70 | +97.35 |
+| hold, data fall | ps | -170.94 | -35.56 | -135.38 | -294.83 | -60.18 | -234.65 |
+| least high pulse width of enable | ps | 470.37 | 206.09 | +264.28 | 656.26 | 240.94 | +415.33 |
+| data capacitance | fF | 2.53 | 2.28 | +0.25 | 2.45 | 2.13 | +0.32 |
+| enable capacitance | fF | 4.95 | 2.28 | +2.66 | 4.76 | 2.13 | +2.63 |
+| clock energy per enable cycle, data and output low | fJ | 141.18 | 22.93 | +118.26 | 112.98 | 19.03 | +93.95 |
+| leakage (cell_leakage_power) | pW | 3199.73 | 368.54 | +2831.19 | 20242.20 | 1700.59 | +18541.61 |
+| area | um2 | 273.97 | 30.84 | +243.13 | 273.97 | 30.84 | +243.13 |
+
+The hardened latch holds 90 devices and 121.8 um of device width, against 18 devices and 13.4 um in the kit's CDL netlist of its plain latch, and most of its cost is in size and power. It takes 151 sites against 17 (8.9 times the area), leaks 8.7 times as much at typ and 11.9 times at slow, and spends 6.2 times the clock energy per enable cycle at typ (5.9 times at slow). The enable pin loads the clock tree with 2.2 times the kit's capacitance, as CK drives a buffer of 2.0 and 1.0 um where the kit's GATE drives an inverter of 0.84 and 0.74 um. NCK behind that buffer runs to the pmos of all six transmission gates and to the four local clock inverters along the cell, which is the likely source of the clock energy, though no run has separated it. The D pin is within 0.32 fF of the kit's, because its input stage is the kit's (Devices above).
+
+In timing, the P-DICE is slower on every delay and loses the most in capture. D to Q is 31 to 58 % longer and CK to Q 28 to 93 % longer over both corners and edges, the worst being Q rising from the opening edge at slow. The setup for D falling is 425 ps against 45 ps at typ, because D = 0 writes a 1 into the five shared nodes, the harder write (Write above). The window in which D must hold still around the closing edge, setup plus hold, is 138 ps (D rising) and 254 ps (D falling) at typ against 10 ps and 9 ps for the kit, and 290 ps and 332 ps at slow against 15 ps and 14 ps. The least high pulse of the enable is 470 ps against 206 ps at typ. Most of that difference lies in the table entry at 18.6 ps slew (394 ps against 80 ps). At 516 ps slew the WEFT file gives 861 ps at typ, the length of its enable ramp and so the shortest pulse that reaches VDD, and the kit's gives 852 ps.
+
+Both files are interpolated alike, but they are not made alike. The kit's Liberty comes from its own extraction and characterisation, and the bias of the WEFT method measured on the kit's mux (weft_ckmux2_2, Bias of the method) reached 21 % there (leakage at typ). No such run has been made for a latch. `tests/test_compare.py` checks every kind of figure in this table against hand interpolation on a small made-up latch and on sg13g2_dlhq_1 at typ, and the D falling setup, the pulse width and the clock energy of the committed weft_pdice_lat_1 at typ and slow.
+
 ## Checks of the bench figures
 
 `tests/test_pdice_benches.py` and `tests/test_stability.py` compare each kind of figure on this page with a second simulation at tt unless named otherwise, and run in CI. The write time from `.meas` at a 10 ps step (406.5 ps) agrees to 5 % with the last crossing read from the waveforms of a 2 ps run (407.1 ps). The D pin capacitance from the charge over an edge (2.80 fF) agrees with the small-signal capacitance integrated over the swing in 25 AC runs (2.80 fF), to 5 %. D to Q is read again from the waveforms of a 2 ps run, to 5 %, and so is CK to Q, from the CK edge that opens the latch at 10 ns to the fall of Q (156.6 ps from `.meas`, 156.5 ps from the waveforms). The CK pin capacitance from the charge over the rising edge (5.66 fF) agrees with the small-signal capacitance integrated over the swing with D low (5.69 fF), to 5 %. The keeper deck's settled X at fs agrees within 10 mV between its transient and an operating point. {N1, N2} with D = 1 is recovered at tt at both steps, and blocked at sf at both steps with the CCEs of the first sizes. At 2 ps and with the stated loads the latch writes both values at 75 % of the transmission gate and last driver widths and fails at 69 %, around the 72 % of the write bench. Without the keeper and with the stated loads, X crosses VDD/2 at sf with D = 1 after 0.777 us at the bench's 10 ns step and 0.775 us at 2 ns, which the Function table gives as 0.8 us. The recovery time of one one-stage-wrong state agrees within 5 ps between the bench's 10 ps step and a 1 ps step. The mismatch draws give a gate-voltage sigma of 11.9 and 11.5 mV (seeds 1001 and 1002) on 40 diode-connected CCE nmos at 1 uA, against 13.0 mV from the kit's parameters (3.9 mV um over the square root of W L). The window edges and the sigma margin are arithmetic on those figures, which unit tests check against hand values, and the verdict is tested with margins of 4.99 and 5.00 % on each side, the worst corner picked from unequal margins in both orders, a failing cold corner, a failing mismatch sample and the sweep's exit status.
