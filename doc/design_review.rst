@@ -159,7 +159,7 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - Instability is not speed. With L = 0.30 um, Wp = 0.47 um and 20 fF on every shared node, the one-stage-wrong state takes about 4.9 ns to recover at ss and sf, and a double upset that writes a whole stage wrong is back after the 5 ns read.
      - high
      - The stability bench loads the nodes as the layout does and requires every one-stage-wrong state to recover within 3 ns at every corner, with 5 % width margin on each side. The floorplan keeps the shared nodes light.
-     - ``make sizing-stability`` with 10 fF on every shared node and 3 fF on every other storage node. At the drawn CCE sizes (L = 0.20 um, Wp = 1.135 um, Wn = 0.45 um) every one-stage-wrong state recovers within 1.90 ns at tt, ss, sf and fs. The width margin, swept on the schematic of commit a4672db, is 4.8 % below and 4.4 % above, short of 5 %, and listed. On the netlist extracted from the present floorplan, which puts every transmission gate beside its stages and leaves 8.0 to 15.1 fF on the shared nodes, every one-stage-wrong state recovers within 2.88 ns at tt, ss, sf and fs. At tt and -40 C the five states with D = 0 take 4.96 to 16.23 ns, and each is listed.
+     - ``make sizing-stability`` with 10 fF on every shared node and 3 fF on every other storage node. At the drawn CCE sizes (L = 0.20 um, Wp = 1.135 um, Wn = 0.45 um) every one-stage-wrong state recovers within 1.90 ns at tt, ss, sf and fs. The width margin is 4.8 % below and 4.4 % above, short of 5 %, and listed (sweep of 2026-12-21). On the netlist extracted from the present floorplan, which puts every transmission gate beside its stages and leaves 8.0 to 15.1 fF on the shared nodes, every one-stage-wrong state recovers within 2.88 ns at tt, ss, sf and fs. At tt and -40 C the five states with D = 0 take 4.96 to 16.23 ns, and each is listed.
    * - 19
      - The member of a DNU class with the least capacitance is the fastest, not the weakest, and members of one class split at sf, so neither one sample pair nor a model that is the same under rotation can stand for a class.
      - high
@@ -174,7 +174,7 @@ Measurements on the first P-DICE layout changed the plan: a routed block of P-DI
      - The window was not checked over temperature or mismatch. At tt and -40 C an extracted double upset took 12.7 us to recover, and the kit's mismatch models give 4 to 6 % of current sigma on a small CCE device against a window of 6 to 8.5 %.
      - medium-high
      - The stability bench also runs tt at -40 C and gives the margin in mismatch sigma at the two corners that bound the window.
-     - ``make sizing-stability`` runs tt at -40 C, where the one-stage-wrong states with D = 0 take 3.02 to 3.05 ns on the present schematic, just over the 3 ns limit. On the schematic of commit a4672db its mismatch mode drew 16 samples of the kit's mismatch models at tt and sf, the corners that bound the window: the drawn width failed in 3 of the 32 edge searches and sits 1.6 and 1.1 sigma inside the two edges over the samples that passed. Both shortfalls are listed.
+     - ``make sizing-stability`` runs tt at -40 C, where the one-stage-wrong states with D = 0 take 3.02 to 3.05 ns on the present schematic, just over the 3 ns limit. Its mismatch mode drew 16 samples of the kit's mismatch models at tt and sf, the corners that bound the window: the drawn width failed in 3 of the 32 edge searches and sits 1.5 and 1.1 sigma inside the two edges over the samples that passed. Both shortfalls are listed.
    * - 22
      - Longer CCE gates cost area that the plan did not budget, and banning Metal3 while keeping Metal2 out of the rail bands leaves fewer tracks than the present Metal3 trunks use.
      - medium

@@ -207,7 +207,7 @@ The drawn CCEs are L = 0.20 um, Wp = 1.135 um and Wn = 0.45 um, the middle of th
 | fs | 10 of 10 | 1.69 ns | 0 of 10 |
 | tt, -40 C | 5 of 10 | 3.05 ns | 0 of 10 |
 
-At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past the limit. The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same figures within 0.01 ns. The window around the drawn width was made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` (3630 runs) on the schematic of commit a4672db, before the four local clock inverters and the C-element order N2, N10, N4, N8, N6. It has not been made again on the present schematic, which is listed:
+At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past the limit. The schematic before the four local clock inverters and the C-element order N2, N10, N4, N8, N6 gave the same figures within 0.01 ns. The window around the drawn width, made with `python benches/sizing/stability.py --sweep cce_p --range 0.5,3.0 --mismatch 16` on the present schematic (3630 runs, 2026-12-21), is the same as on the schematic of commit a4672db, before the four local clock inverters and the C-element order N2, N10, N4, N8, N6:
 
 | corner | lowest passing Wp (um) | highest passing Wp (um) | margin below | margin above |
 |---|---|---|---|---|
@@ -219,7 +219,7 @@ At -40 C the five states with D = 0 come back after 3.02 to 3.05 ns, just past t
 
 The margin is 4.8 % below and 4.4 % above, short of the 5 % on each side that the sizing asks for, and the cold corner fails at the drawn width. Both are listed in `signoff/pending`, and the sweep exits non-zero on each of them.
 
-The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and `mos_sf_mismatch`, seeds 1001 to 1016, every device of the latch drawn afresh in each sample) and searched the lower edge at tt and the upper edge at sf in each. The lower edge has a mean of 1.105 um and a sigma of 0.019 um over the 14 samples in which the drawn width passed, so the drawn width is 1.6 sigma inside it. The upper edge has a mean of 1.152 um and a sigma of 0.015 um over 15 samples, 1.1 sigma inside. In 2 samples at tt and 1 at sf the drawn width itself failed, so these figures leave out the worst samples and overstate the margin. Mismatch between the stages narrows the window to about half its width on average (1.105 to 1.152 um against 1.08 to 1.185 um), because the weakest stage sets each edge. The window does not hold against the kit's mismatch, which is listed, and the sweep exits non-zero on every sample in which the drawn width fails.
+The same run drew 16 samples of the kit's mismatch models (`mos_tt_mismatch` and `mos_sf_mismatch`, seeds 1001 to 1016, every device of the latch drawn afresh in each sample) and searched the lower edge at tt and the upper edge at sf in each. The lower edge has a mean of 1.106 um and a sigma of 0.019 um over the 14 samples in which the drawn width passed, so the drawn width is 1.5 sigma inside it. The upper edge has a mean of 1.152 um and a sigma of 0.015 um over 15 samples, 1.1 sigma inside. In 2 samples at tt and 1 at sf the drawn width itself failed, so these figures leave out the worst samples and overstate the margin. Mismatch between the stages narrows the window to about half its width on average (1.106 to 1.152 um against 1.08 to 1.185 um), because the weakest stage sets each edge. The window does not hold against the kit's mismatch, which is listed, and the sweep exits non-zero on every sample in which the drawn width fails.
 
 ### Double upsets
 
