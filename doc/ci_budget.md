@@ -106,3 +106,18 @@ The install and unit test step passed its 4 minutes, so it now has 5, and the st
 The step took 2 min 29 s of wall-clock time for both corners. Device ns counts every copy of the cell in a run, because a run holds one copy per load: it is the sum over the runs of copies, devices and simulated time.
 
 The other nine cells cannot be taken from the mux, which has 16 devices and no searches. Each latch and clock gate will need its delay tables (about 14 runs with 7 copies and some 15 ns each) and its setup, hold and pulse-width searches (about 200 runs of one copy and some 8 ns each), which gives roughly 3,100 device ns per device and corner. With the devices of each cell (the P-DICE latch 90, weft_icgdice_1 about 36, weft_cgdice_lat_1 32, weft_dice_lat_1 28, weft_icgtp_4 26, weft_icgtp_2 24, weft_dlhq_4 22, weft_dlhq_2 20, and the two clock muxes at about 86,000 device ns each), the library comes to about 1.0 million device ns per corner and 2.0 million for both, or about 3,400 CPU seconds at 1.66 ms per device and ns. That is about 28 minutes on 2 cores, past the 20 minutes of the Liberty step, and the P-DICE latch alone would take about 8 of them. The estimate is redone from the latch's own run plan when the latch is characterised.
+
+## Solid abstracts, the Liberty of the clock mux and the repairs of the checks
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at commit 87de002, total 18 min 30 s, while sizing benches ran on the other six cores. No cell was added. `make check` gained `make wiring`, `make liberty` and `make verilog`, and the unit tests gained the characteriser's tests, two of which characterise the clock mux on a small grid.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 8 min | 82 s install, 438 s unit tests (777 tests) |
+| netlists, layouts, LEF, pin access, power grid, extraction, wiring | 9 min | 275 s (template 1 s, netlists 0 s, layouts 13 s, LEF 1 s, pin access 16 s, power grid 240 s, extraction 3 s, wiring 1 s) |
+| Liberty and Verilog | 20 min | 165 s (liberty 163 s, verilog 2 s) |
+| register bank | 5 min | not built yet |
+| `signoff run` | 18 min | 150 s |
+| total | 60 min | 18 min 30 s |
+
+Pin access fell from 73 s to 16 s, because the abstracts now write a cell's Metal1 and Metal2 as a few solid obstructions. The unit tests passed their 5 minutes, so that step now has 8, taken from the sign-off step, which has used at most 150 s so far.
