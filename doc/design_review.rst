@@ -119,7 +119,7 @@ The plan was reviewed again after it changed (the pending-list prefix, the clock
      - The P-DICE latch needs about 190 characterisation runs per corner against a cap of 160, and ten cells come to about 32 minutes against the 20-minute Liberty step. An estimate taken from the clock mux would show the budget met.
      - high
      - Each cell's run cap comes from a run plan that the characteriser prints, each edge gets the simulated time its rule needs, and the budget is estimated per device and simulated ns from the P-DICE latch and re-split if it passes 20 minutes.
-     - The characteriser prints each cell's run plan before it starts and stops at the first run beyond it (``tests/test_characterise.py`` has a cell just past its cap), and ``doc/ci_budget.md`` estimates the library from the cost per device and simulated ns measured on the clock mux (1.46 to 1.86 ms of CPU, run of 2026-12-21) with the latch at 90 devices and about 200 runs per corner, not from the mux alone. The estimate passes the 20-minute step. Not built yet: the latch and clock gate searches, whose plans will replace the estimate.
+     - The characteriser prints each cell's run plan before it starts and stops at the first run beyond it (``tests/test_characterise.py`` has a cell just past its cap), and ``doc/ci_budget.md`` estimates the library from the cost per device and simulated ns measured on the clock mux (1.46 to 1.86 ms of CPU, run of 2026-12-21) with the latch at 90 devices and about 200 runs per corner, not from the mux alone. The latch now has its plan: 42 searches of at most 462 trials and 22 other runs per corner, with 362 and 392 trials used at typ and slow. The P-DICE latch and the clock mux took 29 minutes on 2 cores for both corners (run of 2026-12-21), and the estimate of the ten cells from the latch's own cost is about 67 minutes, past the 20-minute step. Both are recorded in ``doc/ci_budget.md``, and a budget repair comes next.
    * - 14
      - ``make pinaccess`` with unconnected pins finds nothing, because OpenROAD's pin access skips a pin with no net, so the first A0 of weft_ckmux2_2 would pass.
      - high

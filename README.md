@@ -7,7 +7,7 @@ WEFT is a library of upset-tolerant latches, clock gates and clock muxes for the
 | cell | function | pins | area | state |
 |---|---|---|---|---|
 | weft_ckmux2_2 | balanced clock mux, X = S ? A1 : A0, drive 2 | X A0 A1 S VDD VSS | 12 sites (21.77 um2) | drawn, clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; characterised at typ and slow, and passes the liberty, logic and arcs checks of sign-off at both |
-| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing, and five other storage nodes 3.2 to 3.8 fF against 3 fF (listed); sized on the schematic by the stability, contention, write and function benches; on the extracted netlist every double upset recovers within 2.54 ns at tt, ss, sf and fs, and the cold corner misses the 3 ns stability limit (listed); over its 72-site goal; not characterised |
+| weft_pdice_lat_1 | P-DICE latch, transparent while CK is high | Q D CK VDD VSS | 151 sites (273.97 um2) | drawn with every transmission gate beside its stages and wired in poly, Metal1 and Metal2 only; clean in DRC, LVS, abutment, LEF, pin access, the power-grid band and `make pdngrid`; four shared nodes carry 11 to 15 fF of wiring against the 10 fF of the sizing, and five other storage nodes 3.2 to 3.8 fF against 3 fF (listed); sized on the schematic by the stability, contention, write and function benches; on the extracted netlist every double upset recovers within 2.54 ns at tt, ss, sf and fs, and the cold corner misses the 3 ns stability limit (listed); over its 72-site goal; characterised at typ and slow, and passes the liberty, logic and arcs checks of sign-off at both |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. `doc/ckmux2.md` describes the clock mux and its sizing, and `doc/pdice.md` the P-DICE latch, its CCE table and its sizing.
 

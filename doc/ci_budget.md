@@ -121,3 +121,18 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at commit 
 | total | 60 min | 18 min 30 s |
 
 Pin access fell from 73 s to 16 s, because the abstracts now write a cell's Metal1 and Metal2 as a few solid obstructions. The unit tests passed their 5 minutes, so that step now has 8, taken from the sign-off step, which has used at most 150 s so far.
+
+## Liberty of weft_pdice_lat_1
+
+`make liberty` now characterises the P-DICE latch besides the clock mux. Made with `taskset -c 0,1 make liberty JOBS=2` on 2026-12-21, on two cores of the 8-core machine while other runs used the rest:
+
+| cell | corner | runs | CPU seconds | device ns | CPU ms per device and ns |
+|---|---|---|---|---|---|
+| weft_ckmux2_2 | typ | 44 | 167.7 | 87882 | 1.91 |
+| weft_pdice_lat_1 | typ | 161 | 1469.6 | 665125 | 2.21 |
+| weft_ckmux2_2 | slow | 44 | 140.3 | 87882 | 1.60 |
+| weft_pdice_lat_1 | slow | 177 | 1520.9 | 693972 | 2.19 |
+
+The step took 29 min 13 s of wall-clock time, against the 20 minutes that the budget gives the Liberty of all ten cells. The device count is that of the extracted netlist, in which the P-DICE latch has 166 devices, its fingers counted apart. Its 42 setup, hold and pulse-width searches took 362 and 392 trials, run up to eight to an ngspice process, and its 14 delay runs hold seven copies of the cell each.
+
+The latch's own figures give about 4,100 device ns per extracted device and corner. The other latches and clock gates will need the same tables and searches. With their extracted devices estimated at 1.3 times their schematic devices (weft_icgdice_1 about 45, weft_cgdice_lat_1 42, weft_dice_lat_1 34, weft_icgtp_4 34, weft_icgtp_2 30, weft_dlhq_4 30 and weft_dlhq_2 24), and the second clock mux as the first, the library comes to about 1.84 million device ns per corner and 3.7 million for both, some 8,100 CPU seconds at 2.2 ms per device and ns, or about 67 minutes on 2 cores. That is more than three times the Liberty step, and the whole of CI on 2 cores is now estimated at about 55 minutes with these two cells, past the 50 minutes at which the next piece of work is a budget repair.

@@ -323,6 +323,17 @@ Made with `python benches/sizing/function.py --netlist build/extracted/weft_pdic
 
 Every check passes on the extracted netlist. X is held for 1 ms with the keeper at ss, sf and fs, and recovers from the 50 fC strike at every corner and both data values. D to Q grows by 7 to 12 % over the schematic, against 14 to 18 % on the floorplan before this one. CK to Q grows by 46 to 54 %, against 26 to 30 % before. NCK now runs the length of the cell to every transmission gate and to the four clock inverters, which is the likely cause, though no run has separated it. Q carries 5 fF, as on the schematic.
 
+## Characterisation
+
+`make liberty` characterises the latch on the netlist of `signoff extract` at typ and slow, as the README describes. Its cell in `lib/` has the D to Q arc with CK high, the CK to Q arc on the opening edge, setup and hold of D against the closing edge on a 3 by 3 grid of D and CK slews (18.6, 516 and 2507 ps), the least high pulse of CK, the capacitance of D and CK, the leakage in its six states, the internal energy of both arcs and the passive energy of CK with D and Q equal. Every setup, hold and pulse-width trial reads the sixteen storage nodes of the cell's description and Q 2 ns after CK falls. A hold trial also fails when Q crosses VDD/2, because D that moves while CK is still high reaches Q through the open latch: the hold of D rising at the first grid point is -28 ps by that rule, where reading the stored value alone gave -153 ps. `signoff run` passes the liberty, logic and arcs checks of the cell at both corners, and the arcs check runs the latch at one setup, hold and pulse-width point each and again 30 % short of it. Made with `taskset -c 0,1 make liberty JOBS=2` on 2026-12-21:
+
+| corner | runs | search trials | CPU seconds |
+|---|---|---|---|
+| typ | 161 | 362 for 42 searches | 1470 |
+| slow | 177 | 392 for 42 searches | 1521 |
+
+The pulse widths at the two slower CK slews are the length of the CK ramp itself (861 ps and 4179 ps), the shortest pulse of that slew that reaches VDD, because every longer pulse already writes the latch. D has no passive energy while CK is low, which the kit's latch gives, and this is listed in `signoff/pending`.
+
 ## Timing against the kit
 
 This table sets weft_pdice_lat_1 beside the kit's sg13g2_dlhq_1 at an input slew of 100 ps and a load of 20 fF. The WEFT figures come from the Liberty files that `make liberty` wrote on 2026-12-21 (`lib/weft_typ_1p20V_25C.lib` and `lib/weft_slow_1p08V_125C.lib`), and the kit's from its own sg13g2_stdcell libraries at typ (1.20 V, 25 C) and slow (1.08 V, 125 C). The data pin is D in both cells, the enable is CK here and GATE in the kit, and the output is Q. The tool finds these pins from each cell's latch group.
@@ -378,4 +389,4 @@ Export the schematic first with `make netlists`. To run on the extracted netlist
 
 ## Not done here
 
-The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF; these are listed. The latch has no Liberty yet, and its Verilog model is functional only. The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
+The sizing benches are not part of CI. The stability width margin (4.8 % and 4.4 % against 5 %), the cold corner, the mismatch result, the area goal and the extracted runs that fail are listed in `signoff/pending`. Four shared nodes carry more than 10 fF of wiring and the five C-element inputs more than 3 fF; these are listed. The passive energy of D is not characterised (listed). The upset model, the DNU, MNU and SNU benches and the critical charge study are not built.
