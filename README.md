@@ -13,7 +13,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 
 ## Set-up
 
-You need the tools of the `chip` machine (KLayout, xschem, Magic, Netgen, ngspice, OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME` for its ihp-sg13g2 platform files, and the project's sign-off command `signoff`, which judges the library. The last line that `signoff` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools of the `chip` machine (KLayout, xschem, Magic, Netgen, ngspice, OpenROAD, Icarus Verilog), the kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME` for its ihp-sg13g2 platform files, and the project's sign-off command `signoff`, which judges the library. The last line that `signoff` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, to build every cell that exists and run the sign-off, enter:
 
