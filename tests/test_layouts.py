@@ -105,3 +105,35 @@ def test_a_failed_make_routes_removes_the_gds(tmp_path):
     assert result.returncode != 0
     assert "out=build/gds/weft_pdice_lat_1.gds -rd route=1" in log.read_text()
     assert not (tmp_path / "build" / "gds" / "weft_pdice_lat_1.gds").exists()
+
+
+class BrokenLayout:
+    """A layout whose write stops half way, as a full disc or a crash would."""
+
+    def write(self, path, options):
+        Path(path).write_bytes(b"\x00\x06\x00\x02")
+        raise OSError("disc full")
+
+
+def test_a_crashed_write_leaves_the_old_gds_and_no_partial_file(tmp_path):
+    from weft.layout import Cell
+
+    cell = Cell("write_test", 4)
+    out = tmp_path / "write_test.gds"
+    cell.write(out)
+    before = out.read_bytes()
+    cell.layout = BrokenLayout()
+    with pytest.raises(OSError, match="disc full"):
+        cell.write(out)
+    assert out.read_bytes() == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["write_test.gds"]
+
+
+def test_a_crashed_first_write_leaves_no_gds(tmp_path):
+    from weft.layout import Cell
+
+    cell = Cell("write_test", 4)
+    cell.layout = BrokenLayout()
+    with pytest.raises(OSError, match="disc full"):
+        cell.write(tmp_path / "write_test.gds")
+    assert list(tmp_path.iterdir()) == []

@@ -72,6 +72,11 @@ def test_a_boxed_in_terminal_fails():
     assert boxed_in().route_all(["A"], passes=2, report=print) == ["A"]
 
 
+def test_no_pass_is_refused():
+    with pytest.raises(ValueError, match="at least one pass"):
+        boxed_in().route_all(["A"], passes=0, report=print)
+
+
 def routed_pair(path, second_x=3.0):
     """A router with net A on two walls, routed and saved to path."""
     cell, router = small_router()
@@ -151,6 +156,11 @@ def test_negotiation_routes_two_nets_and_keeps_their_spaces():
 
 def test_negotiation_names_a_boxed_in_terminal():
     assert boxed_in().negotiate(["A"], iterations=2, report=print) == ["A"]
+
+
+def test_negotiation_with_no_iteration_is_refused():
+    with pytest.raises(ValueError, match="at least one iteration"):
+        boxed_in().negotiate(["A"], iterations=0, report=print)
 
 
 def test_negotiation_stops_after_its_iterations_with_the_nets_that_cross():

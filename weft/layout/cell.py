@@ -1,6 +1,8 @@
 # Row cell drawing on the sg13g2 template
 
 import json
+import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -131,11 +133,21 @@ class Cell:
         return round(self.width * self.height, 4)
 
     def write(self, path):
+        """Write the GDS beside its final name and move it there, so that a
+        crashed write never leaves a partial GDS for a later step to read."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         # Fixed timestamps keep the GDS byte-stable between builds
         options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".gds", dir=path.parent)
+        os.close(handle)
+        try:
+            self.layout.write(temporary, options)
+            os.chmod(temporary, 0o644)
+            os.replace(temporary, path)
+        except BaseException:
+            os.unlink(temporary)
+            raise
         return path

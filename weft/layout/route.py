@@ -462,6 +462,8 @@ class Router:
         iterations in which a route crossed there.  The shapes drawn before
         routing stay hard.  Stops when an iteration routes every net without
         a crossing, and returns the nets that still cross or found no path."""
+        if iterations < 1:
+            raise ValueError(f"negotiate needs at least one iteration, not {iterations}")
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
@@ -526,6 +528,8 @@ class Router:
         """Route the nets in order.  When some fail, every route is removed
         and the nets that failed most often go first in the next pass, up to
         passes times."""
+        if passes < 1:
+            raise ValueError(f"route_all needs at least one pass, not {passes}")
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
