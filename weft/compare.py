@@ -1,12 +1,10 @@
 # Liberty cell comparison
 
 import argparse
-import math
 import re
 import sys
-from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
+from weft import libread
 
 SLEW_AXES = ("input_net_transition", "input_transition_time")
 LOAD_AXIS = "total_output_net_capacitance"
@@ -21,8 +19,7 @@ class CompareError(Exception):
     pass
 
 
-def text(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
+text = libread.text
 
 
 def single(group, key, where):
@@ -33,17 +30,7 @@ def single(group, key, where):
 
 
 def numbers(value, where):
-    rows = value if isinstance(value, list) else [value]
-    found = []
-    for row in rows:
-        for item in text(row).replace("\\", " ").split(","):
-            try:
-                found.append(float(item))
-            except ValueError:
-                raise CompareError(f"{where}: {item.strip()!r} is not a number") from None
-            if not math.isfinite(found[-1]):
-                raise CompareError(f"{where}: {item.strip()!r} is not a finite number")
-    return found
+    return libread.numbers(value, where, CompareError)
 
 
 def figure(group, key, where):
@@ -55,16 +42,7 @@ def figure(group, key, where):
 
 
 def read_liberty(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"Liberty {path} does not exist")
-    try:
-        library = parse_liberty(path.read_text())
-    except (LibertyParserError, UnicodeDecodeError) as error:
-        raise CompareError(f"cannot read Liberty {path}: {str(error).splitlines()[0]}") from None
-    if library.group_name != "library":
-        raise CompareError(f"{path} holds a {library.group_name} group, not a library")
-    return library
+    return libread.read_liberty(path, CompareError)
 
 
 # Units of the library

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import sympy
 from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import LibertyParserError, parse_liberty
+
+from weft import libread
 
 COMMAND = "make verilog (python -m weft.verilog)"
 DIRECTIONS = ("output", "input", "inout")
@@ -39,16 +40,7 @@ def single(group, key, where):
 
 
 def read_liberty(path):
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"Liberty {path} does not exist")
-    try:
-        library = parse_liberty(path.read_text())
-    except (LibertyParserError, UnicodeDecodeError) as error:
-        raise VerilogError(f"cannot read Liberty {path}: {error}") from None
-    if library.group_name != "library":
-        raise VerilogError(f"{path} holds a {library.group_name} group, not a library")
-    return library
+    return libread.read_liberty(path, VerilogError)
 
 
 def read_description(path):
@@ -109,15 +101,7 @@ def condition(expression, names, where):
 
 
 def numbers(value, where):
-    rows = value if isinstance(value, list) else [value]
-    found = []
-    for row in rows:
-        for item in text(row).replace("\\", " ").split(","):
-            try:
-                found.append(float(item))
-            except ValueError:
-                raise VerilogError(f"{where}: {item.strip()!r} is not a number") from None
-    return found
+    return libread.numbers(value, where, VerilogError)
 
 
 def table_entry(library, table, axes, where):
