@@ -158,9 +158,9 @@ def test_negotiation_names_a_boxed_in_terminal():
     assert boxed_in().negotiate(["A"], iterations=2, report=print) == ["A"]
 
 
-def test_negotiation_with_no_iteration_is_refused():
-    with pytest.raises(ValueError, match="at least one iteration"):
-        boxed_in().negotiate(["A"], iterations=0, report=print)
+def test_negotiation_with_no_iteration_leaves_every_net_unrouted():
+    # The failed-route tests of the P-DICE layout rely on this to fail fast
+    assert two_gaps().negotiate(["A", "B"], iterations=0, report=print) == ["A", "B"]
 
 
 def test_negotiation_stops_after_its_iterations_with_the_nets_that_cross():

@@ -462,8 +462,6 @@ class Router:
         iterations in which a route crossed there.  The shapes drawn before
         routing stay hard.  Stops when an iteration routes every net without
         a crossing, and returns the nets that still cross or found no path."""
-        if iterations < 1:
-            raise ValueError(f"negotiate needs at least one iteration, not {iterations}")
         self.build_lattice()
         self.placement = self.fingerprint()
         base = ({layer: labels.copy() for layer, labels in self.labels.items()},
