@@ -49,7 +49,7 @@ First review
      - Characterising ten cells at two corners with full searches takes 35 to 58 min on 2 cores against a 20 min step, and CI runs over 60 min.
      - high
      - Coarser time steps checked once against a fine run, shared decks, bounded searches, a run cap per cell and corner, measured run counts and CPU time, and step times recorded with each landing.
-     - The characteriser runs a 20 ps maximum step, checked against a 1 ps step in ``tests/test_characterise.py``, puts one copy of the cell per load in each run and writes the runs and CPU seconds of each cell and corner into ``build/lib/runs.txt``. The clock mux takes 44 runs per corner and 286 CPU seconds for both corners. ``doc/ci_budget.md`` estimates the ten cells at about 28 minutes on 2 cores, past the 20-minute Liberty step.
+     - The characteriser runs a 20 ps maximum step, checked against a 1 ps step in ``tests/test_characterise.py``, puts one copy of the cell per load in each run and writes the runs and CPU seconds of each cell and corner into ``build/lib/runs.txt``. The clock mux takes 44 runs per corner and 286 CPU seconds for both corners. The P-DICE latch and the clock mux took 32 min 50 s of the Liberty step in CI on 2 cores, and the whole CI run took 52 min 31 s (run at 3b323d9 on 2026-12-21). ``doc/ci_budget.md`` estimates the ten cells at about 67 minutes of Liberty on 2 cores from the latch's own cost, so CI passes 60 minutes before the library is characterised, and a budget repair comes next.
    * - 8
      - ``qcrit_pdice`` in CI needs 660 runs and most of the sign-off step.
      - high

@@ -135,4 +135,22 @@ Pin access fell from 73 s to 16 s, because the abstracts now write a cell's Meta
 
 The step took 29 min 13 s of wall-clock time, against the 20 minutes that the budget gives the Liberty of all ten cells. The device count is that of the extracted netlist, in which the P-DICE latch has 166 devices, its fingers counted apart. Its 42 setup, hold and pulse-width searches took 362 and 392 trials, run up to eight to an ngspice process, and its 14 delay runs hold seven copies of the cell each.
 
-The latch's own figures give about 4,100 device ns per extracted device and corner. The other latches and clock gates will need the same tables and searches. With their extracted devices estimated at 1.3 times their schematic devices (weft_icgdice_1 about 45, weft_cgdice_lat_1 42, weft_dice_lat_1 34, weft_icgtp_4 34, weft_icgtp_2 30, weft_dlhq_4 30 and weft_dlhq_2 24), and the second clock mux as the first, the library comes to about 1.84 million device ns per corner and 3.7 million for both, some 8,100 CPU seconds at 2.2 ms per device and ns, or about 67 minutes on 2 cores. That is more than three times the Liberty step, and the whole of CI on 2 cores is now estimated at about 55 minutes with these two cells, past the 50 minutes at which the next piece of work is a budget repair.
+The latch's own figures give about 4,100 device ns per extracted device and corner. The other latches and clock gates will need the same tables and searches. With their extracted devices estimated at 1.3 times their schematic devices (weft_icgdice_1 about 45, weft_cgdice_lat_1 42, weft_dice_lat_1 34, weft_icgtp_4 34, weft_icgtp_2 30, weft_dlhq_4 30 and weft_dlhq_2 24), and the second clock mux as the first, the library comes to about 1.84 million device ns per corner and 3.7 million for both, some 8,100 CPU seconds at 2.2 ms per device and ns, or about 67 minutes on 2 cores. That is more than three times the Liberty step, and the whole of CI on 2 cores with these two cells was estimated at about 55 minutes and measured at 52 min 31 s in the run below, past the 50 minutes at which the next piece of work is a budget repair.
+
+## CI with the Liberty of both cells
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at commit 3b323d9 on 2026-12-21, total 52 min 31 s, while unit tests ran on the other six cores. No cell was added since the last CI record, but `make liberty` now characterises the P-DICE latch.
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| install and unit tests | 8 min | about 80 s install (the total less the timed steps), 612 s unit tests (828 tests) |
+| netlists, layouts, LEF, pin access, power grid, extraction, wiring | 9 min | 297 s (template 1 s, netlists 0 s, layouts 12 s, LEF 1 s, pin access 16 s, power grid 264 s, extraction 3 s, wiring 0 s) |
+| Liberty and Verilog | 20 min | 1973 s (liberty 1970 s, verilog 3 s) |
+| register bank | 5 min | not built yet |
+| `signoff run` | 18 min | 189 s |
+| total | 60 min | 52 min 31 s |
+
+The sum has passed 50 minutes, so the next piece of work is a budget repair, before another cell is added. Two steps are past their budget: Liberty at 32 min 50 s of its 20 minutes, and the unit tests at 10 min 12 s, which with the install passes the 8 minutes of that step. The Liberty step took 3 min 37 s longer than the run of `make liberty` alone recorded above. The unit tests run in one process. The four slowest, which characterise or search on the extracted cells (`tests/test_latch_rule.py` and `tests/test_characterise.py`), took 181 s of a 597 s run with `--durations=30` on 2026-12-21, on six cores that were not shared.
+
+In the same run, `make pinaccess` gave the P-DICE latch's own cost as 1.53 s in N and 2.81 s in FS, where the pin-access benchmark on the P-DICE page gives 1.29 and 1.43 s for the same abstract. The figure depends on the load of the machine, and in FS it came within 0.19 s of the 3 s target.
+

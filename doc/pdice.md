@@ -129,7 +129,7 @@ The cost of pin access is a benchmark figure of `make pinaccess`: the CPU second
 | solid obstructions | N | 2.61 | 1.32 | 1.29 | 1.0 times |
 | solid obstructions | FS | 3.39 | 1.96 | 1.43 | 0.7 times |
 
-Each P-DICE placement now costs 1.3 to 1.4 s of one core in pin access, within the 3 s target, against 36 to 42 s before. The clock mux costs 0.1 to 0.3 s either way.
+Each P-DICE placement now costs 1.3 to 1.4 s of one core in pin access, within the 3 s target, against 36 to 42 s before. In the CI run at 3b323d9 on two pinned cores (CI budget page, CI with the Liberty of both cells), the same abstract cost 1.53 s in N and 2.81 s in FS. The figure depends on the load of the machine, and in FS it came within 0.19 s of the target. The clock mux costs 0.1 to 0.3 s either way.
 
 ### Routed block
 
